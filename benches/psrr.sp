@@ -1,0 +1,30 @@
+* psrr: supply ripple to vref at 100 hz, 10 pF on vref, mid code
+.include cells/trenva.spice
+
+Vdd vdd 0 dc {vdd} ac 1
+Xdut vdd 0 vref trim0 trim0 trim0 trim0 trim4 trenva
+Cload vref 0 10p
+Rtrim0 trim0 0 10k
+Rtrim4 trim4 vdd 10k
+
+* start newton near the regulated state, because the core has other solutions that carry little current
+.nodeset v(xdut.pg)={vdd-0.9} v(xdut.ctl)=0.46 v(xdut.na)=0.46 v(xdut.nb)=0.46
+
+.control
+op
+let idd = -i(vdd)
+let offset = abs(v(xdut.nb) - v(xdut.na))
+echo "vref $&v(vref) V, supply $&idd A, ota input $&offset V"
+if idd < 60n
+  echo "the core does not conduct"
+  quit 1
+end
+if offset > 0.02
+  echo "the loop is not in regulation"
+  quit 1
+end
+ac dec 10 10 1meg
+let rejection = -db(v(vref)/v(vdd))
+meas ac psrr_100hz_db find rejection at=100
+.endc
+.end

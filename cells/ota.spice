@@ -1,0 +1,41 @@
+* five-transistor ota with a nulled miller capacitor from ctl to nb
+.subckt ota vdd vss pg na nb ctl gn
+
+* tail of four I_P: the ota gm must exceed the gm of ms so that the
+* zero of the miller path stays above the crossover
+XMT_0 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMT_1 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMT_2 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMT_3 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* pmos pair, well at the common source to keep the tail out of triode at 1.5 V
+XMA d8 na cs cs sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB ctl nb cs cs sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos mirror, na on the diode side
+XM8 d8 d8 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM9 ctl d8 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* miller mim in series with a nulling stack of six mr1 units, about 4/gm of the ota
+XCC ctl cx sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XRN_0 cx gn n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN_1 n1 gn n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN_2 n2 gn n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN_3 n3 gn n4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN_4 n4 gn n5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN_5 n5 gn nb vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gate line gn of the nulling stack: a diode stack of mr1 units on a copy of m1, so that
+* the stack sits one mr1 gate voltage above nb and keeps mr1's overdrive with body effect;
+* gn also biases the cascodes of the translinear stage
+XMG gn pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRG_0 gn gn g1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG_1 g1 gn g2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG_2 g2 gn g3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG_3 g3 gn gz vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMZ gz gz vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* estimated wire loads
+Cw_ctl ctl vss 15f
+Cw_cs cs vss 10f
+.ends ota

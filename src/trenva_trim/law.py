@@ -1,0 +1,188 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+CODE_MIN = 0
+CODE_MAX = 31
+CODE_MID = 16
+MIN_CODES = 8
+
+ROOM = 27.0
+HOT = 70.0
+COLD = 0.0
+
+VREF_MIN = 0.3
+VREF_MAX = 1.2
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    gain: float
+    u: float
+    offset: float
+    corner: str = ""
+
+    def __post_init__(self):
+        for name in ("gain", "u", "offset"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise TrimError(f"coefficient {name} must be a number, got {value!r}")
+            if not math.isfinite(value):
+                raise TrimError(f"coefficient {name} is not finite ({value})")
+        if not isinstance(self.corner, str):
+            raise TrimError(f"corner must be a string, got {self.corner!r}")
+        if self.gain <= 0:
+            raise TrimError(
+                f"gain must be positive because the slope falls as the code rises, got {self.gain:g} V/°C"
+            )
+        if not 0 < self.u <= 1:
+            raise TrimError(f"u must be in (0, 1], got {self.u:g}")
+        if abs(self.offset) > self.gain:
+            raise TrimError(
+                f"offset {self.offset:g} V/°C is larger in magnitude than gain {self.gain:g} V/°C"
+            )
+
+    def to_json(self):
+        return {
+            "gain_v_per_c": self.gain,
+            "u": self.u,
+            "offset_v_per_c": self.offset,
+            "corner": self.corner,
+        }
+
+    @classmethod
+    def from_json(cls, data):
+        if not isinstance(data, dict):
+            raise TrimError("coefficients must be a JSON object")
+        missing = [key for key in ("gain_v_per_c", "u", "offset_v_per_c") if key not in data]
+        if missing:
+            raise TrimError(f"coefficients lack {', '.join(missing)}")
+        return cls(
+            gain=data["gain_v_per_c"],
+            u=data["u"],
+            offset=data["offset_v_per_c"],
+            corner=data.get("corner", ""),
+        )
+
+
+def _law(code, s16, gain, u):
+    return s16 - gain * np.log((1.0 + code * u) / (1.0 + CODE_MID * u))
+
+
+def predict(coefficients, s16, code):
+    result = _law(np.asarray(code, dtype=float), s16, coefficients.gain, coefficients.u)
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def _column(temps, target):
+    hits = np.flatnonzero(np.isclose(temps, target, rtol=0.0, atol=1e-9))
+    if hits.size == 0:
+        raise TrimError(f"sweep has no point at {target:g} °C")
+    if hits.size > 1:
+        raise TrimError(f"sweep has more than one point at {target:g} °C")
+    return int(hits[0])
+
+
+def fit(codes, temps, vref):
+    codes = np.asarray(codes, dtype=float)
+    temps = np.asarray(temps, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+
+    if codes.ndim != 1 or temps.ndim != 1:
+        raise TrimError("codes and temperatures must be one-dimensional")
+    if vref.shape != (codes.size, temps.size):
+        raise TrimError(
+            f"vref has shape {vref.shape}, expected ({codes.size}, {temps.size})"
+        )
+    if vref.size == 0:
+        raise TrimError("sweep is empty")
+    for name, values in (("codes", codes), ("temperatures", temps), ("vref", vref)):
+        if not np.all(np.isfinite(values)):
+            raise TrimError(f"{name} contain non-finite values")
+    if codes.size < MIN_CODES:
+        raise TrimError(f"fit needs at least {MIN_CODES} codes, got {codes.size}")
+    if np.unique(codes).size != codes.size:
+        raise TrimError("codes are repeated")
+    if codes.min() < CODE_MIN or codes.max() > CODE_MAX:
+        raise TrimError(f"codes must lie in {CODE_MIN}..{CODE_MAX}")
+
+    cold = vref[:, _column(temps, COLD)]
+    room = vref[:, _column(temps, ROOM)]
+    hot = vref[:, _column(temps, HOT)]
+    box = (hot - cold) / (HOT - COLD)
+    tester = (hot - room) / (HOT - ROOM)
+    offset = float(np.mean(box - tester))
+
+    span = float(box.max() - box.min())
+    if span <= 0:
+        raise TrimError("box slope does not change with code")
+
+    # fit in uV/°C because the solver's default tolerances are too coarse for V/°C
+    order = np.argsort(codes)
+    scaled = box * 1e6
+    s16_guess = float(np.interp(CODE_MID, codes[order], scaled[order]))
+    low, high = order[0], order[-1]
+    log_span = math.log((1 + codes[high] * 0.1) / (1 + codes[low] * 0.1))
+    gain_guess = (scaled[low] - scaled[high]) / log_span
+    try:
+        popt, _ = curve_fit(
+            _law,
+            codes,
+            scaled,
+            p0=(s16_guess, gain_guess, 0.1),
+            bounds=((-np.inf, -np.inf, 1e-6), (np.inf, np.inf, 10.0)),
+        )
+    except (RuntimeError, ValueError) as error:
+        raise TrimError(f"fit of the trim law failed: {error}") from None
+    if not np.all(np.isfinite(popt)):
+        raise TrimError("fit of the trim law gave non-finite coefficients")
+
+    residual = scaled - _law(codes, *popt)
+    rms = float(np.sqrt(np.mean(residual**2))) * 1e-6
+    if rms > 0.1 * span:
+        raise TrimError(
+            f"sweep does not follow the trim law (rms residual {rms:.3g} V/°C, "
+            f"slope span {span:.3g} V/°C)"
+        )
+
+    return Coefficients(gain=float(popt[1]) * 1e-6, u=float(popt[2]), offset=offset)
+
+
+def _check_voltage(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise TrimError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise TrimError(f"{name} is not finite ({value})")
+    if not VREF_MIN <= value <= VREF_MAX:
+        raise TrimError(
+            f"{name} = {value:g} V is outside {VREF_MIN:g} .. {VREF_MAX:g} V"
+        )
+
+
+def tester_slope(coefficients, v27, v70):
+    _check_voltage("v27", v27)
+    _check_voltage("v70", v70)
+    return (float(v70) - float(v27)) / (HOT - ROOM) + coefficients.offset
+
+
+def solve(coefficients, v27, v70):
+    s16 = tester_slope(coefficients, v27, v70)
+
+    exponent = s16 / coefficients.gain
+    if exponent > 700:
+        ideal = math.inf
+    else:
+        ideal = ((1 + CODE_MID * coefficients.u) * math.exp(exponent) - 1) / coefficients.u
+    ideal = min(max(ideal, CODE_MIN), CODE_MAX)
+
+    candidates = {math.floor(ideal), math.ceil(ideal)}
+    return min(
+        sorted(candidates),
+        key=lambda code: abs(predict(coefficients, s16, code)),
+    )

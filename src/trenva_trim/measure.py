@@ -1,0 +1,155 @@
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional")
+    if array.size == 0:
+        raise MeasurementError(f"{name} is empty")
+    if array.size < minimum:
+        raise MeasurementError(f"{name} needs at least {minimum} points, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} contains non-finite values")
+    return array
+
+
+def _pair(xname, x, yname, y, minimum):
+    x = _series(xname, x, minimum)
+    y = _series(yname, y, minimum)
+    if x.size != y.size:
+        raise MeasurementError(f"{xname} has {x.size} points but {yname} has {y.size}")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{xname} is not strictly increasing")
+    return x, y
+
+
+def _scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name} is not finite ({number})")
+    return number
+
+
+def box_tc_ppm(temps, vref):
+    temps, vref = _pair("temps", temps, "vref", vref, 2)
+    mean = vref.mean()
+    if mean == 0:
+        raise MeasurementError("vref has zero mean")
+    return float((vref.max() - vref.min()) / (mean * (temps[-1] - temps[0])) * 1e6)
+
+
+def slope_ppm(t1, v1, t2, v2, vnom):
+    t1, v1, t2, v2, vnom = (
+        _scalar(name, value)
+        for name, value in (("t1", t1), ("v1", v1), ("t2", t2), ("v2", v2), ("vnom", vnom))
+    )
+    if t2 == t1:
+        raise MeasurementError("t1 and t2 are equal")
+    if vnom == 0:
+        raise MeasurementError("vnom is zero")
+    return (v2 - v1) / (t2 - t1) / vnom * 1e6
+
+
+def endpoint_slopes(temps, vref_by_code):
+    temps = _series("temps", temps, 2)
+    if np.any(np.diff(temps) <= 0):
+        raise MeasurementError("temps is not strictly increasing")
+    try:
+        table = np.atleast_2d(np.asarray(vref_by_code, dtype=float))
+    except (TypeError, ValueError):
+        raise MeasurementError("vref_by_code is not numeric") from None
+    if table.ndim != 2 or table.size == 0:
+        raise MeasurementError("vref_by_code must be a non-empty table of codes by temperatures")
+    if table.shape[1] != temps.size:
+        raise MeasurementError(
+            f"vref_by_code has {table.shape[1]} temperatures but temps has {temps.size}"
+        )
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError("vref_by_code contains non-finite values")
+    return (table[:, -1] - table[:, 0]) / (temps[-1] - temps[0])
+
+
+def best_code(slopes):
+    slopes = _series("slopes", slopes)
+    return int(np.argmin(np.abs(slopes)))
+
+
+def _neighbour(slopes, best):
+    last = slopes.size - 1
+    inside = [code for code in (best - 1, best + 1) if 0 <= code <= last]
+
+    crossing = [code for code in inside if slopes[code] * slopes[best] < 0]
+    if crossing:
+        return min(crossing, key=lambda code: abs(slopes[code]))
+
+    if len(inside) == 1:
+        return inside[0]
+
+    # the slope stays on one side here, so follow the local trend towards zero
+    trend = slopes[best + 1] - slopes[best - 1]
+    direction = -np.sign(slopes[best]) * np.sign(trend)
+    return best - 1 if direction < 0 else best + 1
+
+
+def residual_lsb(slopes):
+    slopes = _series("slopes", slopes, 2)
+    best = int(np.argmin(np.abs(slopes)))
+    neighbour = _neighbour(slopes, best)
+    step = abs(slopes[best] - slopes[neighbour])
+    if step == 0:
+        raise MeasurementError(f"codes {best} and {neighbour} give the same slope")
+    return float(abs(slopes[best]) / step), best, neighbour
+
+
+def settling_time(t, v, tolerance=0.01, final=None):
+    t, v = _pair("t", t, "v", v, 2)
+    tolerance = _scalar("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasurementError("tolerance must be positive")
+
+    window = max(1, math.ceil(0.02 * v.size))
+    if final is None:
+        final = float(v[-window:].mean())
+    else:
+        final = _scalar("final", final)
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasurementError("final value is zero, so a relative band is empty")
+
+    deviation = np.abs(v - final)
+    outside = np.flatnonzero(deviation > band)
+    if outside.size == 0:
+        return float(t[0])
+    last = int(outside[-1])
+    if last == v.size - 1:
+        raise MeasurementError("last sample is outside the settling band")
+    if last + 1 >= v.size - window:
+        raise MeasurementError("record does not settle before its last 2 % of samples")
+
+    edge = final + band * np.sign(v[last] - final)
+    fraction = (edge - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def worst(values, mode="max"):
+    values = _series("values", values)
+    if mode == "max":
+        index = int(np.argmax(values))
+    elif mode == "min":
+        index = int(np.argmin(values))
+    else:
+        raise MeasurementError(f"mode must be 'max' or 'min', got {mode!r}")
+    return index, float(values[index])

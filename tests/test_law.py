@@ -1,0 +1,171 @@
+import math
+
+import numpy as np
+import pytest
+
+from trenva_trim.law import Coefficients, TrimError, fit, predict, solve
+
+GAIN = 275e-6
+U = 0.1
+CURVATURE = -2e-7
+OFFSET = -27 * CURVATURE
+CODES = np.arange(32)
+TEMPS = np.array([0.0, 10.0, 20.0, 27.0, 40.0, 50.0, 60.0, 70.0])
+NOMINAL = Coefficients(gain=GAIN, u=U, offset=OFFSET, corner="tt")
+
+
+def sweep(gain=GAIN, u=U, s16=40e-6, noise=1e-6, codes=CODES, temps=TEMPS):
+    # bowed so that the 27 to 70 °C slope differs from the 0 to 70 °C one by OFFSET
+    slopes = s16 - gain * np.log((1 + codes * u) / (1 + 16 * u))
+    vref = 0.7 + slopes[:, None] * temps[None, :] + CURVATURE * temps * (temps - 70)
+    rng = np.random.default_rng(7)
+    return vref + rng.normal(0.0, noise, vref.shape)
+
+
+def readings(coefficients, s16, v27=0.7):
+    return v27, v27 + (s16 - coefficients.offset) * 43
+
+
+# fit
+
+def test_fit_recovers_coefficients():
+    fitted = fit(CODES, TEMPS, sweep())
+    assert fitted.gain == pytest.approx(GAIN, rel=0.02)
+    assert fitted.u == pytest.approx(U, rel=0.02)
+    assert fitted.offset == pytest.approx(OFFSET, rel=0.02)
+
+
+def test_fit_recovers_other_coefficients():
+    fitted = fit(CODES, TEMPS, sweep(gain=180e-6, u=0.2, s16=-20e-6))
+    assert fitted.gain == pytest.approx(180e-6, rel=0.02)
+    assert fitted.u == pytest.approx(0.2, rel=0.02)
+    assert fitted.offset == pytest.approx(OFFSET, rel=0.02)
+
+
+def test_fit_with_minimum_temperatures():
+    temps = np.array([0.0, 27.0, 70.0])
+    fitted = fit(CODES, temps, sweep(temps=temps, noise=0.0))
+    assert fitted.gain == pytest.approx(GAIN, rel=1e-6)
+    assert fitted.u == pytest.approx(U, rel=1e-6)
+    assert fitted.offset == pytest.approx(OFFSET, rel=1e-6)
+
+
+def test_fit_flipped_gain_raises():
+    with pytest.raises(TrimError, match="gain"):
+        fit(CODES, TEMPS, sweep(gain=-GAIN))
+
+
+def test_fit_off_law_raises():
+    slopes = 1e-5 * np.abs(CODES - 16.0)
+    vref = 0.7 + slopes[:, None] * TEMPS[None, :]
+    with pytest.raises(TrimError, match="does not follow"):
+        fit(CODES, TEMPS, vref)
+
+
+@pytest.mark.parametrize("missing", [0.0, 27.0, 70.0])
+def test_fit_needs_tester_temperatures(missing):
+    keep = TEMPS != missing
+    with pytest.raises(TrimError, match=f"{missing:g} °C"):
+        fit(CODES, TEMPS[keep], sweep()[:, keep])
+
+
+def test_fit_needs_eight_codes():
+    codes = np.arange(0, 28, 4)
+    with pytest.raises(TrimError, match="at least 8"):
+        fit(codes, TEMPS, sweep(codes=codes))
+
+
+def test_fit_non_finite_raises():
+    vref = sweep()
+    vref[5, 3] = math.nan
+    with pytest.raises(TrimError, match="non-finite"):
+        fit(CODES, TEMPS, vref)
+
+
+def test_fit_shape_mismatch_raises():
+    with pytest.raises(TrimError, match="shape"):
+        fit(CODES, TEMPS, sweep()[:, :-1])
+
+
+# law
+
+def test_predict_falls_with_code():
+    assert predict(NOMINAL, 10e-6, 16) == pytest.approx(10e-6, rel=1e-12)
+    assert predict(NOMINAL, 10e-6, 26) == pytest.approx(10e-6 - GAIN * math.log(3.6 / 2.6), rel=1e-12)
+    assert predict(NOMINAL, 10e-6, 31) < predict(NOMINAL, 10e-6, 0)
+
+
+# solve
+
+def test_solve_tester_readings():
+    # s = -0.00157 / 43 + 5.4e-6 gives c* = 13.22, and code 13 leaves +2.6e-6 V/°C
+    assert solve(NOMINAL, 0.70312, 0.70155) == 13
+
+
+def test_solve_picks_code_nearest_zero():
+    for s16 in np.linspace(-120e-6, 140e-6, 521):
+        v27, v70 = readings(NOMINAL, s16)
+        code = solve(NOMINAL, v27, v70)
+        assert isinstance(code, int)
+        s = (v70 - v27) / 43 + NOMINAL.offset
+        best = int(np.argmin(np.abs(predict(NOMINAL, s, CODES))))
+        assert code == best
+
+
+def test_solve_double_gain_changes_code():
+    s16 = GAIN * math.log(3.2 / 2.6)
+    v27, v70 = readings(NOMINAL, s16)
+    doubled = Coefficients(gain=2 * GAIN, u=U, offset=OFFSET)
+    assert solve(NOMINAL, v27, v70) == 22
+    assert solve(doubled, v27, v70) == 19
+
+
+def test_solve_sign_of_slope_matters():
+    s16 = GAIN * math.log(3.2 / 2.6)
+    assert solve(NOMINAL, *readings(NOMINAL, s16)) == 22
+    assert solve(NOMINAL, *readings(NOMINAL, -s16)) == 11
+
+
+def test_solve_clips_to_code_range():
+    assert solve(NOMINAL, 0.7, 0.75) == 31
+    assert solve(NOMINAL, 0.75, 0.7) == 0
+
+
+@pytest.mark.parametrize(
+    "v27, v70",
+    [(0.2, 0.7), (0.7, 1.3), (math.nan, 0.7), (0.7, math.inf), ("0.7", 0.7)],
+)
+def test_solve_bad_voltage_raises(v27, v70):
+    with pytest.raises(TrimError):
+        solve(NOMINAL, v27, v70)
+
+
+# coefficients
+
+@pytest.mark.parametrize(
+    "gain, u, offset",
+    [
+        (0.0, U, 0.0),
+        (-GAIN, U, 0.0),
+        (GAIN, 0.0, 0.0),
+        (GAIN, -1.0, 0.0),
+        (GAIN, 1.5, 0.0),
+        (GAIN, U, 2 * GAIN),
+        (math.nan, U, 0.0),
+        (GAIN, math.inf, 0.0),
+    ],
+)
+def test_coefficients_outside_law_raise(gain, u, offset):
+    with pytest.raises(TrimError):
+        Coefficients(gain=gain, u=u, offset=offset)
+
+
+def test_coefficients_round_trip():
+    data = NOMINAL.to_json()
+    assert data == {"gain_v_per_c": GAIN, "u": U, "offset_v_per_c": OFFSET, "corner": "tt"}
+    assert Coefficients.from_json(data) == NOMINAL
+
+
+def test_coefficients_missing_key_raises():
+    with pytest.raises(TrimError, match="u"):
+        Coefficients.from_json({"gain_v_per_c": GAIN, "offset_v_per_c": 0.0})
