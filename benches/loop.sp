@@ -2,9 +2,9 @@
 .include cells/trenva.spice
 
 Vdd vdd 0 {vdd}
-Xcore vdd 0 pg ctl na nb vref vrc gn trim0 trim1 trim2 trim3 trim4 core
+Xcore vdd 0 pg ctl na nb vref vrc gn g4 trim0 trim1 trim2 trim3 trim4 core
 Xota vdd 0 pg na nb ctlo gn ota
-Xstartup vdd 0 ctl vrc startup
+Xstartup vdd 0 ctl vrc g4 startup
 Cload vref 0 10p
 
 * tian probe between the ota output and the rest of ctl

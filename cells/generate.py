@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular arrays of Trenva: bias.spice and trim.spice.
+"""Types out the regular arrays of Trenva: bias.spice, trim.spice and startup.spice.
 
 The sizes and the reasons for them are kept here, once. Run `make cells` after a change
 and commit the outputs with this script.
@@ -16,11 +16,17 @@ SOURCE = dict(model="pfet", w=1.5, l=5.0)   # bin W 1..3 um, L 4..8 um
 SWITCH = dict(model="nfet", w=0.5, l=1.0)
 INV_N = dict(model="nfet", w=0.5, l=0.5)
 INV_P = dict(model="pfet", w=1.0, l=0.5)
+PULLUP = dict(model="pfet", w=0.75, l=20.0)   # bin W 0.55..1 um; the 0.42..0.55 bin fails at ss
+SENSOR = dict(model="nfet", w=2.0, l=15.0)
+CLAMP = dict(model="nfet", w=1.5, l=6.0)
+INJECTOR = dict(model="nfet", w=1.0, l=1.0)
 
 N3 = 175          # M3 and M5 units: sets the PTAT term for zero slope near code 10
 N67 = 10          # M6 and M7 base units: u = 1/N67 per code step
 N7_REPLICA = 20   # M7 copy at code 10, the middle of the zero-slope spread
 N4 = 3            # M4 in MR1 units, one unit per I_P
+N_PULLUP = 40     # series pull-up devices: about 20 nA at tt, 8 nA at ss_cold, 30 nA at ff_hot
+N_SENSOR = 8      # mr1 copy four times as wide
 BITS = 5
 DIFF = 0.29       # source/drain extension of a single-finger device, um
 
@@ -88,6 +94,29 @@ def trim():
     return lines
 
 
+def startup():
+    lines = [".subckt startup vdd vss ctl vrc g4"]
+    lines.append("* pull-up with its gates on vss, so that it needs no bias")
+    nodes = ["vdd"] + [f"u{k}" for k in range(1, N_PULLUP)] + ["sense"]
+    lines += [mos(f"PU{k}", nodes[k], "vss", nodes[k + 1], "vdd", PULLUP) for k in range(N_PULLUP)]
+    lines.append("")
+    lines.append("* sensor: mr1 copy on the mr1 gate line, over a guard on the tail line g4;")
+    lines.append("* the guard keeps sense high while vrc holds charge but the core carries no current")
+    nodes = ["sense"] + [f"r{k}" for k in range(1, N_SENSOR)] + ["guard"]
+    lines += [mos(f"SN{k}", nodes[k], "vrc", nodes[k + 1], "vss", SENSOR) for k in range(N_SENSOR)]
+    lines += [mos(f"SG{k}", "guard", "g4", "vss", "vss", SENSOR) for k in range(2)]
+    lines.append("")
+    lines.append("* clamp of two diodes holds sense near two gate voltages, so that the injector")
+    lines.append("* cannot lift ctl far above its regulated level while the core is still slow")
+    lines.append(mos("CL0", "sense", "sense", "cl", "vss", CLAMP))
+    lines.append(mos("CL1", "cl", "cl", "vss", "vss", CLAMP))
+    lines.append("")
+    lines.append("* injector")
+    lines.append(mos("INJ", "sense", "sense", "ctl", "vss", INJECTOR))
+    lines.append(".ends startup")
+    return lines
+
+
 def write(name, lines):
     text = [f"* {name}.spice, typed out by cells/generate.py: edit the script, not this file"]
     text += lines
@@ -97,3 +126,4 @@ def write(name, lines):
 if __name__ == "__main__":
     write("bias", bias())
     write("trim", trim())
+    write("startup", startup())

@@ -4,9 +4,9 @@
 .include startup.spice
 
 .subckt trenva vdd vss vref trim0 trim1 trim2 trim3 trim4
-Xcore vdd vss pg ctl na nb vref vrc gn trim0 trim1 trim2 trim3 trim4 core
+Xcore vdd vss pg ctl na nb vref vrc gn g4 trim0 trim1 trim2 trim3 trim4 core
 Xota vdd vss pg na nb ctl gn ota
-Xstartup vdd vss ctl vrc startup
+Xstartup vdd vss ctl vrc g4 startup
 
 * estimated wire loads between the blocks
 Cw_pg pg vss 60f
