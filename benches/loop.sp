@@ -32,11 +32,11 @@ Rtrim2 code2 trim2 10k
 Rtrim3 code3 trim3 10k
 Rtrim4 code4 trim4 10k
 
-* start newton near the regulated state, because the core has other solutions that carry
-* little current; each later code starts from the solution of the one before
-.nodeset v(pg)={vdd-0.9} v(ctl)=0.46 v(ctlo)=0.46 v(na)=0.46 v(nb)=0.46
-
 .control
+* newton lands in states that a transient leaves at once (ss, code 31), and node guesses turn
+* into initial values of the transient op; the operating point is taken at the end of a 6 ms
+* transient from zero with the supply applied, with no newton, gmin or source stepping first
+optran 0 0 0 1u 6m 0
 let worst = 360
 foreach code 16 0 31
   let bits = $code

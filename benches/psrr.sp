@@ -7,10 +7,9 @@ Cload vref 0 10p
 Rtrim0 trim0 0 10k
 Rtrim4 trim4 vdd 10k
 
-* start newton near the regulated state, because the core has other solutions that carry little current
-.nodeset v(xdut.pg)={vdd-0.9} v(xdut.ctl)=0.46 v(xdut.na)=0.46 v(xdut.nb)=0.46
-
 .control
+* operating point at the end of a 6 ms transient from zero, as in the loop bench
+optran 0 0 0 1u 6m 0
 op
 let idd = -i(vdd)
 let offset = abs(v(xdut.nb) - v(xdut.na))

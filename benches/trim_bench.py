@@ -20,9 +20,14 @@ ALL_CODES = tuple(range(law.CODE_MAX + 1))
 TEMPS = np.arange(0, 71, 1.0)     # the sweep of trim_sweep.sp
 SECOND_SEED_OFFSET = 7919
 MIN_IDD = 60e-9                   # the start-up pull-up and leakage alone stay below this
+MAX_IDD = 1e-6                    # the regulated core draws under 300 nA at every corner
 MAX_OFFSET = 0.02                 # OTA inputs further apart than this: loop not regulating
 SEED_MATCH = 1e-6                 # V: two mismatch-free runs must agree to this
-NGSPICE_TIMEOUT = 1800
+POWERUP_CODE = 0
+# a point that needed gmin stepping is judged by its current and ota inputs like any other
+FATAL_SIGNS = ("no convergence", "singular matrix", "source stepping failed", "timestep too small")
+SEED_CODE = FIT_CODES[0]
+DRIVEN_NETS = {"vdd", "vstep", "vcode", "vtemp"} | {f"code{bit}" for bit in range(5)} | {f"trim{bit}" for bit in range(5)}
 
 
 class BenchError(RuntimeError):
@@ -61,10 +66,77 @@ def mismatch_free_header(header, folder, seed):
     return path
 
 
-def run_sweep(name, header, netlist, codes, folder):
-    first, last = codes[0], codes[-1]
-    step = codes[1] - codes[0] if len(codes) > 1 else 1
-    if list(codes) != list(range(first, last + 1, step)):
+def run_ngspice(name, work, deck):
+    (work / "deck.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (work / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {work}/ngspice.log")
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or any(sign in low for sign in FATAL_SIGNS):
+            raise BenchError(f"{name}: ngspice reported: {line.strip()}")
+
+
+def read_raw_final(path):
+    text = path.read_text().splitlines()
+    try:
+        start = text.index("Variables:")
+        end = text.index("Values:")
+    except ValueError:
+        raise BenchError(f"{path} is not an ascii raw file") from None
+    names = [line.split("\t")[2] for line in text[start + 1:end]]
+    values = " ".join(text[end + 1:]).split()
+    width = len(names) + 1
+    if not names or len(values) < width or len(values) % width:
+        raise BenchError(f"{path} holds {len(values)} values for {len(names)} vectors")
+    try:
+        last = [float(value) for value in values[-width + 1:]]
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
+    return dict(zip(names, last))
+
+
+def powerup_nodeset(header, netlist, folder):
+    work = folder / "powerup"
+    work.mkdir(parents=True, exist_ok=True)
+    raw = work / "powerup.raw"
+    if raw.exists():
+        raw.unlink()
+    template = (ROOT / "benches" / "trim_powerup.sp").read_text()
+    deck = template.format(
+        header=Path(header).resolve(),
+        netlist=Path(netlist).resolve(),
+        root=ROOT,
+        temp=law.COLD,
+        code=POWERUP_CODE,
+    )
+    run_ngspice("powerup", work, deck)
+    final = read_raw_final(raw)
+    supply = -final.get("i(vdd)", float("nan"))
+    if not MIN_IDD <= supply <= MAX_IDD:
+        raise BenchError(f"powerup: the die ends at {supply * 1e9:.1f} nA, not in regulation")
+    guesses = []
+    for name, value in final.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        net = name[2:-1]
+        if "#" in net or net in DRIVEN_NETS:
+            continue
+        guesses.append(f"v({net})={value:.6f}")
+    if not guesses:
+        raise BenchError("powerup: the raw file holds no node voltage")
+    return "\n".join(".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6))
+
+
+def run_sweep(name, header, netlist, codes, folder, nodeset):
+    first, count = codes[0], len(codes)
+    step = codes[1] - codes[0] if count > 1 else 1
+    if list(codes) != [first + step * index for index in range(count)]:
         raise BenchError(f"{name}: codes {codes} are not an evenly spaced range")
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
@@ -75,70 +147,54 @@ def run_sweep(name, header, netlist, codes, folder):
         header=Path(header).resolve(),
         netlist=Path(netlist).resolve(),
         root=ROOT,
+        nodeset=nodeset,
         first=first,
-        last=last,
         step=step,
+        last_index=count - 1,
     )
-    (work / "sweep.sp").write_text(deck)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "sweep.sp"],
-            cwd=work,
-            capture_output=True,
-            text=True,
-            timeout=NGSPICE_TIMEOUT,
-        )
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice did not finish in {NGSPICE_TIMEOUT} s") from None
-    (work / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {work}/ngspice.log")
-    for line in (result.stdout + result.stderr).splitlines():
-        low = line.lower()
-        if low.startswith("error") or "no convergence" in low or "singular matrix" in low:
-            raise BenchError(f"{name}: ngspice reported: {line.strip()}")
+    run_ngspice(name, work, deck)
 
     try:
         table = read_table(work / "sweep.dat")
     except WaveformError as error:
         raise BenchError(f"{name}: {error}") from None
-    missing = [key for key in ("temp-sweep", "v(vcode)", "v(vref)", "idd", "offset") if key not in table]
+    missing = [key for key in ("v(vtemp)", "v(vcode)", "v(vref)", "idd", "offset") if key not in table]
     if missing:
         raise BenchError(f"{name}: sweep.dat lacks {', '.join(missing)}")
-    points = TEMPS.size
-    if table["v(vref)"].size != len(codes) * points:
+    rows = count * TEMPS.size
+    if table["v(vref)"].size != rows:
+        raise BenchError(f"{name}: sweep.dat has {table['v(vref)'].size} rows, expected {rows}")
+
+    wrong = np.flatnonzero((table["idd"] < MIN_IDD) | (table["idd"] > MAX_IDD))
+    if wrong.size:
+        row = wrong[0]
         raise BenchError(
-            f"{name}: sweep.dat has {table['v(vref)'].size} rows, expected {len(codes) * points}"
+            f"{name}: the core is not in its regulated state at code {table['v(vcode)'][row]:.0f}, "
+            f"{table['v(vtemp)'][row]:g} °C ({table['idd'][row] * 1e9:.1f} nA)"
+        )
+    off = np.flatnonzero(np.abs(table["offset"]) > MAX_OFFSET)
+    if off.size:
+        row = off[0]
+        raise BenchError(
+            f"{name}: the loop is not in regulation at code {table['v(vcode)'][row]:.0f}, "
+            f"{table['v(vtemp)'][row]:g} °C (ota inputs {table['offset'][row] * 1e3:.1f} mV apart)"
         )
 
+    # rows run temperature inside, code outside
+    shape = (count, TEMPS.size)
+    temp = table["v(vtemp)"].reshape(shape)
+    code = table["v(vcode)"].reshape(shape)
+    vref = table["v(vref)"].reshape(shape)
+    idd = table["idd"].reshape(shape)
+    if not np.allclose(temp, TEMPS[None, :], atol=1e-6):
+        raise BenchError(f"{name}: the temperatures do not run 0 to 70 °C in steps of 1")
+    if not np.allclose(code, np.array(codes, dtype=float)[:, None], atol=1e-6):
+        raise BenchError(f"{name}: the rows do not hold the codes {codes}")
     room = int(np.flatnonzero(np.isclose(TEMPS, law.ROOM))[0])
-    tables = {}
-    for index, code in enumerate(codes):
-        part = {key: values[index * points:(index + 1) * points] for key, values in table.items()}
-        if not np.allclose(part["temp-sweep"], TEMPS, atol=1e-6):
-            raise BenchError(f"{name}: code {code} does not hold the sweep 0 to 70 °C")
-        if not np.allclose(part["v(vcode)"], code, atol=1e-6):
-            raise BenchError(f"{name}: rows of code {code} hold another code")
-        low = np.flatnonzero(part["idd"] < MIN_IDD)
-        if low.size:
-            raise BenchError(
-                f"{name}: the core does not conduct at code {code}, {TEMPS[low[0]]:g} °C "
-                f"({part['idd'][low[0]] * 1e9:.1f} nA)"
-            )
-        off = np.flatnonzero(np.abs(part["offset"]) > MAX_OFFSET)
-        if off.size:
-            raise BenchError(
-                f"{name}: the loop is not in regulation at code {code}, {TEMPS[off[0]]:g} °C "
-                f"(ota inputs {part['offset'][off[0]] * 1e3:.1f} mV apart)"
-            )
-        tables[code] = {
-            "vref": part["v(vref)"],
-            "room": float(part["v(vref)"][room]),
-            "room_idd": float(part["idd"][room]),
-        }
-    return tables
+    return {
+        c: {"vref": vref[index], "room": float(vref[index, room]), "room_idd": float(idd[index, room])}
+        for index, c in enumerate(codes)
+    }
 
 
 def main():
@@ -151,7 +207,8 @@ def main():
 
     # coefficients from the mismatch-free die
     nominal_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, seed)
-    nominal = run_sweep("nominal", nominal_header, env["SIGNOFF_NETLIST"], FIT_CODES, folder)
+    nodeset = powerup_nodeset(nominal_header, env["SIGNOFF_NETLIST"], folder)
+    nominal = run_sweep("nominal", nominal_header, env["SIGNOFF_NETLIST"], FIT_CODES, folder, nodeset)
     grid = np.array(
         [[nominal[c]["vref"][cold], nominal[c]["room"], nominal[c]["vref"][hot]] for c in FIT_CODES]
     )
@@ -164,11 +221,8 @@ def main():
     # a fit that still held mismatch would change with the seed
     other_seed = seed + SECOND_SEED_OFFSET
     other_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, other_seed)
-    other = run_sweep("nominal_other_seed", other_header, env["SIGNOFF_NETLIST"], (16,), folder)
-    difference = max(
-        float(np.max(np.abs(other[16]["vref"] - nominal[16]["vref"]))),
-        abs(other[16]["room"] - nominal[16]["room"]),
-    )
+    other = run_sweep("nominal_other_seed", other_header, env["SIGNOFF_NETLIST"], (SEED_CODE,), folder, nodeset)
+    difference = float(np.max(np.abs(other[SEED_CODE]["vref"] - nominal[SEED_CODE]["vref"])))
     print(f"seed_difference_uv = {difference * 1e6:.4f}")
     if difference > SEED_MATCH:
         raise BenchError(
@@ -177,7 +231,7 @@ def main():
         )
 
     # the die at every code
-    die = run_sweep("die", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ALL_CODES, folder)
+    die = run_sweep("die", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ALL_CODES, folder, nodeset)
     vref = np.array([die[c]["vref"] for c in ALL_CODES])
     room = np.array([die[c]["room"] for c in ALL_CODES])
 

@@ -53,6 +53,58 @@ Operating point in a low-current state
 --------------------------------------
 
 Plain `op` runs without help landed in states with the OTA inputs 0.1 to 0.3 V apart and
-supply currents from picoamperes to microamperes. The AC benches set node guesses on pg, ctl,
-na and nb only (guesses on vref and vrc made the AC operating point fail at code 0) and
-reject any solution whose OTA inputs differ by more than 20 mV.
+supply currents from picoamperes to microamperes. Node guesses on pg, ctl, na and nb fixed
+typical, but at ss_cold and code 31 the loop bench still found a point with vref at 0.39 V;
+a transient started from that point went back to regulation, so it is no real state of the
+circuit. The loop and PSRR benches now take the operating point at the end of a 6 ms
+transient from zero with the supply applied (`optran 0 0 0 1u 6m 0`, no Newton, gmin or
+source stepping first). With the old node guesses kept, that transient began from them and
+ended at vref 1.31 V and 17 uA at ss_cold; without them it ends at 0.7312 V (code 16) and
+0.6895 V (code 31), the values of the trim sweep. Every AC bench still rejects a solution
+whose OTA inputs differ by more than 20 mV or whose supply current is below 60 nA.
+
+Trim sweep at the default tolerance
+-----------------------------------
+
+The code steps of the trim are tens of microvolts and the temperature slope after trim is a
+few microvolts per degree, below ngspice's default reltol of 1e-3: VREF points of one sweep
+differed by up to 36 uV from a run with tight tolerance. With reltol 1e-6, Newton ran out
+of iterations at single points, fell to gmin stepping and landed in the zero-current state.
+The sweep uses reltol 1e-5 and vntol 10 nV. At ss_cold single points of a sweep still ran past
+the default limit of 200 Newton iterations for a DC sweep point, fell to gmin stepping, and
+gave a point at 1.3 uA with the OTA inputs 154 mV apart before the next point recovered. The
+limit is now 1000. The bench rejects any point outside 60 nA to 1 uA or with the OTA inputs
+more than 20 mV apart, and any sweep whose log reports a failed source stepping.
+
+OTA tail out of saturation at ss_cold
+-------------------------------------
+
+At ss_cold the PMOS pair, as 4/3 um devices at 20 nA a side, needed 0.95 V from source to gate
+with its inputs at 0.51 V, so the common source sat at 1.467 V and the tail had 33 mV across
+it at a 1.5 V supply. The loop still regulated, but the OTA was a starved amplifier, and DC
+sweeps of the trim bench fell out of Newton after each change of code and landed in states
+of 3 to 11 uA. Each side of the pair is now eight 5/1 um units (W/L of 40 against 1.3),
+which puts the common source at 1.300 V and leaves the tail 200 mV (power-up transient at
+ss_cold, code 0). The same 11-code sweep then ran without a failed point.
+
+Power-up transient with coarse steps
+------------------------------------
+
+The trim bench takes its node guesses from a 6 ms power-up transient. With steps of up to
+20 us the transient at ss_cold and code 0 ended with vref at 1.31 V, pg at 0.16 V and
+11 uA of supply current, the OTA pair cut off by inputs above its range. The same run with
+steps of up to 2 us settles at 0.8146 V within 4 ms and stays there to 20 ms, so the state
+is an artefact of the time step, not of the circuit. The bench limits the step to 2 us and
+rejects a power-up that ends outside 60 nA to 1 uA.
+
+Start-up release with charge left on the MR1 gate line
+------------------------------------------------------
+
+The first sensor, a copy of MR1 with its gate on the unloaded line vrc, let the injector go
+as soon as vrc had been charged, whether or not the core was conducting; the injector
+could then release into the zero-current state. A guard of two tail units on g4 now sits
+under the sensor stack, so the sensor pulls sense down only while the tail line, and so the
+core, carries current. Without a limit the injector also lifted ctl well above its
+regulated level while the core was still slow; a clamp of two diode-connected nfets holds
+sense near two gate voltages. The startup bench gives 1.6 to 3.2 ms at the three corners at
+0 and 70 C.

@@ -1,0 +1,111 @@
+Trenva
+======
+
+Trenva is a sub-microwatt CMOS voltage reference, a hard macro on SKY130 for the always-on
+sensor channel of an implantable chip. It is a subthreshold threshold-voltage reference: a
+β-multiplier whose resistor is a deep-triode nfet sets a current I_P, and a translinear loop of
+subthreshold nfets adds a proportional term to the gate-source voltage of the diode M4, so that
+
+    VREF = VGS4 + η·VT·ln(2·K3·K5 / (K6·K7))
+
+sits near the threshold voltage extrapolated to 0 K, about 0.71 V. A five-transistor OTA holds
+the β-multiplier's drains equal, a start-up branch injects current until the core conducts, and
+a 5-bit code on pins sets K6 and K7 and so the temperature slope. The trim procedure that the
+tester runs is the Python package `trenva_trim`.
+
+Block diagram
+-------------
+
+```
+                   vdd
+                    |
+     +--------------+-----+   pg    +-------------------+
+     | bmult              +-------->| bias              |
+     | M1 M2 MR1          |         | M3 M4 M5 M6 M7    +---> vref (10 pF)
+     | MP1 MP2 MS MPD     |<--------+ PMOS sources      |
+     +---+------------^---+  vrc    | NMOS tails        |
+      na | nb     ctl |             +---------+---------+
+         v            |                       | g6 s1 s2
+     +--------+       |             +---------+---------+
+     | ota    +------>+             | trim              |<-- trim0..trim4
+     +--------+       |             | M6, M7 segments   |
+     +--------+       |             +-------------------+
+     | startup+------>+  (senses the MR1 gate line vrc)
+     +--------+
+                   vss
+```
+
+| Block | File | Job |
+|---|---|---|
+| bmult | cells/bmult.spice | β-multiplier with MR1 on the gate line vrc, PMOS mirror, level shift MS/MPD to pg |
+| bias | cells/bias.spice | translinear stage, vref at gate and drain of M7, unloaded copy vrc of the M7 branch, gate line gn of the nulling device |
+| trim | cells/trim.spice | 31 unit segments each of M6 and M7 in binary groups, gate-switched, with inverters from the pins |
+| ota | cells/ota.spice | PMOS pair with its well at its source, NMOS mirror, tail from pg, Miller MIM with a nulling nfet on gn |
+| startup | cells/startup.spice | injector on ctl, sensor made of MR1 units on vrc over a guard on the tail line, clamp |
+| core | cells/core.spice | bmult, bias and trim, the part to be drawn |
+| trenva | cells/trenva.spice | core, ota, startup and the wire loads between them |
+
+The cell files are typed out by `cells/generate.py` (`make cells`); edit the script, not the
+netlists.
+
+Ports
+-----
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.5 to 1.95 V | single supply |
+| vss | ground | 0 V | |
+| vref | output | about 0.7 V | reference, up to 10 pF and a MOS gate |
+| trim0 to trim4 | input | CMOS to vdd, static | trim code, trim4 is the MSB, mid code is 16 |
+
+The SPICE port order of `trenva` is `vdd vss vref trim0 trim1 trim2 trim3 trim4`.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Pending rows, with their reasons and best figures, are listed in signoff/pending, which CI
+prints at the end of every run.
+
+Trim procedure
+--------------
+
+The tester measures VREF at 27 and 70 °C at code 16 and runs
+
+    trenva-trim solve --v27 0.7120 --v70 0.7092 --coefficients coefficients.json
+
+which prints the code. The coefficients of a corner (g·η, u and the offset between the
+27 to 70 °C slope and the 0 to 70 °C slope) are fitted to a code sweep of the circuit
+without mismatch by `trenva-trim fit`, as the trim bench does at every corner. A missing,
+non-numeric or out-of-range voltage, or coefficients that do not fit the law, end with a
+message and a non-zero exit.
+
+Use
+---
+
+Set-up on a fresh machine (ngspice, the SKY130 kit under $PDK_ROOT and `signoff` must be
+installed):
+
+    make setup
+    make cells
+
+Run the reference at typical and print VREF, supply current and the trimmed TC:
+
+    make typical
+
+Pass the tests, as CI does (pytest, then `signoff run signoff/trenva.toml` and the pending
+list):
+
+    make test
+
+The sign-off tool `signoff` is needed by the project and is not part of it. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
+failed stands in signoff/pending.
+
+Documents
+---------
+
+- doc/design_review.rst: the findings of the design review of the architecture, each with the
+  run or test that covers it.
+- doc/failures.rst: design failures met in simulation, with cause and fix.
