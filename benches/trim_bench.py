@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from trenva_trim import law, measure  # noqa: E402
 from trenva_trim.waveform import WaveformError, read_table  # noqa: E402
 
-FIT_CODES = tuple(range(1, 32, 3))   # 11 codes from 1 to 31, with 16
+FIT_CODES = tuple(range(0, 31, 3))   # 11 codes from 0 to 30
 ALL_CODES = tuple(range(law.CODE_MAX + 1))
 TEMPS = np.arange(0, 71, 1.0)     # the sweep of trim_sweep.sp
 SECOND_SEED_OFFSET = 7919
@@ -23,10 +23,10 @@ MIN_IDD = 60e-9                   # the start-up pull-up and leakage alone stay 
 MAX_IDD = 1e-6                    # the regulated core draws under 300 nA at every corner
 MAX_OFFSET = 0.02                 # OTA inputs further apart than this: loop not regulating
 SEED_MATCH = 1e-6                 # V: two mismatch-free runs must agree to this
-POWERUP_CODE = 0
-# a point that needed gmin stepping is judged by its current and ota inputs like any other
-FATAL_SIGNS = ("no convergence", "singular matrix", "source stepping failed", "timestep too small")
-SEED_CODE = FIT_CODES[0]
+START_CODE = 0                    # first code of every sweep, and the code of the power-up
+# after gmin or source stepping a sweep goes on about 1 mV off the solution that a transient
+# settles to, so any stepping voids the run
+FATAL_SIGNS = ("no convergence", "singular matrix", "stepping", "timestep too small")
 DRIVEN_NETS = {"vdd", "vstep", "vcode", "vtemp"} | {f"code{bit}" for bit in range(5)} | {f"trim{bit}" for bit in range(5)}
 
 
@@ -101,36 +101,50 @@ def read_raw_final(path):
     return dict(zip(names, last))
 
 
-def powerup_nodeset(header, netlist, folder):
-    work = folder / "powerup"
+def settle(name, header, netlist, folder, start=None):
+    work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     raw = work / "powerup.raw"
     if raw.exists():
         raw.unlink()
+    if start is None:
+        initial, run = "", "tran 10u 6m 5.98m 2u"
+    else:
+        # from the settled state of a near die, 1 ms covers the loop and the 10 pF
+        initial, run = node_cards(".ic", start), "tran 10u 1m 0.98m 2u uic"
     template = (ROOT / "benches" / "trim_powerup.sp").read_text()
     deck = template.format(
         header=Path(header).resolve(),
         netlist=Path(netlist).resolve(),
         root=ROOT,
         temp=law.COLD,
-        code=POWERUP_CODE,
+        code=START_CODE,
+        initial=initial,
+        run=run,
     )
-    run_ngspice("powerup", work, deck)
+    run_ngspice(name, work, deck)
     final = read_raw_final(raw)
     supply = -final.get("i(vdd)", float("nan"))
     if not MIN_IDD <= supply <= MAX_IDD:
-        raise BenchError(f"powerup: the die ends at {supply * 1e9:.1f} nA, not in regulation")
-    guesses = []
-    for name, value in final.items():
-        if not (name.startswith("v(") and name.endswith(")")):
-            continue
-        net = name[2:-1]
-        if "#" in net or net in DRIVEN_NETS:
-            continue
-        guesses.append(f"v({net})={value:.6f}")
-    if not guesses:
-        raise BenchError("powerup: the raw file holds no node voltage")
-    return "\n".join(".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6))
+        raise BenchError(f"{name}: the die ends at {supply * 1e9:.1f} nA, not in regulation")
+    state = {}
+    for key, value in final.items():
+        if key.startswith("v(") and key.endswith(")"):
+            net = key[2:-1]
+            if "#" not in net and net not in DRIVEN_NETS:
+                state[net] = value
+    if not state:
+        raise BenchError(f"{name}: the raw file holds no node voltage")
+    return state
+
+
+def core_nets(state):
+    return {net: value for net, value in state.items() if not net.startswith("xstartup.")}
+
+
+def node_cards(card, state):
+    values = [f"v({net})={value:.9g}" for net, value in state.items()]
+    return "\n".join(f"{card} " + " ".join(values[i:i + 6]) for i in range(0, len(values), 6))
 
 
 def run_sweep(name, header, netlist, codes, folder, nodeset):
@@ -207,7 +221,8 @@ def main():
 
     # coefficients from the mismatch-free die
     nominal_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, seed)
-    nodeset = powerup_nodeset(nominal_header, env["SIGNOFF_NETLIST"], folder)
+    nominal_state = settle("powerup", nominal_header, env["SIGNOFF_NETLIST"], folder)
+    nodeset = node_cards(".nodeset", core_nets(nominal_state))
     nominal = run_sweep("nominal", nominal_header, env["SIGNOFF_NETLIST"], FIT_CODES, folder, nodeset)
     grid = np.array(
         [[nominal[c]["vref"][cold], nominal[c]["room"], nominal[c]["vref"][hot]] for c in FIT_CODES]
@@ -221,8 +236,8 @@ def main():
     # a fit that still held mismatch would change with the seed
     other_seed = seed + SECOND_SEED_OFFSET
     other_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, other_seed)
-    other = run_sweep("nominal_other_seed", other_header, env["SIGNOFF_NETLIST"], (SEED_CODE,), folder, nodeset)
-    difference = float(np.max(np.abs(other[SEED_CODE]["vref"] - nominal[SEED_CODE]["vref"])))
+    other = run_sweep("nominal_other_seed", other_header, env["SIGNOFF_NETLIST"], (START_CODE,), folder, nodeset)
+    difference = float(np.max(np.abs(other[START_CODE]["vref"] - nominal[START_CODE]["vref"])))
     print(f"seed_difference_uv = {difference * 1e6:.4f}")
     if difference > SEED_MATCH:
         raise BenchError(
@@ -231,7 +246,10 @@ def main():
         )
 
     # the die at every code
-    die = run_sweep("die", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ALL_CODES, folder, nodeset)
+    # newton from the mismatch-free state can fail on the die, so the die settles from it first
+    die_state = settle("settle", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, nominal_state)
+    die = run_sweep("die", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ALL_CODES, folder,
+                    node_cards(".nodeset", core_nets(die_state)))
     vref = np.array([die[c]["vref"] for c in ALL_CODES])
     room = np.array([die[c]["room"] for c in ALL_CODES])
 

@@ -1,15 +1,17 @@
-* trim sweep: vref of one die over temperature at each code of a range, whole regulated circuit
+* trim sweep: vref of one die over temperature at each code of a range, core and ota in regulation
 * a template: benches/trim_bench.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {netlist}
 .include {root}/cells/ota.spice
-.include {root}/cells/startup.spice
 
 .param first={first} step={step}
 .include {root}/benches/trim_top.spice
 
-* node guesses from the end of a power-up transient of the mismatch-free die at code 0 and
-* 0 degC, so that the first point starts from the regulated state
+* no start-up branch: in regulation it only leaks into ctl, which moves vref by at most 7.3 uV
+* over 0 to 70 degC at ff_hot, and with it newton falls to gmin stepping at ff_hot
+
+* node guesses from the settled state of the same die at the first point (code 0, 0 degC):
+* newton from a guess a few millivolts off can fail and fall to gmin stepping
 {nodeset}
 
 .control

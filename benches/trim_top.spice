@@ -1,7 +1,6 @@
 Vdd vdd 0 dc {vdd} pwl 0 0 50u {vdd}
 Xcore vdd 0 pg ctl na nb vref vrc gn g4 trim0 trim1 trim2 trim3 trim4 core
 Xota vdd 0 pg na nb ctl gn ota
-Xstartup vdd 0 ctl vrc g4 startup
 Cload vref 0 10p
 
 * wire loads that trenva puts between the blocks

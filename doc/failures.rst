@@ -70,11 +70,35 @@ The code steps of the trim are tens of microvolts and the temperature slope afte
 few microvolts per degree, below ngspice's default reltol of 1e-3: VREF points of one sweep
 differed by up to 36 uV from a run with tight tolerance. With reltol 1e-6, Newton ran out
 of iterations at single points, fell to gmin stepping and landed in the zero-current state.
-The sweep uses reltol 1e-5 and vntol 10 nV. At ss_cold single points of a sweep still ran past
-the default limit of 200 Newton iterations for a DC sweep point, fell to gmin stepping, and
-gave a point at 1.3 uA with the OTA inputs 154 mV apart before the next point recovered. The
-limit is now 1000. The bench rejects any point outside 60 nA to 1 uA or with the OTA inputs
-more than 20 mV apart, and any sweep whose log reports a failed source stepping.
+The sweep uses reltol 1e-5 and vntol 10 nV, and allows 1000 Newton iterations a point.
+
+DC sweep off its solution after gmin stepping
+---------------------------------------------
+
+At ss_cold a mismatch-free sweep at code 1, run twice from the same deck, gave VREF values
+that agreed to 1 uV up to 31 C and differed by 1.28 to 1.39 mV from 32 to 70 C. The run
+under the kit's compatibility mode (ngbehavior hsa, as the sign-off sets it) had needed gmin
+stepping at its first point and source stepping at 32 C, and went on along the lower branch
+with the same supply current and OTA inputs 0.17 mV apart. A 10 ms transient of the same die
+at 50 C settles at 816.088 mV in both modes, the value of the run that needed no stepping,
+and a 1e12 Ohm shunt on every node moves VREF by 1.2 mV, so the lower branch is the
+solver's leftover conductance, not a state of the circuit. The stepping was set off by node
+guesses taken at code 0 for a sweep that began at code 1. Every sweep of the trim bench now
+begins at code 0 from the settled state of the same die at that point (a 1 ms transient from
+the mismatch-free state for a die with mismatch), and a run whose log shows any gmin or
+source stepping fails.
+
+Trim sweeps with the start-up branch at ff_hot
+----------------------------------------------
+
+At ff_hot the mismatch-free sweep from the settled state still needed gmin stepping at
+several points. Runs with one part of the start-up branch left out showed the cause: without
+the injector, or without the guard under the sensor, or without the branch, the same sweep
+ran with no stepping, while a clamp left out or an injector moved to a source follower from
+vdd did not help. In regulation the branch only leaks into ctl through the injector; the
+sweeps without it and with it (guard left out) differ by at most 7.3 uV in VREF over 0 to
+70 C. The trim sweeps therefore hold the core and the OTA only, the power-up and settling
+transients hold the whole circuit, and the start-up branch keeps its own bench.
 
 OTA tail out of saturation at ss_cold
 -------------------------------------
@@ -85,7 +109,8 @@ it at a 1.5 V supply. The loop still regulated, but the OTA was a starved amplif
 sweeps of the trim bench fell out of Newton after each change of code and landed in states
 of 3 to 11 uA. Each side of the pair is now eight 5/1 um units (W/L of 40 against 1.3),
 which puts the common source at 1.300 V and leaves the tail 200 mV (power-up transient at
-ss_cold, code 0). The same 11-code sweep then ran without a failed point.
+ss_cold, code 0). The same 11-code sweep, run outside the kit's compatibility mode, then
+had no failed point.
 
 Power-up transient with coarse steps
 ------------------------------------
