@@ -1,18 +1,18 @@
-* line: vref over the supply range, quasi-static supply ramp after power-up
+* line: vref over the supply range, quasi-static supply ramps after power-up to the corner supply
 .include cells/trenva.spice
 
-Vdd vdd 0 pwl 0 0 50u 1.95 5m 1.95 6.5m 1.5 7.5m 1.5
+Vdd vdd 0 pwl 0 0 50u {vdd} 4m {vdd} 4.5m 1.95 7m 1.95 8.5m 1.5 10.5m 1.5
 Xdut vdd 0 vref trim0 trim0 trim0 trim0 trim4 trenva
 Cload vref 0 10p
 Rtrim0 trim0 0 10k
 Rtrim4 trim4 vdd 10k
 
 .control
-tran 2u 7.5m
-meas tran vhigh avg v(vref) from=4.7m to=5m
-meas tran vlow avg v(vref) from=7.2m to=7.5m
-meas tran ihigh avg i(vdd) from=4.7m to=5m
-meas tran ilow avg i(vdd) from=7.2m to=7.5m
+tran 2u 10.5m
+meas tran vhigh avg v(vref) from=6.7m to=7m
+meas tran vlow avg v(vref) from=10.2m to=10.5m
+meas tran ihigh avg i(vdd) from=6.7m to=7m
+meas tran ilow avg i(vdd) from=10.2m to=10.5m
 let ilow_na = -ilow*1e9
 let ihigh_na = -ihigh*1e9
 echo "vref $&vlow V at 1.5 V, $&vhigh V at 1.95 V, supply $&ilow_na to $&ihigh_na nA"
