@@ -23,7 +23,6 @@ MIN_IDD = 60e-9                   # the start-up pull-up and leakage alone stay 
 MAX_IDD = 1e-6                    # the regulated core draws under 300 nA at every corner
 MAX_OFFSET = 0.02                 # OTA inputs further apart than this: loop not regulating
 SEED_MATCH = 1e-6                 # V: two mismatch-free runs must agree to this
-SWEEP_MATCH = 10e-6               # V: one point reached by two sweeps, within newton's tolerance
 START_CODE = 0                    # first code of every sweep, and the code of the power-up
 # after gmin or source stepping a sweep goes on about 1 mV off the solution that a transient
 # settles to, so any stepping voids the run
@@ -102,7 +101,7 @@ def read_raw_final(path):
     return dict(zip(names, last))
 
 
-def settle(name, header, netlist, folder, start=None, code=START_CODE, temp=law.COLD):
+def settle(name, header, netlist, folder, start=None):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     raw = work / "powerup.raw"
@@ -111,16 +110,15 @@ def settle(name, header, netlist, folder, start=None, code=START_CODE, temp=law.
     if start is None:
         initial, run = "", "tran 10u 6m 5.98m 2u"
     else:
-        # from the settled state of a near die, code or temperature, 1 ms covers the loop
-        # and the 10 pF
+        # from the settled state of a near die, 1 ms covers the loop and the 10 pF
         initial, run = node_cards(".ic", start), "tran 10u 1m 0.98m 2u uic"
     template = (ROOT / "benches" / "trim_powerup.sp").read_text()
     deck = template.format(
         header=Path(header).resolve(),
         netlist=Path(netlist).resolve(),
         root=ROOT,
-        temp=temp,
-        code=code,
+        temp=law.COLD,
+        code=START_CODE,
         initial=initial,
         run=run,
     )
@@ -149,7 +147,11 @@ def node_cards(card, state):
     return "\n".join(f"{card} " + " ".join(values[i:i + 6]) for i in range(0, len(values), 6))
 
 
-def run_sweep(name, header, netlist, folder, start, first, step, temp, analysis):
+def run_sweep(name, header, netlist, codes, folder, nodeset):
+    first, count = codes[0], len(codes)
+    step = codes[1] - codes[0] if count > 1 else 1
+    if list(codes) != [first + step * index for index in range(count)]:
+        raise BenchError(f"{name}: codes {codes} are not an evenly spaced range")
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     if (work / "sweep.dat").exists():
@@ -159,11 +161,10 @@ def run_sweep(name, header, netlist, folder, start, first, step, temp, analysis)
         header=Path(header).resolve(),
         netlist=Path(netlist).resolve(),
         root=ROOT,
-        nodeset=node_cards(".nodeset", core_nets(start)),
+        nodeset=nodeset,
         first=first,
         step=step,
-        temp=temp,
-        analysis=analysis,
+        last_index=count - 1,
     )
     run_ngspice(name, work, deck)
 
@@ -174,6 +175,10 @@ def run_sweep(name, header, netlist, folder, start, first, step, temp, analysis)
     missing = [key for key in ("v(vtemp)", "v(vcode)", "v(vref)", "idd", "offset") if key not in table]
     if missing:
         raise BenchError(f"{name}: sweep.dat lacks {', '.join(missing)}")
+    rows = count * TEMPS.size
+    if table["v(vref)"].size != rows:
+        raise BenchError(f"{name}: sweep.dat has {table['v(vref)'].size} rows, expected {rows}")
+
     wrong = np.flatnonzero((table["idd"] < MIN_IDD) | (table["idd"] > MAX_IDD))
     if wrong.size:
         row = wrong[0]
@@ -188,36 +193,22 @@ def run_sweep(name, header, netlist, folder, start, first, step, temp, analysis)
             f"{name}: the loop is not in regulation at code {table['v(vcode)'][row]:.0f}, "
             f"{table['v(vtemp)'][row]:g} °C (ota inputs {table['offset'][row] * 1e3:.1f} mV apart)"
         )
-    return table
 
-
-def temperature_sweep(name, header, netlist, folder, start, codes):
-    first, count = codes[0], len(codes)
-    step = codes[1] - codes[0] if count > 1 else 1
-    if list(codes) != [first + step * index for index in range(count)]:
-        raise BenchError(f"{name}: codes {codes} are not an evenly spaced range")
-    analysis = f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} 1 vstep 0 {count - 1} 1"
-    table = run_sweep(name, header, netlist, folder, start, first, step, law.COLD, analysis)
+    # rows run temperature inside, code outside
     shape = (count, TEMPS.size)
-    if table["v(vref)"].size != count * TEMPS.size:
-        raise BenchError(f"{name}: sweep.dat has {table['v(vref)'].size} rows, expected {count * TEMPS.size}")
-    if not np.allclose(table["v(vtemp)"].reshape(shape), TEMPS[None, :], atol=1e-6):
+    temp = table["v(vtemp)"].reshape(shape)
+    code = table["v(vcode)"].reshape(shape)
+    vref = table["v(vref)"].reshape(shape)
+    idd = table["idd"].reshape(shape)
+    if not np.allclose(temp, TEMPS[None, :], atol=1e-6):
         raise BenchError(f"{name}: the temperatures do not run 0 to 70 °C in steps of 1")
-    if not np.allclose(table["v(vcode)"].reshape(shape), np.array(codes, dtype=float)[:, None], atol=1e-6):
+    if not np.allclose(code, np.array(codes, dtype=float)[:, None], atol=1e-6):
         raise BenchError(f"{name}: the rows do not hold the codes {codes}")
-    return dict(zip(codes, table["v(vref)"].reshape(shape)))
-
-
-def code_sweep(name, header, netlist, folder, start, temp):
-    analysis = f"dc vstep 0 {law.CODE_MAX} 1"
-    table = run_sweep(name, header, netlist, folder, start, 0, 1, temp, analysis)
-    if table["v(vref)"].size != len(ALL_CODES):
-        raise BenchError(f"{name}: sweep.dat has {table['v(vref)'].size} rows, expected {len(ALL_CODES)}")
-    if not np.allclose(table["v(vtemp)"], temp, atol=1e-6):
-        raise BenchError(f"{name}: the sweep is not at {temp:g} °C")
-    if not np.allclose(table["v(vcode)"], ALL_CODES, atol=1e-6):
-        raise BenchError(f"{name}: the rows do not run through codes 0 to {law.CODE_MAX}")
-    return table["v(vref)"], table["idd"]
+    room = int(np.flatnonzero(np.isclose(TEMPS, law.ROOM))[0])
+    return {
+        c: {"vref": vref[index], "room": float(vref[index, room]), "room_idd": float(idd[index, room])}
+        for index, c in enumerate(codes)
+    }
 
 
 def main():
@@ -225,16 +216,17 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     seed = header_seed(env["SIGNOFF_HEADER"])[1]
     cold, hot = 0, TEMPS.size - 1
-    room = int(np.flatnonzero(np.isclose(TEMPS, law.ROOM))[0])
     if TEMPS[cold] != law.COLD or TEMPS[hot] != law.HOT:
         raise BenchError("the sweep does not run from the cold to the hot end of the trim law")
 
     # coefficients from the mismatch-free die
-    netlist = env["SIGNOFF_NETLIST"]
     nominal_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, seed)
-    nominal_state = settle("powerup", nominal_header, netlist, folder)
-    nominal = temperature_sweep("nominal", nominal_header, netlist, folder, nominal_state, FIT_CODES)
-    grid = np.array([[nominal[c][cold], nominal[c][room], nominal[c][hot]] for c in FIT_CODES])
+    nominal_state = settle("powerup", nominal_header, env["SIGNOFF_NETLIST"], folder)
+    nodeset = node_cards(".nodeset", core_nets(nominal_state))
+    nominal = run_sweep("nominal", nominal_header, env["SIGNOFF_NETLIST"], FIT_CODES, folder, nodeset)
+    grid = np.array(
+        [[nominal[c]["vref"][cold], nominal[c]["room"], nominal[c]["vref"][hot]] for c in FIT_CODES]
+    )
     coefficients = law.fit(
         np.array(FIT_CODES, dtype=float), np.array([law.COLD, law.ROOM, law.HOT]), grid
     )
@@ -244,8 +236,8 @@ def main():
     # a fit that still held mismatch would change with the seed
     other_seed = seed + SECOND_SEED_OFFSET
     other_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, other_seed)
-    other = temperature_sweep("nominal_other_seed", other_header, netlist, folder, nominal_state, (START_CODE,))
-    difference = float(np.max(np.abs(other[START_CODE] - nominal[START_CODE])))
+    other = run_sweep("nominal_other_seed", other_header, env["SIGNOFF_NETLIST"], (START_CODE,), folder, nodeset)
+    difference = float(np.max(np.abs(other[START_CODE]["vref"] - nominal[START_CODE]["vref"])))
     print(f"seed_difference_uv = {difference * 1e6:.4f}")
     if difference > SEED_MATCH:
         raise BenchError(
@@ -253,32 +245,25 @@ def main():
             f"{seed} and {other_seed}: the fit would carry one die's mismatch"
         )
 
-    # the die: every sweep starts from the die settled at its first point, because newton
-    # fails on a jump from 70 to 0 degC across a change of code once mismatch is in
-    header = env["SIGNOFF_HEADER"]
-    die_state = settle("settle_0_0", header, netlist, folder, nominal_state)
-    ends = {}
-    for temp in (law.COLD, law.ROOM, law.HOT):
-        state = die_state if temp == law.COLD else settle(f"settle_0_{temp:g}", header, netlist, folder, die_state, temp=temp)
-        ends[temp] = code_sweep(f"codes_{temp:g}", header, netlist, folder, state, temp)
-    v0, v27, v70 = (ends[temp][0] for temp in (law.COLD, law.ROOM, law.HOT))
+    # the die at every code
+    # newton from the mismatch-free state can fail on the die, so the die settles from it first
+    die_state = settle("settle", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, nominal_state)
+    die = run_sweep("die", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ALL_CODES, folder,
+                    node_cards(".nodeset", core_nets(die_state)))
+    vref = np.array([die[c]["vref"] for c in ALL_CODES])
+    room = np.array([die[c]["room"] for c in ALL_CODES])
 
-    # the procedure on the tester readings at mid code
-    code = law.solve(coefficients, float(v27[law.CODE_MID]), float(v70[law.CODE_MID]))
-    code_state = settle(f"settle_{code}_0", header, netlist, folder, die_state, code=code)
-    trimmed = temperature_sweep("trimmed", header, netlist, folder, code_state, (code,))[code]
-    tc = measure.box_tc_ppm(TEMPS, trimmed)
-    for temp, column in ((law.COLD, cold), (law.ROOM, room), (law.HOT, hot)):
-        gap = abs(trimmed[column] - ends[temp][0][code])
-        if gap > SWEEP_MATCH:
-            raise BenchError(f"code {code} at {temp:g} °C differs by {gap * 1e6:.1f} uV between two sweeps")
+    # tester readings at mid code
+    v27, v70 = float(room[law.CODE_MID]), float(vref[law.CODE_MID, hot])
+    code = law.solve(coefficients, v27, v70)
+    tc = measure.box_tc_ppm(TEMPS, vref[code])
 
     # coverage
-    slopes = measure.endpoint_slopes([law.COLD, law.HOT], np.column_stack([v0, v70]))
+    slopes = measure.endpoint_slopes(TEMPS, vref)
     residual, best, neighbour = measure.residual_lsb(slopes)
 
     def slope_ppm(c):
-        return measure.slope_ppm(law.COLD, v0[c], law.HOT, v70[c], v27[c])
+        return measure.slope_ppm(law.COLD, vref[c, cold], law.HOT, vref[c, hot], room[c])
 
     figures = {
         "tc_ppm": tc,
@@ -286,13 +271,13 @@ def main():
         "code": code,
         "best_code": best,
         "neighbour_code": neighbour,
-        "vref_pre_mv": v27[law.CODE_MID] * 1e3,
-        "vref_post_mv": v27[code] * 1e3,
+        "vref_pre_mv": v27 * 1e3,
+        "vref_post_mv": room[code] * 1e3,
         "slope16_ppm": slope_ppm(law.CODE_MID),
         "slope0_ppm": slope_ppm(law.CODE_MIN),
         "slope31_ppm": slope_ppm(law.CODE_MAX),
         "best_slope_ppm": slope_ppm(best),
-        "idd_na": ends[law.ROOM][1][law.CODE_MID] * 1e9,
+        "idd_na": die[law.CODE_MID]["room_idd"] * 1e9,
         "fit_gain_uv_per_c": coefficients.gain * 1e6,
         "fit_u": coefficients.u,
     }

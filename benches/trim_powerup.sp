@@ -1,5 +1,5 @@
 * trim power-up: the die settled at the first point of a trim sweep, from a 50 us supply ramp
-* or from the state of a near die or temperature
+* or from the state of a near die
 * a template: benches/trim_bench.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {netlist}

@@ -88,6 +88,25 @@ begins at code 0 from the settled state of the same die at that point (a 1 ms tr
 the mismatch-free state for a die with mismatch), and a run whose log shows any gmin or
 source stepping fails.
 
+Trim sweep of a die with mismatch across changes of code (open)
+----------------------------------------------------------------
+
+The die sweep runs temperature inside and code outside, so each new code begins with a jump
+from 70 to 0 C. At the three corners it runs clean, but in the whole sign-off run 29 of the
+30 mismatch samples at tt needed gmin stepping in it (in 21 of them dynamic stepping failed
+and true gmin or source stepping followed), and the bench rejected them. A clean single-code
+sweep of sample 1 agreed with its stepped sweep to 2.6 uV where only dynamic gmin stepping
+had run, so only the later stages of stepping leave the sweep off its solution.
+
+A second bench measured the die by sweeps that never cross such a jump: all codes at 0, 27
+and 70 C, each temperature from the die settled there by a 1 ms transient, and the
+procedure's code over 0 to 70 C from the die settled at that code. Sample 9 ran clean with
+it outside the sign-off (tc 10.9 ppm/C, residual 0.43 LSB), but in the next whole run the
+code sweeps at 27 C fell into the zero-current state at codes 3 to 7 in 9 samples, four
+settling transients ended at 25 to 52 nA, and the tt corner itself failed. That bench was
+withdrawn and the first one kept. The two mismatch rows stay pending until the die sweep is
+made robust.
+
 Trim sweeps with the start-up branch at ff_hot
 ----------------------------------------------
 

@@ -73,9 +73,9 @@ Trim procedure
 
 The tester measures VREF at 27 and 70 °C at code 16 and runs
 
-    trenva-trim solve --v27 0.7120 --v70 0.7092 --coefficients coefficients.json
+    trenva-trim solve --v27 V27 --v70 V70 --coefficients coefficients.json
 
-which prints the code. The coefficients of a corner (g·η, u and the offset between the
+with the two readings in volts, which prints the code. The coefficients of a corner (g·η, u and the offset between the
 27 to 70 °C slope and the 0 to 70 °C slope) are fitted to a code sweep of the circuit
 without mismatch by `trenva-trim fit`, as the trim bench does at every corner. A missing,
 non-numeric or out-of-range voltage, or coefficients that do not fit the law, end with a
