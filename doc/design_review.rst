@@ -26,8 +26,8 @@ Serious findings
        procedure still measures at code 16.
      - Trim bench at every corner, slopes at codes 16, 0 and 31 (ppm/°C): tt −84.0, +249.7,
        −289.3; ss_cold −60.1, +267.9, −262.2; ff_hot −106.6, +234.0, −316.2. Best codes 11,
-       12 and 10 (`signoff sim ... trim --samples 0`). The mismatch samples print the same
-       figures in the whole sign-off run (FIG_R1_SAMPLES).
+       12 and 10 (`signoff sim ... trim --samples 0`). The mismatch samples give no figure
+       yet, because their die sweeps are rejected (design failures, open entry).
    * - R2, serious
      - A residual in the mean of both neighbouring steps reads above 0.5 on a die at its
        best code, because steps shrink with code.
@@ -35,20 +35,24 @@ Serious findings
        slope, or towards zero where the slope keeps its sign.
      - pytest `test_residual_around_carry` (zero at 0.49 and 0.51 of a step at codes 14, 15
        and 16, across the 15/16 carry) and `test_mean_step_would_overstate_residual` (the
-       mean-step figure exceeds 0.5 where the defined one does not). Residual at the
-       corners: tt 0.005, ss_cold 0.301, ff_hot 0.106 LSB.
+       mean-step figure exceeds 0.5 where the defined one does not), both passing. Residual
+       at the corners from the trim bench: tt 0.005, ss_cold 0.301, ff_hot 0.106 LSB.
    * - R3, serious
      - ctl and nb are both near 1 GOhm and the Miller zero gm/Cc sits near crossover with a
        tail of one I_P, which leaves 33 to 42°.
      - OTA tail of four I_P, a 2.45 pF MIM from ctl to nb in series with a nulling stack of
        six MR1 units on the gate line gn.
-     - Loop bench, worst of codes 0, 16 and 31 with 10 pF: FIG_R3.
+     - Loop bench, worst of codes 0, 16 and 31 with 10 pF: tt 98.4°, ss_cold 95.1°,
+       ff_hot 99.1°, the worst at code 31 at every corner (whole sign-off run).
    * - R4, serious
      - After release the 10 pF charges with I_eq(VREF), and an inverter sensor releasing at
        0.45 V takes 4.4 to 8.9 ms.
      - The sensor is a stack of MR1 units on the unloaded copy vrc of the M7 branch, over a
        guard on the tail line; the injector is clamped.
-     - Startup bench at every corner at 0 and 70 °C, release voltage printed: FIG_R4.
+     - Startup bench at every corner at 0 and 70 °C, release voltage printed: settling 2206 and
+       2043 us at tt, 906 and 3027 us at ss_cold, 1836 and 1701 us at ff_hot (0 and 70 °C);
+       release at 364, 286, 974, 189, 673 and 557 mV in the same order (whole sign-off run).
+       At ss_cold and 0 °C vref overshoots to the release point before it settles.
    * - R5, serious
      - A command bench running inside a mismatch sample would fit the law to the die itself.
      - The coefficient runs use a copy of the header followed by `.param MC_MM_SWITCH=0`.
@@ -82,7 +86,8 @@ Minor findings
    * - m2
      - I_P rises at low codes, so the supply current is highest at code 0.
      - The supply bench measures the current at code 0.
-     - Supply bench at tt: FIG_M2.
+     - Supply bench, code 0: 220.4 nA at tt against 161.5 nA at
+       code 16 (whole sign-off run).
    * - m3
      - MR1 is in moderate inversion, so the closed form for I_P reads high.
      - MR1 is sized from simulation: eight 0.5/15 um units in series (L/W 240).
@@ -104,7 +109,8 @@ Minor findings
    * - m7
      - CI time on two cores.
      - Both mismatch rows read the same 30 trim runs; the sweeps start from one settled state.
-     - Whole sign-off run on two cores: FIG_M7.
+     - Whole sign-off run in a fresh clone on two cores: 2077 s for the
+       spec group, of which the 33 trim runs take most. The 30-minute aim is missed.
    * - m8
      - The pair source s1 binds its 150 mV floor at 0 °C and code 31.
      - M3 is 175 units of 1.5/6 um against M4 of three 0.5/15 um units (K3/K4 about 440).

@@ -21,8 +21,8 @@ With a 0.8 pF Miller capacitor and an OTA tail of one I_P, the loop gain flatten
 above 10 kHz and crossed it again near 100 kHz with the phase past -200 degrees. The right
 half-plane zero of the Miller path is set by the OTA transconductance, which was below that of
 MS. The OTA tail is now four I_P, the Miller capacitor is 2.45 pF (35 um square), and the
-nulling stack is six MR1 units (about 10 MOhm at typical). The loop bench gives 83 to 103
-degrees over the three corners and codes 0, 16 and 31.
+nulling stack is six MR1 units (about 10 MOhm at typical). The loop bench of the whole
+sign-off run gives 95 to 113 degrees over the three corners and codes 0, 16 and 31.
 
 Nulling device cut off with its gate on vref
 --------------------------------------------
@@ -61,7 +61,8 @@ transient from zero with the supply applied (`optran 0 0 0 1u 6m 0`, no Newton, 
 source stepping first). With the old node guesses kept, that transient began from them and
 ended at vref 1.31 V and 17 uA at ss_cold; without them it ends at 0.7312 V (code 16) and
 0.6895 V (code 31), the values of the trim sweep. Every AC bench still rejects a solution
-whose OTA inputs differ by more than 20 mV or whose supply current is below 60 nA.
+whose OTA inputs differ by more than 20 mV or whose supply current is below 60 nA. The
+sign-off notes for both benches that their operating point came from the transient.
 
 Trim sweep at the default tolerance
 -----------------------------------
@@ -150,5 +151,5 @@ could then release into the zero-current state. A guard of two tail units on g4 
 under the sensor stack, so the sensor pulls sense down only while the tail line, and so the
 core, carries current. Without a limit the injector also lifted ctl well above its
 regulated level while the core was still slow; a clamp of two diode-connected nfets holds
-sense near two gate voltages. The startup bench gives 1.6 to 3.2 ms at the three corners at
-0 and 70 C.
+sense near two gate voltages. The startup bench of the whole sign-off run gives 0.9 to
+3.0 ms at the three corners at 0 and 70 C.

@@ -63,7 +63,28 @@ The SPICE port order of `trenva` is `vdd vss vref trim0 trim1 trim2 trim3 trim4`
 Results
 -------
 
-RESULTS_TABLE
+Figures from the whole sign-off run that `.ci/run` makes (`signoff run signoff/trenva.toml`),
+all on the schematic with the SKY130 models, 10 pF on vref and the trim pins driven through
+10 kOhm. The corners are tt (1.8 V, 27 °C), ss_cold (1.5 V, 0 °C) and ff_hot (1.95 V, 70 °C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 712.0 mV | 731.2 mV | 690.4 mV | supply |
+| Supply current, code 0 | at most 250 nA at tt | 220.4 nA | 174.9 nA | 269.9 nA | supply |
+| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C | 6.56 | 9.96 | 5.63 | trim |
+| Procedure code, best code | | 11, 11 | 12, 12 | 10, 10 | trim |
+| VREF before and after trim | | 712.0, 732.5 mV | 730.0, 746.0 mV | 693.5, 718.6 mV | trim |
+| Residual at the best code | at most 0.5 LSB | 0.005 | 0.301 | 0.106 | trim |
+| Trimmed TC and residual, 30 mismatch samples | 150 ppm/°C, 0.5 LSB | not measured (pending) | | | trim |
+| Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.032 | 0.030 | 0.037 | line |
+| PSRR at 100 Hz | at least 30 dB | 60.5 dB | 63.2 dB | 59.3 dB | psrr |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 2206 / 2043 | 906 / 3027 | 1836 / 1701 | startup |
+| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 98.4° | 95.1° | 99.1° | loop |
+| Model against transistors | at most 1 mV | not built (pending) | | | |
+
+The supply current at ss_cold and ff_hot is printed for information; the specification bounds
+it at tt only. The trim bench's VREF before and after trim is the die at 27 °C at code 16 and
+at the procedure's code, at the 27 °C point of its temperature sweep.
 
 Pending rows, with their reasons and best figures, are listed in signoff/pending, which CI
 prints at the end of every run.
