@@ -86,8 +86,10 @@ The supply current at ss_cold and ff_hot is printed for information; the specifi
 it at tt only. The trim bench's VREF before and after trim is the die at 27 °C at code 16 and
 at the procedure's code, at the 27 °C point of its temperature sweep.
 
-Pending rows, with their reasons and best figures, are listed in signoff/pending, which CI
-prints at the end of every run.
+The last line of that run is `SIGNOFF OPEN trenva (not signed off)`: 9 of the 12 rows are met,
+and the three that are not (the two mismatch rows and the model row) stand in signoff/pending
+with the parts not built yet, each with its reason and best figure. CI prints the list at
+the end of every run.
 
 Trim procedure
 --------------
