@@ -11,14 +11,7 @@ Cload vref 0 10p
 Vprobe ctlo ctl dc 0 ac 0
 Iprobe 0 ctl dc 0 ac 0
 
-* wire loads that trenva puts between the blocks
-Cw_pg pg 0 60f
-Cw_ctl ctl 0 20f
-Cw_na na 0 20f
-Cw_nb nb 0 20f
-Cw_vrc vrc 0 30f
-Cw_vref vref 0 40f
-Cw_gn gn 0 20f
+Xwires 0 pg ctl na nb vrc vref gn wires
 
 * trim pins through a source resistance
 Ecode0 code0 0 vdd 0 0

@@ -3,14 +3,7 @@
 
 * m1 diode, m2 eight units against it: ln(K2/K1) = ln 8
 XM1 na na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_0 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_1 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_2 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_3 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_4 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_5 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_6 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM2_7 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM2 nb na nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * mr1: eight 0.5/15 units in series (L/W 240), sized for I_P near 9 nA at typical
 XR1_0 nr vrc r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -29,9 +22,4 @@ XMP2 nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 p
 * level shift: ms sinks the diode mpd, whose gate is the line pg
 XMPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMS pg ctl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* estimated wire loads
-Cw_na na vss 15f
-Cw_nb nb vss 15f
-Cw_nr nr vss 5f
 .ends bmult

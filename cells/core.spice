@@ -7,10 +7,4 @@
 Xbmult vdd vss pg ctl na nb vrc bmult
 Xbias vdd vss pg g4 g6 s1 s2 vref vrc vc bias
 Xtrim vdd vss g6 s1 vref s2 trim0 trim1 trim2 trim3 trim4 trim
-
-* estimated wire loads of the inner nets
-Cw_g4 g4 vss 20f
-Cw_g6 g6 vss 30f
-Cw_s1 s1 vss 40f
-Cw_s2 s2 vss 40f
 .ends core

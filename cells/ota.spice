@@ -3,29 +3,12 @@
 
 * tail of four I_P: the ota gm must exceed the gm of ms so that the
 * zero of the miller path stays above the crossover
-XMT_0 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMT_1 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMT_2 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMT_3 cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMT cs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 m=4 mult=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pmos pair of eight 5/1 units a side, well at the common source: at ss_cold and 1.5 V
 * the pair needs 0.95 V of source-gate voltage as 4/3 devices, which left the tail 33 mV
-XMA_0 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_1 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_2 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_3 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_4 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_5 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_6 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMA_7 d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_0 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_1 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_2 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_3 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_4 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_5 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_6 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB_7 ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMA d8 na cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMB ctl nb cs cs sky130_fd_pr__pfet_01v8 w=5 l=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nmos mirror, na on the diode side
 XM8 d8 d8 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58

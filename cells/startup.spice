@@ -1,65 +1,68 @@
-* startup.spice, typed out by cells/generate.py: edit the script, not this file
+* start-up: injector into ctl until a copy of mr1 on vrc conducts over a guard on the tail line
 .subckt startup vdd vss ctl vrc g4
-* pull-up with its gates on vss, so that it needs no bias
-XPU0 vdd vss u1 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU1 u1 vss u2 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU2 u2 vss u3 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU3 u3 vss u4 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU4 u4 vss u5 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU5 u5 vss u6 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU6 u6 vss u7 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU7 u7 vss u8 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU8 u8 vss u9 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU9 u9 vss u10 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU10 u10 vss u11 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU11 u11 vss u12 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU12 u12 vss u13 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU13 u13 vss u14 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU14 u14 vss u15 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU15 u15 vss u16 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU16 u16 vss u17 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU17 u17 vss u18 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU18 u18 vss u19 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU19 u19 vss u20 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU20 u20 vss u21 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU21 u21 vss u22 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU22 u22 vss u23 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU23 u23 vss u24 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU24 u24 vss u25 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU25 u25 vss u26 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU26 u26 vss u27 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU27 u27 vss u28 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU28 u28 vss u29 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU29 u29 vss u30 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU30 u30 vss u31 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU31 u31 vss u32 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU32 u32 vss u33 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU33 u33 vss u34 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU34 u34 vss u35 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU35 u35 vss u36 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU36 u36 vss u37 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU37 u37 vss u38 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU38 u38 vss u39 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU39 u39 vss sense vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20.0 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-* sensor: mr1 copy on the mr1 gate line, over a guard on the tail line g4;
-* the guard keeps sense high while vrc holds charge but the core carries no current
-XSN0 sense vrc r1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN1 r1 vrc r2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN2 r2 vrc r3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN3 r3 vrc r4 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN4 r4 vrc r5 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN5 r5 vrc r6 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN6 r6 vrc r7 vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN7 r7 vrc guard vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSG0 guard g4 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSG1 guard g4 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=15.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up of forty 0.75/20 units with gates on vss: about 20 nA at tt, 8 nA at ss_cold and
+* 30 nA at ff_hot, with no bias needed. The 0.42 to 0.55 um bin fails at ss.
+XPU0 vdd vss u1 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU1 u1 vss u2 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU2 u2 vss u3 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU3 u3 vss u4 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU4 u4 vss u5 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU5 u5 vss u6 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU6 u6 vss u7 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU7 u7 vss u8 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU8 u8 vss u9 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU9 u9 vss u10 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU10 u10 vss u11 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU11 u11 vss u12 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU12 u12 vss u13 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU13 u13 vss u14 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU14 u14 vss u15 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU15 u15 vss u16 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU16 u16 vss u17 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU17 u17 vss u18 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU18 u18 vss u19 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU19 u19 vss u20 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU20 u20 vss u21 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU21 u21 vss u22 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU22 u22 vss u23 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU23 u23 vss u24 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU24 u24 vss u25 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU25 u25 vss u26 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU26 u26 vss u27 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU27 u27 vss u28 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU28 u28 vss u29 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU29 u29 vss u30 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU30 u30 vss u31 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU31 u31 vss u32 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU32 u32 vss u33 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU33 u33 vss u34 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU34 u34 vss u35 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU35 u35 vss u36 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU36 u36 vss u37 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU37 u37 vss u38 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU38 u38 vss u39 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU39 u39 vss sense vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-* clamp of two diodes holds sense near two gate voltages, so that the injector
-* cannot lift ctl far above its regulated level while the core is still slow
-XCL0 sense sense cl vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCL1 cl cl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* sensor: eight 2/15 units on the mr1 gate line, over a guard on the tail line. The guard
+* keeps sense high while vrc holds charge but the core carries no current.
+XSN0 sense vrc r1 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 r1 vrc r2 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2 r2 vrc r3 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN3 r3 vrc r4 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN4 r4 vrc r5 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN5 r5 vrc r6 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN6 r6 vrc r7 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN7 r7 vrc guard vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSG guard g4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* injector
-XINJ sense sense ctl vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp: two diodes hold sense near two gate voltages, so that the injector cannot lift ctl
+* far above its regulated level while the core is still slow
+XCL0 sense sense cl vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCL1 cl cl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* injector: two 1/15 devices in series bound the charge that the pull-up stack dumps into
+* ctl. A 1/1 device let ctl jump to 0.85 V at ss_cold and 0 C, and vref rose to 1.10 V.
+XINJ0 sense sense j1 vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINJ1 j1 sense ctl vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends startup

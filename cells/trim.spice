@@ -1,115 +1,66 @@
-* trim.spice, typed out by cells/generate.py: edit the script, not this file
+* trim: binary groups of m6 and m7 segments, switched at their gates from the code pins
 .subckt trim vdd vss g6 s1 vref s2 trim0 trim1 trim2 trim3 trim4
 
-* bit 0: 1 unit segments on each of m6 and m7
+* segments are pair units. The switches pass the diode gate to an on segment and ground an
+* off one, so no switch carries the core current; an off segment leaks 1e-5 of its on current.
+
+* bit 0
 XIN0 off0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP0 off0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 off0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJN0 on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJP0 on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6_0 gs6_0 on0 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD6_0 gs6_0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS7_0 gs7_0 on0 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD7_0 gs7_0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM6_0_0 g6 gs6_0 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_0_0 vref gs7_0 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XJP0 on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6_0 gs6_0 on0 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD6_0 gs6_0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS7_0 gs7_0 on0 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD7_0 gs7_0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6_0 g6 gs6_0 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM7_0 vref gs7_0 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bit 1: 2 unit segments on each of m6 and m7
+* bit 1
 XIN1 off1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP1 off1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP1 off1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJN1 on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJP1 on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6_1 gs6_1 on1 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD6_1 gs6_1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS7_1 gs7_1 on1 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD7_1 gs7_1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM6_1_0 g6 gs6_1 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_1_1 g6 gs6_1 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_1_0 vref gs7_1 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_1_1 vref gs7_1 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XJP1 on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6_1 gs6_1 on1 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD6_1 gs6_1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS7_1 gs7_1 on1 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD7_1 gs7_1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6_1 g6 gs6_1 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM7_1 vref gs7_1 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bit 2: 4 unit segments on each of m6 and m7
+* bit 2
 XIN2 off2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP2 off2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP2 off2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJN2 on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJP2 on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6_2 gs6_2 on2 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD6_2 gs6_2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS7_2 gs7_2 on2 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD7_2 gs7_2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM6_2_0 g6 gs6_2 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_2_1 g6 gs6_2 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_2_2 g6 gs6_2 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_2_3 g6 gs6_2 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_2_0 vref gs7_2 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_2_1 vref gs7_2 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_2_2 vref gs7_2 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_2_3 vref gs7_2 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XJP2 on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6_2 gs6_2 on2 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD6_2 gs6_2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS7_2 gs7_2 on2 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD7_2 gs7_2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6_2 g6 gs6_2 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=4 mult=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM7_2 vref gs7_2 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=4 mult=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bit 3: 8 unit segments on each of m6 and m7
+* bit 3
 XIN3 off3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP3 off3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP3 off3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJN3 on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJP3 on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6_3 gs6_3 on3 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD6_3 gs6_3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS7_3 gs7_3 on3 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD7_3 gs7_3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM6_3_0 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_1 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_2 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_3 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_4 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_5 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_6 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_3_7 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_0 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_1 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_2 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_3 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_4 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_5 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_6 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_3_7 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XJP3 on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6_3 gs6_3 on3 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD6_3 gs6_3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS7_3 gs7_3 on3 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD7_3 gs7_3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6_3 g6 gs6_3 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM7_3 vref gs7_3 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bit 4: 16 unit segments on each of m6 and m7
+* bit 4, the msb
 XIN4 off4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP4 off4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP4 off4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJN4 on4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XJP4 on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6_4 gs6_4 on4 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD6_4 gs6_4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS7_4 gs7_4 on4 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD7_4 gs7_4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM6_4_0 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_1 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_2 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_3 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_4 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_5 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_6 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_7 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_8 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_9 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_10 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_11 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_12 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_13 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_14 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM6_4_15 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_0 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_1 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_2 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_3 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_4 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_5 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_6 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_7 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_8 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_9 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_10 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_11 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_12 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_13 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_14 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM7_4_15 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XJP4 on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6_4 gs6_4 on4 g6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD6_4 gs6_4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS7_4 gs7_4 on4 vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD7_4 gs7_4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6_4 g6 gs6_4 s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=16 mult=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM7_4 vref gs7_4 s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=16 mult=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends trim
