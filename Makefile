@@ -1,8 +1,9 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup cells pytest signoff test typical clean
+.PHONY: setup gds pytest signoff test typical clean
 
 setup: $(VENV)/.installed
 
@@ -12,21 +13,31 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-cells:
-	python3 cells/generate.py
+# the drawn core; the GDS stays in build/ and is never committed
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py cells/core.spice cells/bmult.spice cells/bias.spice cells/trim.spice
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py --out $@
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cells
-	signoff run signoff/trenva.toml; status=$$?; \
+signoff: setup gds
+	status=0; \
+	for config in signoff/trenva.toml signoff/core.toml; do \
+		signoff run $$config || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 
-typical: setup cells
+# the typical die alone, without the mismatch samples of the trim bench
+typical: setup gds
+	@echo "supply bench at tt: VREF at code 16 and supply current at code 0"
 	signoff sim signoff/trenva.toml supply --corner tt
-	signoff sim signoff/trenva.toml trim --corner tt
+	@echo "trim bench at tt, no mismatch samples: the procedure's code and the trimmed TC"
+	signoff sim signoff/trenva.toml trim --corner tt --samples 0 --out build/signoff/typical_trim
 
 clean:
 	rm -rf build
