@@ -34,6 +34,15 @@ let drive = v(xdut.xstartup.sense) - v(xdut.ctl)
 meas tran trelease when drive=0.1 fall=last
 meas tran vrelease find v(vref) at=trelease
 let release_mv = vrelease*1000
-print settle_us release_mv idd_na
+
+* peak vref, and injector releases as falls of the drive through 0.1 V
+meas tran vpeak max v(vref)
+let peak_vref_mv = vpeak*1000
+let injecting = drive gt 0.1
+let points = length(injecting)
+let before = injecting[0,points-2]
+let after = injecting[1,points-1]
+let releases = floor(mean(before*(1 - after))*(points - 1) + 0.5)
+print settle_us release_mv idd_na peak_vref_mv releases
 .endc
 .end

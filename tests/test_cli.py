@@ -48,9 +48,80 @@ def test_solve_json():
     slope = (0.70155 - 0.70312) / 43 + 5.4e-6
     residual = slope - 275e-6 * math.log(2.3 / 2.6)
     assert report["code"] == 13
+    assert report["neighbour"] == 14
+    assert report["accepted"] is True
+    assert report["residual_lsb"] == pytest.approx(residual / (275e-6 * math.log(2.4 / 2.3)), rel=1e-9)
     assert report["slope_ppm"] == pytest.approx(slope / 0.70312 * 1e6, rel=1e-9)
     assert report["residual_ppm"] == pytest.approx(residual / 0.70312 * 1e6, rel=1e-9)
     assert report["slope_ppm"] < 0 < report["residual_ppm"]
+
+
+# readings of dies at the ends of the trim range, with the coefficients of coeffs_tt.json:
+# the steps are 9.7 ppm/°C from code 31 to 30 and 37.4 ppm/°C from code 0 to 1 at 0.7 V
+@pytest.mark.parametrize(
+    "v27, v70, code",
+    [
+        ("0.7", "0.7052969", "31"),
+        ("0.7", "0.6879166", "0"),
+    ],
+)
+def test_solve_accepts_just_inside_the_range(v27, v70, code):
+    result = run("solve", "--v27", v27, "--v70", v70, "--coefficients", COEFFICIENTS)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"{code}\n"
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize(
+    "v27, v70, code, reason",
+    [
+        (
+            "0.7",
+            "0.7053027",
+            "31",
+            "code 31 leaves +4.9 ppm/°C, 0.51 LSB of the 9.7 ppm/°C step to code 30",
+        ),
+        (
+            "0.70",
+            "0.75",
+            "31",
+            "code 31 leaves +1489.9 ppm/°C, 153.59 LSB of the 9.7 ppm/°C step to code 30",
+        ),
+        (
+            "0.7",
+            "0.6878941",
+            "0",
+            "code 0 leaves -19.1 ppm/°C, 0.51 LSB of the 37.4 ppm/°C step to code 1",
+        ),
+        (
+            "0.75",
+            "0.70",
+            "0",
+            "code 0 leaves -1192.8 ppm/°C, 34.13 LSB of the 34.9 ppm/°C step to code 1",
+        ),
+    ],
+)
+def test_solve_rejects_die_outside_the_range(v27, v70, code, reason):
+    result = run("solve", "--v27", v27, "--v70", v70, "--coefficients", COEFFICIENTS)
+    assert result.returncode == 3
+    assert result.stdout == f"{code}\n"
+    assert result.stderr == (
+        f"trenva-trim: reject: {reason} (at most 0.5), so the die lies outside the trim range\n"
+    )
+
+
+def test_solve_json_reports_reject():
+    result = run(
+        "solve", "--v27", "0.70", "--v70", "0.75", "--coefficients", COEFFICIENTS, "--json"
+    )
+    assert result.returncode == 3
+    report = json.loads(result.stdout)
+    assert report["code"] == 31
+    assert report["neighbour"] == 30
+    assert report["accepted"] is False
+    assert report["residual_ppm"] == pytest.approx(1489.907, abs=1e-3)
+    assert report["residual_lsb"] == pytest.approx(153.588, abs=1e-3)
+    assert result.stderr.startswith("trenva-trim: reject: code 31 ")
 
 
 @pytest.mark.parametrize(

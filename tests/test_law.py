@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from trenva_trim.law import Coefficients, TrimError, fit, predict, solve
+from trenva_trim.law import Coefficients, TrimError, assess, fit, neighbour, predict, solve
 
 GAIN = 275e-6
 U = 0.1
@@ -129,6 +129,67 @@ def test_solve_sign_of_slope_matters():
 def test_solve_clips_to_code_range():
     assert solve(NOMINAL, 0.7, 0.75) == 31
     assert solve(NOMINAL, 0.75, 0.7) == 0
+
+
+# reject
+
+def step(code, other):
+    return abs(predict(NOMINAL, 0.0, code) - predict(NOMINAL, 0.0, other))
+
+
+def test_neighbour_across_zero():
+    # the zero lies between codes 13 and 14 for this slope
+    s16 = GAIN * math.log(2.35 / 2.6)
+    assert neighbour(NOMINAL, s16, 13) == 14
+    assert neighbour(NOMINAL, s16, 14) == 13
+
+
+def test_neighbour_towards_zero_without_a_crossing():
+    assert predict(NOMINAL, 100e-6, 20) > 0 and predict(NOMINAL, 100e-6, 21) > 0
+    assert neighbour(NOMINAL, 100e-6, 20) == 21
+    assert predict(NOMINAL, -200e-6, 5) < 0 and predict(NOMINAL, -200e-6, 4) < 0
+    assert neighbour(NOMINAL, -200e-6, 5) == 4
+
+
+def test_neighbour_at_the_ends():
+    assert neighbour(NOMINAL, 1e-3, 31) == 30
+    assert neighbour(NOMINAL, -1e-3, 0) == 1
+
+
+@pytest.mark.parametrize(
+    "code, other, fraction, accepted",
+    [
+        (31, 30, 0.49, True),
+        (31, 30, 0.51, False),
+        (0, 1, -0.49, True),
+        (0, 1, -0.51, False),
+    ],
+)
+def test_assess_at_the_ends(code, other, fraction, accepted):
+    residual = fraction * step(code, other)
+    s16 = residual + GAIN * math.log((1 + code * U) / (1 + 16 * U))
+    verdict = assess(NOMINAL, *readings(NOMINAL, s16))
+    assert verdict.code == code
+    assert verdict.neighbour == other
+    assert verdict.step == pytest.approx(step(code, other), rel=1e-9)
+    assert verdict.residual == pytest.approx(residual, rel=1e-6)
+    assert verdict.residual_lsb == pytest.approx(abs(fraction), rel=1e-6)
+    assert verdict.accepted is accepted
+
+
+def test_assess_accepts_every_die_inside_the_range():
+    low = predict(NOMINAL, 0.0, 0) - predict(NOMINAL, 0.0, 16)
+    high = predict(NOMINAL, 0.0, 31) - predict(NOMINAL, 0.0, 16)
+    for s16 in np.linspace(-high, -low, 401):
+        v27, v70 = readings(NOMINAL, s16)
+        verdict = assess(NOMINAL, v27, v70)
+        assert verdict.code == solve(NOMINAL, v27, v70)
+        assert verdict.accepted, s16
+
+
+def test_assess_rejects_the_clipped_codes():
+    assert assess(NOMINAL, 0.7, 0.75).accepted is False
+    assert assess(NOMINAL, 0.75, 0.7).accepted is False
 
 
 @pytest.mark.parametrize(

@@ -5,12 +5,13 @@ from dataclasses import replace
 
 import numpy as np
 
-from .law import Coefficients, TrimError, fit, predict, solve, tester_slope
+from .law import REJECT_LSB, Coefficients, TrimError, assess, fit
 from .waveform import WaveformError, read_table
 
 PROGRAM = "trenva-trim"
 COMMANDS = ("solve", "fit")
 USAGE_ERROR = 2
+REJECT = 3
 
 
 class InputError(Exception):
@@ -55,19 +56,29 @@ def _load_coefficients(path):
 
 def _solve(arguments):
     coefficients = _load_coefficients(arguments.coefficients)
-    code = solve(coefficients, arguments.v27, arguments.v70)
-    if not arguments.json:
-        print(code)
-        return
+    verdict = assess(coefficients, arguments.v27, arguments.v70)
+    if arguments.json:
+        report = {
+            "code": verdict.code,
+            "slope_ppm": verdict.slope / arguments.v27 * 1e6,
+            "residual_ppm": verdict.residual / arguments.v27 * 1e6,
+            "residual_lsb": verdict.residual_lsb,
+            "neighbour": verdict.neighbour,
+            "accepted": verdict.accepted,
+        }
+        print(json.dumps(report))
+    else:
+        print(verdict.code)
+    if verdict.accepted:
+        return 0
 
-    slope = tester_slope(coefficients, arguments.v27, arguments.v70)
-    residual = predict(coefficients, slope, code)
-    report = {
-        "code": code,
-        "slope_ppm": slope / arguments.v27 * 1e6,
-        "residual_ppm": residual / arguments.v27 * 1e6,
-    }
-    print(json.dumps(report))
+    print(
+        f"{PROGRAM}: reject: code {verdict.code} leaves {verdict.residual / arguments.v27 * 1e6:+.1f} ppm/°C, "
+        f"{verdict.residual_lsb:.2f} LSB of the {verdict.step / arguments.v27 * 1e6:.1f} ppm/°C step "
+        f"to code {verdict.neighbour} (at most {REJECT_LSB:g}), so the die lies outside the trim range",
+        file=sys.stderr,
+    )
+    return REJECT
 
 
 def _grid(table, path):
@@ -113,9 +124,8 @@ def main(argv=None):
 
     try:
         if arguments.command == "solve":
-            _solve(arguments)
-        else:
-            _fit(arguments)
+            return _solve(arguments)
+        _fit(arguments)
     except (InputError, TrimError, WaveformError) as error:
         print(f"{PROGRAM}: error: {error}", file=sys.stderr)
         return USAGE_ERROR

@@ -16,6 +16,8 @@ COLD = 0.0
 VREF_MIN = 0.3
 VREF_MAX = 1.2
 
+REJECT_LSB = 0.5
+
 
 class TrimError(ValueError):
     pass
@@ -186,3 +188,38 @@ def solve(coefficients, v27, v70):
         sorted(candidates),
         key=lambda code: abs(predict(coefficients, s16, code)),
     )
+
+
+@dataclass(frozen=True)
+class Verdict:
+    code: int
+    neighbour: int
+    slope: float
+    residual: float
+    step: float
+
+    @property
+    def residual_lsb(self):
+        return abs(self.residual) / self.step
+
+    @property
+    def accepted(self):
+        return self.residual_lsb <= REJECT_LSB
+
+
+def neighbour(coefficients, s16, code):
+    # the slope falls with code, so the next code up lies towards zero (and across it where
+    # the sign changes) for a positive slope; at either end the only neighbour sets the step
+    toward = code + 1 if predict(coefficients, s16, code) > 0 else code - 1
+    if not CODE_MIN <= toward <= CODE_MAX:
+        toward = 2 * code - toward
+    return toward
+
+
+def assess(coefficients, v27, v70):
+    s16 = tester_slope(coefficients, v27, v70)
+    code = solve(coefficients, v27, v70)
+    other = neighbour(coefficients, s16, code)
+    residual = predict(coefficients, s16, code)
+    step = abs(residual - predict(coefficients, s16, other))
+    return Verdict(code=code, neighbour=other, slope=s16, residual=residual, step=step)
