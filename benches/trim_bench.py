@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -13,29 +14,47 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from trenva_trim import law, measure  # noqa: E402
-from trenva_trim.waveform import WaveformError, read_table  # noqa: E402
+from trenva_trim.waveform import WaveformError, read_raw  # noqa: E402
 
 FIT_CODES = tuple(range(0, 31, 3))   # 11 codes from 0 to 30
 ALL_CODES = tuple(range(law.CODE_MAX + 1))
-TEMPS = np.arange(0, 71, 1.0)     # the sweep of trim_sweep.sp
+# reflected gray order from the mid code down to code 0: one pin moves at each change
+WALK_CODES = tuple(index ^ (index >> 1) for index in reversed(ALL_CODES))
 SECOND_SEED_OFFSET = 7919
 MIN_IDD = 60e-9                   # the start-up pull-up and leakage alone stay below this
 MAX_IDD = 1e-6                    # the regulated core draws under 300 nA at every corner
 MAX_OFFSET = 0.02                 # OTA inputs further apart than this: loop not regulating
 SEED_MATCH = 1e-6                 # V: two mismatch-free runs must agree to this
-START_CODE = 0                    # first code of every sweep, and the code of the power-up
+CHECK_LIMIT = 10e-6               # V: dc points against the settled transient
+SETTLE_DRIFT = 2e-6               # V: largest drift of vref over the last fifth of a check hold
+
+# the injector lets go by 1.7 ms at every corner at 27 degC
+POWERUP_END = 2.5e-3
+POWERUP_KEEP = 2.49e-3
+SETTLE_HOLD = 2e-3                # vref still charges on its 10 pF after the power-up
+RELAX_HOLD = 1e-3                 # the die from the mismatch-free state at the same code
+WALK_HOLD = 200e-6                # within 3 mV of the new code, close enough for newton
+CHECK_HOLD = 3e-3                 # the loop settles with a time constant of 120 to 150 us at tt
+CHECK_STEP = 50e-6
+EDGE = 1e-6
+
 # after gmin or source stepping a sweep goes on about 1 mV off the solution that a transient
 # settles to, so any stepping voids the run
-FATAL_SIGNS = ("no convergence", "singular matrix", "stepping", "timestep too small")
-DRIVEN_NETS = {"vdd", "vstep", "vcode", "vtemp"} | {f"code{bit}" for bit in range(5)} | {f"trim{bit}" for bit in range(5)}
+FATAL_SIGNS = (
+    "no convergence", "singular matrix", "stepping", "timestep too small", "non-existent node",
+)
+DRIVEN_NETS = {"vdd"} | {f"code{bit}" for bit in range(5)}
 
 
 class BenchError(RuntimeError):
     pass
 
 
+cost = {"transient_steps": 0, "dc_points": 0}
+
+
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
@@ -43,6 +62,10 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(env[name]).is_file():
             raise BenchError(f"{name} names no file: {env[name]}")
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']!r}") from None
     return env
 
 
@@ -66,7 +89,12 @@ def mismatch_free_header(header, folder, seed):
     return path
 
 
-def run_ngspice(name, work, deck):
+def run_ngspice(name, folder, template, fields):
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("*.raw"):
+        old.unlink()
+    deck = (ROOT / "benches" / template).read_text().format(root=ROOT, **fields)
     (work / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
@@ -80,164 +108,234 @@ def run_ngspice(name, work, deck):
         low = line.lower()
         if low.startswith("error") or any(sign in low for sign in FATAL_SIGNS):
             raise BenchError(f"{name}: ngspice reported: {line.strip()}")
+    steps = re.findall(r"Transient timepoints = (\d+)", log)
+    cost["transient_steps"] += sum(int(count) for count in steps)
+    return work
 
 
-def read_raw_final(path):
-    text = path.read_text().splitlines()
+def read(name, path):
     try:
-        start = text.index("Variables:")
-        end = text.index("Values:")
-    except ValueError:
-        raise BenchError(f"{path} is not an ascii raw file") from None
-    names = [line.split("\t")[2] for line in text[start + 1:end]]
-    values = " ".join(text[end + 1:]).split()
-    width = len(names) + 1
-    if not names or len(values) < width or len(values) % width:
-        raise BenchError(f"{path} holds {len(values)} values for {len(names)} vectors")
-    try:
-        last = [float(value) for value in values[-width + 1:]]
-    except ValueError:
-        raise BenchError(f"{path} holds a value that is not a number") from None
-    return dict(zip(names, last))
+        names, values = read_raw(path)
+    except WaveformError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return {key: values[:, index] for index, key in enumerate(names)}
 
 
-def settle(name, header, netlist, folder, start=None):
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    raw = work / "powerup.raw"
-    if raw.exists():
-        raw.unlink()
-    if start is None:
-        initial, run = "", "tran 10u 6m 5.98m 2u"
-    else:
-        # from the settled state of a near die, 1 ms covers the loop and the 10 pF
-        initial, run = node_cards(".ic", start), "tran 10u 1m 0.98m 2u uic"
-    template = (ROOT / "benches" / "trim_powerup.sp").read_text()
-    deck = template.format(
-        header=Path(header).resolve(),
-        netlist=Path(netlist).resolve(),
-        root=ROOT,
-        temp=law.COLD,
-        code=START_CODE,
-        initial=initial,
-        run=run,
-    )
-    run_ngspice(name, work, deck)
-    final = read_raw_final(raw)
-    supply = -final.get("i(vdd)", float("nan"))
-    if not MIN_IDD <= supply <= MAX_IDD:
-        raise BenchError(f"{name}: the die ends at {supply * 1e9:.1f} nA, not in regulation")
+def vector(name, data, key):
+    if key not in data:
+        raise BenchError(f"{name}: the raw file holds no {key}")
+    return data[key]
+
+
+def node_state(data, row):
+    # every node of the die, whatever the netlist calls it, but for the body nodes inside the
+    # kit's devices (m.<instance>#body), which take no node set
     state = {}
-    for key, value in final.items():
+    for key, values in data.items():
         if key.startswith("v(") and key.endswith(")"):
             net = key[2:-1]
-            if "#" not in net and net not in DRIVEN_NETS:
-                state[net] = value
+            inside_device = net.startswith("m.") and "#" in net
+            if not inside_device and net not in DRIVEN_NETS and not net.startswith("xstartup."):
+                state[net] = float(values[row])
     if not state:
-        raise BenchError(f"{name}: the raw file holds no node voltage")
+        raise BenchError("the raw file holds no node voltage")
     return state
 
 
-def core_nets(state):
-    return {net: value for net, value in state.items() if not net.startswith("xstartup.")}
-
-
 def node_cards(card, state):
-    values = [f"v({net})={value:.9g}" for net, value in state.items()]
+    values = [f"v({net})={value:.12g}" for net, value in state.items()]
     return "\n".join(f"{card} " + " ".join(values[i:i + 6]) for i in range(0, len(values), 6))
 
 
-def run_sweep(name, header, netlist, codes, folder, nodeset):
-    first, count = codes[0], len(codes)
-    step = codes[1] - codes[0] if count > 1 else 1
-    if list(codes) != [first + step * index for index in range(count)]:
-        raise BenchError(f"{name}: codes {codes} are not an evenly spaced range")
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    if (work / "sweep.dat").exists():
-        (work / "sweep.dat").unlink()
-    template = (ROOT / "benches" / "trim_sweep.sp").read_text()
-    deck = template.format(
-        header=Path(header).resolve(),
-        netlist=Path(netlist).resolve(),
-        root=ROOT,
-        nodeset=nodeset,
-        first=first,
-        step=step,
-        last_index=count - 1,
-    )
-    run_ngspice(name, work, deck)
+def levels(code, vdd):
+    return {f"level{bit}": f"{vdd * ((code >> bit) & 1):g}" for bit in range(5)}
 
-    try:
-        table = read_table(work / "sweep.dat")
-    except WaveformError as error:
-        raise BenchError(f"{name}: {error}") from None
-    missing = [key for key in ("v(vtemp)", "v(vcode)", "v(vref)", "idd", "offset") if key not in table]
-    if missing:
-        raise BenchError(f"{name}: sweep.dat lacks {', '.join(missing)}")
-    rows = count * TEMPS.size
-    if table["v(vref)"].size != rows:
-        raise BenchError(f"{name}: sweep.dat has {table['v(vref)'].size} rows, expected {rows}")
 
-    wrong = np.flatnonzero((table["idd"] < MIN_IDD) | (table["idd"] > MAX_IDD))
-    if wrong.size:
-        row = wrong[0]
-        raise BenchError(
-            f"{name}: the core is not in its regulated state at code {table['v(vcode)'][row]:.0f}, "
-            f"{table['v(vtemp)'][row]:g} °C ({table['idd'][row] * 1e9:.1f} nA)"
-        )
-    off = np.flatnonzero(np.abs(table["offset"]) > MAX_OFFSET)
-    if off.size:
-        row = off[0]
-        raise BenchError(
-            f"{name}: the loop is not in regulation at code {table['v(vcode)'][row]:.0f}, "
-            f"{table['v(vtemp)'][row]:g} °C (ota inputs {table['offset'][row] * 1e3:.1f} mV apart)"
-        )
+def pin_waveforms(codes, holds, vdd):
+    ends = np.cumsum(holds)
+    fields = {}
+    for bit in range(5):
+        level = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [(0.0, level[0])]
+        for index in range(1, len(codes)):
+            points += [(ends[index - 1], level[index - 1]), (ends[index - 1] + EDGE, level[index])]
+        fields[f"pins{bit}"] = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+    return fields, ends
 
-    # rows run temperature inside, code outside
-    shape = (count, TEMPS.size)
-    temp = table["v(vtemp)"].reshape(shape)
-    code = table["v(vcode)"].reshape(shape)
-    vref = table["v(vref)"].reshape(shape)
-    idd = table["idd"].reshape(shape)
-    if not np.allclose(temp, TEMPS[None, :], atol=1e-6):
-        raise BenchError(f"{name}: the temperatures do not run 0 to 70 °C in steps of 1")
-    if not np.allclose(code, np.array(codes, dtype=float)[:, None], atol=1e-6):
-        raise BenchError(f"{name}: the rows do not hold the codes {codes}")
-    room = int(np.flatnonzero(np.isclose(TEMPS, law.ROOM))[0])
-    return {
-        c: {"vref": vref[index], "room": float(vref[index, room]), "room_idd": float(idd[index, room])}
-        for index, c in enumerate(codes)
+
+def check_regulation(name, data, rows, place):
+    idd = -vector(name, data, "i(vdd)")
+    offset = vector(name, data, "v(nb)") - vector(name, data, "v(na)")
+    for row in rows:
+        if not MIN_IDD <= idd[row] <= MAX_IDD:
+            raise BenchError(
+                f"{name}: the die is not in its regulated state at {place(row)} ({idd[row] * 1e9:.1f} nA)"
+            )
+        if abs(offset[row]) > MAX_OFFSET:
+            raise BenchError(
+                f"{name}: the loop is not in regulation at {place(row)} "
+                f"(ota inputs {offset[row] * 1e3:.1f} mV apart)"
+            )
+
+
+def powerup(name, header, netlist, folder, vdd):
+    fields = {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "vdd": vdd,
+        "temp": law.ROOM,
+        "stop": POWERUP_END,
+        "keep": POWERUP_KEEP,
+        **levels(law.CODE_MID, vdd),
     }
+    work = run_ngspice(name, folder, "trim_powerup.sp", fields)
+    data = read(name, work / "powerup.raw")
+    return node_state(data, -1)
+
+
+def walk(name, header, netlist, folder, vdd, temp, codes, holds, start):
+    # the hold ends fall on the grid of linearize
+    slots = [round(hold / WALK_HOLD) for hold in holds]
+    if any(slot < 1 or abs(slot * WALK_HOLD - hold) > 1e-12 for slot, hold in zip(slots, holds)):
+        raise BenchError(f"{name}: holds must be whole multiples of {WALK_HOLD:g} s")
+    pins, ends = pin_waveforms(codes, holds, vdd)
+    fields = {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "vdd": vdd,
+        "temp": temp,
+        "hold": WALK_HOLD,
+        "stop": ends[-1],
+        "tmax": WALK_HOLD / 2,
+        "initial": node_cards(".ic", start),
+        **pins,
+    }
+    work = run_ngspice(name, folder, "trim_walk.sp", fields)
+    data = read(name, work / "walk.raw")
+    rows = list(np.cumsum(slots))
+    time = vector(name, data, "time")
+    if time.size <= rows[-1] or abs(time[rows[-1]] - ends[-1]) > 1e-9:
+        raise BenchError(f"{name}: walk.raw does not hold the grid of the holds")
+    check_regulation(name, data, rows, lambda row: f"code {codes[rows.index(row)]}, {temp:g} °C")
+    return {code: node_state(data, row) for code, row in zip(codes, rows)}
+
+
+class Points:
+    # dc values of one die, by code and temperature, with the node state of each
+    def __init__(self, name):
+        self.name = name
+        self.rows = {}
+
+    def add(self, code, data, temps):
+        for row, temp in enumerate(temps):
+            self.rows.setdefault(code, {}).setdefault(float(temp), (data, row))
+
+    def has(self, code, temp):
+        return float(temp) in self.rows.get(code, {})
+
+    def _row(self, code, temp):
+        if not self.has(code, temp):
+            raise BenchError(f"{self.name}: no dc point at code {code}, {temp:g} °C")
+        return self.rows[code][float(temp)]
+
+    def vref(self, code, temp):
+        data, row = self._row(code, temp)
+        return float(data["v(vref)"][row])
+
+    def idd(self, code, temp):
+        data, row = self._row(code, temp)
+        return float(-data["i(vdd)"][row])
+
+    def state(self, code, temp):
+        data, row = self._row(code, temp)
+        return node_state(data, row)
+
+
+def point(name, header, netlist, folder, vdd, points, code, temp, start, sweeps):
+    commands = []
+    for index, (stop, step) in enumerate(sweeps):
+        commands += [f"dc temp {temp:g} {stop:g} {step:g}", f"write sweep{index}.raw"]
+    fields = {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "vdd": vdd,
+        "temp": temp,
+        "nodeset": node_cards(".nodeset", start),
+        "sweeps": "\n".join(commands),
+        **levels(code, vdd),
+    }
+    work = run_ngspice(name, folder, "trim_point.sp", fields)
+    for index, (stop, step) in enumerate(sweeps):
+        data = read(name, work / f"sweep{index}.raw")
+        temps = vector(name, data, "temp-sweep")
+        expected = temp + step * np.arange(round((stop - temp) / step) + 1)
+        if temps.size != expected.size or not np.allclose(temps, expected, atol=1e-6):
+            raise BenchError(f"{name}: sweep {index} does not run from {temp:g} to {stop:g} °C in steps of {step:g}")
+        check_regulation(name, data, range(temps.size), lambda row: f"code {code}, {temps[row]:g} °C")
+        cost["dc_points"] += temps.size
+        points.add(code, data, temps)
+
+
+def transient_check(name, header, netlist, folder, vdd, points, temp, start, target):
+    # the pins move the die from the dc state of a neighbour code, then it settles on its own
+    ends = walk(
+        f"{name}_edge", header, netlist, folder, vdd, temp, [start, target], [WALK_HOLD, WALK_HOLD],
+        points.state(start, temp),
+    )
+    fields = {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "vdd": vdd,
+        "temp": temp,
+        "stop": CHECK_HOLD,
+        "tmax": CHECK_STEP,
+        "initial": node_cards(".ic", ends[target]),
+        **levels(target, vdd),
+    }
+    work = run_ngspice(name, folder, "trim_check.sp", fields)
+    data = read(name, work / "check.raw")
+    time, vref = vector(name, data, "time"), vector(name, data, "v(vref)")
+    check_regulation(name, data, [time.size - 1], lambda row: f"code {target}, {temp:g} °C")
+    try:
+        value, drift = measure.hold_value(time, vref, CHECK_HOLD, CHECK_HOLD / 5)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{name}: {error}") from None
+    if drift > SETTLE_DRIFT:
+        raise BenchError(f"{name}: vref at code {target} still moves {drift * 1e6:.2f} uV at the end of its hold")
+    return value
 
 
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    seed = header_seed(env["SIGNOFF_HEADER"])[1]
-    cold, hot = 0, TEMPS.size - 1
-    if TEMPS[cold] != law.COLD or TEMPS[hot] != law.HOT:
-        raise BenchError("the sweep does not run from the cold to the hot end of the trim law")
+    header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"]
+    seed = header_seed(header)[1]
+    mid, cold, room, hot = law.CODE_MID, law.COLD, law.ROOM, law.HOT
+    if mid not in WALK_CODES[:1] or sorted(WALK_CODES) != list(ALL_CODES):
+        raise BenchError("the walk does not start at the mid code and visit every code once")
+    from_room = [(cold, cold - room), (hot, hot - room)]
 
-    # coefficients from the mismatch-free die
-    nominal_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, seed)
-    nominal_state = settle("powerup", nominal_header, env["SIGNOFF_NETLIST"], folder)
-    nodeset = node_cards(".nodeset", core_nets(nominal_state))
-    nominal = run_sweep("nominal", nominal_header, env["SIGNOFF_NETLIST"], FIT_CODES, folder, nodeset)
-    grid = np.array(
-        [[nominal[c]["vref"][cold], nominal[c]["room"], nominal[c]["vref"][hot]] for c in FIT_CODES]
-    )
-    coefficients = law.fit(
-        np.array(FIT_CODES, dtype=float), np.array([law.COLD, law.ROOM, law.HOT]), grid
-    )
+    # mismatch-free die: power-up at mid code, then the fit codes at 27 degC
+    nominal_header = mismatch_free_header(header, folder, seed)
+    state = powerup("powerup", nominal_header, netlist, folder, vdd)
+    codes = (mid, *FIT_CODES)
+    holds = [SETTLE_HOLD] + [WALK_HOLD] * len(FIT_CODES)
+    ends = walk("nominal_walk", nominal_header, netlist, folder, vdd, room, codes, holds, state)
+    nominal = Points("nominal")
+    for code in codes:
+        point(f"nominal_{code}", nominal_header, netlist, folder, vdd, nominal, code, room, ends[code], from_room)
+
+    grid = np.array([[nominal.vref(code, temp) for temp in (cold, room, hot)] for code in FIT_CODES])
+    coefficients = law.fit(np.array(FIT_CODES, dtype=float), np.array([cold, room, hot]), grid)
     coefficients = replace(coefficients, corner=env["SIGNOFF_CORNER"])
     (folder / "coefficients.json").write_text(json.dumps(coefficients.to_json(), indent=2) + "\n")
 
     # a fit that still held mismatch would change with the seed
     other_seed = seed + SECOND_SEED_OFFSET
-    other_header = mismatch_free_header(env["SIGNOFF_HEADER"], folder, other_seed)
-    other = run_sweep("nominal_other_seed", other_header, env["SIGNOFF_NETLIST"], (START_CODE,), folder, nodeset)
-    difference = float(np.max(np.abs(other[START_CODE]["vref"] - nominal[START_CODE]["vref"])))
+    other_header = mismatch_free_header(header, folder, other_seed)
+    other = Points("nominal_other_seed")
+    point("nominal_other_seed", other_header, netlist, folder, vdd, other, mid, room, ends[mid], from_room)
+    difference = max(abs(other.vref(mid, temp) - nominal.vref(mid, temp)) for temp in (cold, room, hot))
     print(f"seed_difference_uv = {difference * 1e6:.4f}")
     if difference > SEED_MATCH:
         raise BenchError(
@@ -245,25 +343,48 @@ def main():
             f"{seed} and {other_seed}: the fit would carry one die's mismatch"
         )
 
-    # the die at every code
-    # newton from the mismatch-free state can fail on the die, so the die settles from it first
-    die_state = settle("settle", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, nominal_state)
-    die = run_sweep("die", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ALL_CODES, folder,
-                    node_cards(".nodeset", core_nets(die_state)))
-    vref = np.array([die[c]["vref"] for c in ALL_CODES])
-    room = np.array([die[c]["room"] for c in ALL_CODES])
+    # the die: every code at 0 degC, reached by the pins from the mismatch-free state at mid code
+    holds = [RELAX_HOLD] + [WALK_HOLD] * (len(WALK_CODES) - 1)
+    ends = walk("die_walk", header, netlist, folder, vdd, cold, WALK_CODES, holds, nominal.state(mid, cold))
+    die = Points("die")
 
     # tester readings at mid code
-    v27, v70 = float(room[law.CODE_MID]), float(vref[law.CODE_MID, hot])
+    point("die_16", header, netlist, folder, vdd, die, mid, cold, ends[mid], [(room, room - cold), (hot, hot - cold)])
+    v27, v70 = die.vref(mid, room), die.vref(mid, hot)
     code = law.solve(coefficients, v27, v70)
-    tc = measure.box_tc_ppm(TEMPS, vref[code])
 
-    # coverage
-    slopes = measure.endpoint_slopes(TEMPS, vref)
+    # box tc at the procedure's code, and the 0 and 70 degC values of every code
+    point("die_box", header, netlist, folder, vdd, die, code, cold, ends[code], [(hot, 1.0)])
+    for other_code in WALK_CODES:
+        if not die.has(other_code, hot):
+            sweeps = [(hot, hot - cold)]
+            if other_code in (law.CODE_MIN, law.CODE_MAX):
+                sweeps.append((room, room - cold))
+            point(f"die_{other_code}", header, netlist, folder, vdd, die, other_code, cold, ends[other_code], sweeps)
+    temps = np.arange(cold, hot + 0.5, 1.0)
+    box = np.array([die.vref(code, temp) for temp in temps])
+    tc = measure.box_tc_ppm(temps, box)
+
+    table = np.array([[die.vref(c, cold), die.vref(c, hot)] for c in ALL_CODES])
+    slopes = measure.endpoint_slopes([cold, hot], table)
     residual, best, neighbour = measure.residual_lsb(slopes)
+    if not die.has(best, room):
+        point(f"die_{best}_room", header, netlist, folder, vdd, die, best, cold, ends[best], [(room, room - cold)])
+
+    # the same die driven onto both codes by its pins from a neighbour code, as a tester does
+    targets = [code] if best == code else [code, best]
+    start = next(c for c in (code + 1, code - 1, code + 2, code - 2) if c in ALL_CODES and c not in targets)
+    reference, settled = [], []
+    for temp in (cold, hot):
+        for target in targets:
+            settled.append(
+                transient_check(f"check_{target}_{temp:g}", header, netlist, folder, vdd, die, temp, start, target)
+            )
+            reference.append(die.vref(target, temp))
+    _, check = measure.largest_difference(reference, settled)
 
     def slope_ppm(c):
-        return measure.slope_ppm(law.COLD, vref[c, cold], law.HOT, vref[c, hot], room[c])
+        return measure.slope_ppm(cold, die.vref(c, cold), hot, die.vref(c, hot), die.vref(c, room))
 
     figures = {
         "tc_ppm": tc,
@@ -272,17 +393,25 @@ def main():
         "best_code": best,
         "neighbour_code": neighbour,
         "vref_pre_mv": v27 * 1e3,
-        "vref_post_mv": room[code] * 1e3,
-        "slope16_ppm": slope_ppm(law.CODE_MID),
+        "vref_post_mv": die.vref(code, room) * 1e3,
+        "slope16_ppm": slope_ppm(mid),
         "slope0_ppm": slope_ppm(law.CODE_MIN),
         "slope31_ppm": slope_ppm(law.CODE_MAX),
         "best_slope_ppm": slope_ppm(best),
-        "idd_na": die[law.CODE_MID]["room_idd"] * 1e9,
+        "idd_na": die.idd(mid, room) * 1e9,
         "fit_gain_uv_per_c": coefficients.gain * 1e6,
         "fit_u": coefficients.u,
+        "transient_check_uv": check * 1e6,
+        "transient_steps": cost["transient_steps"],
+        "dc_points": cost["dc_points"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if check > CHECK_LIMIT:
+        raise BenchError(
+            f"a dc point is {check * 1e6:.2f} uV off the settled transient of the same die, "
+            f"more than {CHECK_LIMIT * 1e6:g} uV"
+        )
 
 
 if __name__ == "__main__":

@@ -1,22 +1,28 @@
-* trim power-up: the die settled at the first point of a trim sweep, from a 50 us supply ramp
-* or from the state of a near die
+* trim power-up: the die from a 50 us supply ramp at mid code, start-up branch included
 * a template: benches/trim_bench.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {netlist}
 .include {root}/cells/ota.spice
 .include {root}/cells/startup.spice
-
-.param first={code} step=1
+.include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
 Xstartup vdd 0 ctl vrc g4 startup
-{initial}
+
+Vdd vdd 0 pwl 0 0 50u {{vdd}}
+Vcode0 code0 0 {level0}
+Vcode1 code1 0 {level1}
+Vcode2 code2 0 {level2}
+Vcode3 code3 0 {level3}
+Vcode4 code4 0 {level4}
 
 .control
 set num_threads=1
 set filetype=ascii
 option temp={temp}
-* steps of at most 2 us: with 20 us the start-up transient at ss_cold ends in an 11 uA state
-{run}
+* steps of at most 2 us until the injector has let go: with 20 us a power-up at ss_cold
+* once ended in an 11 uA state. The slow charge of vref that follows runs in trim_walk.sp.
+tran 2u {stop} {keep} 2u
+rusage tranpoints
 write powerup.raw
 .endc
 .end

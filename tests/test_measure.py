@@ -8,6 +8,8 @@ from trenva_trim.measure import (
     best_code,
     box_tc_ppm,
     endpoint_slopes,
+    hold_value,
+    largest_difference,
     residual_lsb,
     settling_time,
     slope_ppm,
@@ -270,3 +272,92 @@ def test_worst_bad_values(values):
 def test_worst_bad_mode():
     with pytest.raises(MeasurementError):
         worst([1, 2], "median")
+
+
+# end of a hold
+
+def decay(tau=150e-6, step=2e-3):
+    t = np.linspace(0, 3e-3, 30001)
+    return t, 0.7 + step * np.exp(-t / tau)
+
+
+def test_hold_value_of_a_decay():
+    t, v = decay()
+    value, drift = hold_value(t, v, 3e-3, 0.6e-3)
+    assert value == pytest.approx(0.7 + 2e-3 * math.exp(-20), abs=1e-15)
+    assert drift == pytest.approx(2e-3 * (math.exp(-16) - math.exp(-20)), rel=1e-6)
+
+
+def test_hold_value_drift_has_no_sign():
+    t, v = decay(step=-2e-3)
+    _, drift = hold_value(t, v, 2e-3, 0.5e-3)
+    assert drift == pytest.approx(2e-3 * (math.exp(-10) - math.exp(-40 / 3)), rel=1e-6)
+
+
+def test_hold_value_slow_decay_drifts_more():
+    t, v = decay(tau=300e-6)
+    _, fast = hold_value(*decay(), 3e-3, 0.6e-3)
+    _, slow = hold_value(t, v, 3e-3, 0.6e-3)
+    assert slow == pytest.approx(2e-3 * (math.exp(-8) - math.exp(-10)), rel=1e-6)
+    assert slow > 100 * fast
+
+
+def test_hold_value_between_samples():
+    t = np.array([0.0, 1e-3, 2e-3, 3e-3])
+    v = np.array([0.70, 0.71, 0.73, 0.76])
+    value, drift = hold_value(t, v, 2.5e-3, 1e-3)
+    assert value == pytest.approx(0.745, abs=1e-12)
+    assert drift == pytest.approx(0.025, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "t, v, end, window",
+    [
+        ([0, 1e-3, 2e-3], [0.7, 0.7, 0.7], 2.5e-3, 1e-3),
+        ([0, 1e-3, 2e-3], [0.7, 0.7, 0.7], 1e-3, 1.5e-3),
+        ([0, 1e-3, 2e-3], [0.7, 0.7, 0.7], 2e-3, 0.0),
+        ([0, 1e-3, 2e-3], [0.7, 0.7, 0.7], 2e-3, -1e-3),
+        ([0, 1e-3, 2e-3], [0.7, 0.7], 2e-3, 1e-3),
+        ([0, 1e-3, 2e-3], [0.7, math.nan, 0.7], 2e-3, 1e-3),
+        ([0, 2e-3, 1e-3], [0.7, 0.7, 0.7], 2e-3, 1e-3),
+        ([0, 1e-3, 2e-3], [0.7, 0.7, 0.7], "end", 1e-3),
+        ([], [], 2e-3, 1e-3),
+    ],
+)
+def test_hold_value_bad_input(t, v, end, window):
+    with pytest.raises(MeasurementError):
+        hold_value(t, v, end, window)
+
+
+# largest difference
+
+@pytest.mark.parametrize(
+    "reference, values, expected",
+    [
+        ([0.7, 0.8], [0.7 + 2e-6, 0.8 - 5e-6], (1, 5e-6)),
+        ([0.8, 0.7], [0.8 - 5e-6, 0.7 + 2e-6], (0, 5e-6)),
+        ([0.7, 0.8], [0.7 - 6e-6, 0.8 + 3e-6], (0, 6e-6)),
+        ([0.8, 0.7], [0.8 + 3e-6, 0.7 - 6e-6], (1, 6e-6)),
+    ],
+)
+def test_largest_difference(reference, values, expected):
+    index, difference = largest_difference(reference, values)
+    assert index == expected[0]
+    assert difference == pytest.approx(expected[1], rel=1e-6)
+    assert largest_difference(values, reference)[1] == pytest.approx(expected[1], rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "reference, values",
+    [
+        ([], []),
+        ([0.7, 0.8], [0.7]),
+        ([0.7, 0.8], [0.7, math.nan]),
+        ([0.7, math.inf], [0.7, 0.8]),
+        ([0.7, 0.8], ["a", 0.8]),
+        ([[0.7, 0.8]], [[0.7, 0.8]]),
+    ],
+)
+def test_largest_difference_bad_input(reference, values):
+    with pytest.raises(MeasurementError):
+        largest_difference(reference, values)

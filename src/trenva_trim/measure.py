@@ -153,3 +153,28 @@ def worst(values, mode="max"):
     else:
         raise MeasurementError(f"mode must be 'max' or 'min', got {mode!r}")
     return index, float(values[index])
+
+
+def hold_value(t, v, end, window):
+    t, v = _pair("t", t, "v", v, 2)
+    end = _scalar("end", end)
+    window = _scalar("window", window)
+    if window <= 0:
+        raise MeasurementError("window must be positive")
+    if end - window < t[0] or end > t[-1]:
+        raise MeasurementError(
+            f"hold from {end - window:g} to {end:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)"
+        )
+    value = float(np.interp(end, t, v))
+    earlier = float(np.interp(end - window, t, v))
+    return value, abs(value - earlier)
+
+
+def largest_difference(reference, values):
+    reference = _series("reference", reference)
+    values = _series("values", values)
+    if reference.size != values.size:
+        raise MeasurementError(f"reference has {reference.size} points but values has {values.size}")
+    difference = np.abs(values - reference)
+    index = int(np.argmax(difference))
+    return index, float(difference[index])

@@ -103,3 +103,80 @@ def read_columns(path, names):
     if missing:
         raise WaveformError(f"{path}: missing column {', '.join(missing)}")
     return {name: table[name] for name in names}
+
+
+def _raw_count(path, fields, key):
+    if key not in fields:
+        raise WaveformError(f"{path}: header lacks '{key}'")
+    try:
+        count = int(fields[key])
+    except ValueError:
+        raise WaveformError(f"{path}: '{key}' is not a whole number: {fields[key]!r}") from None
+    if count < 1:
+        raise WaveformError(f"{path}: '{key}' is {count}")
+    return count
+
+
+def read_raw(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise WaveformError(f"{path}: not an ascii raw file") from None
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+
+    fields = {}
+    start = None
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if not colon:
+            continue
+        if key == "Binary":
+            raise WaveformError(f"{path}: binary raw file, ascii expected")
+        if key == "Variables":
+            start = number + 1
+            break
+        fields[key] = value.strip()
+    if start is None:
+        raise WaveformError(f"{path}: no 'Variables:' line")
+    if "complex" in fields.get("Flags", ""):
+        raise WaveformError(f"{path}: complex data, real expected")
+    width = _raw_count(path, fields, "No. Variables")
+    points = _raw_count(path, fields, "No. Points")
+
+    names = []
+    for index in range(width):
+        row = start + index
+        parts = lines[row].split() if row < len(lines) else []
+        if len(parts) < 2 or parts[0] != str(index):
+            raise WaveformError(f"{path}:{row + 1}: variable {index} expected")
+        names.append(parts[1])
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a variable name is repeated")
+    marker = start + width
+    if marker >= len(lines) or lines[marker].strip() != "Values:":
+        raise WaveformError(f"{path}:{marker + 1}: 'Values:' expected")
+
+    tokens = " ".join(lines[marker + 1:]).split()
+    if len(tokens) != points * (width + 1):
+        raise WaveformError(
+            f"{path}: {len(tokens)} values where {points} points of {width} variables need "
+            f"{points * (width + 1)}"
+        )
+    values = np.empty((points, width))
+    for point in range(points):
+        group = tokens[point * (width + 1):(point + 1) * (width + 1)]
+        if group[0] != str(point):
+            raise WaveformError(f"{path}: point {point} is numbered {group[0]!r}")
+        for column, field in enumerate(group[1:]):
+            try:
+                value = float(field)
+            except ValueError:
+                raise WaveformError(f"{path}: point {point}, {names[column]}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise WaveformError(f"{path}: point {point}, {names[column]} is not finite")
+            values[point, column] = value
+    return names, values
