@@ -89,11 +89,11 @@ begins at code 0 from the settled state of the same die at that point (a 1 ms tr
 the mismatch-free state for a die with mismatch), and a run whose log shows any gmin or
 source stepping fails.
 
-Trim sweep of a die with mismatch across changes of code (open)
-----------------------------------------------------------------
+Trim sweep of a die with mismatch across changes of code
+--------------------------------------------------------
 
-The die sweep runs temperature inside and code outside, so each new code begins with a jump
-from 70 to 0 C. At the three corners it runs clean, but in the whole sign-off run 29 of the
+The die sweep ran temperature inside and code outside, so each new code began with a jump
+from 70 to 0 C. At the three corners it ran clean, but in a whole sign-off run 29 of the
 30 mismatch samples at tt needed gmin stepping in it (in 21 of them dynamic stepping failed
 and true gmin or source stepping followed), and the bench rejected them. A clean single-code
 sweep of sample 1 agreed with its stepped sweep to 2.6 uV where only dynamic gmin stepping
@@ -105,8 +105,55 @@ procedure's code over 0 to 70 C from the die settled at that code. Sample 9 ran 
 it outside the sign-off (tc 10.9 ppm/C, residual 0.43 LSB), but in the next whole run the
 code sweeps at 27 C fell into the zero-current state at codes 3 to 7 in 9 samples, four
 settling transients ended at 25 to 52 nA, and the tt corner itself failed. That bench was
-withdrawn and the first one kept. The two mismatch rows stay pending until the die sweep is
-made robust.
+withdrawn.
+
+The bench now changes the code only in transients of the die, by pin edges through the
+10 kOhm source resistance, and takes its values from DC points at a fixed code started at
+the end of each hold (see the entries below). With the rewritten cells the first bench also
+failed at ss_cold with gmin stepping in its die sweep; the new one runs all 30 samples and
+the three corners with no stepping.
+
+DC continuation of the trim pins
+--------------------------------
+
+A DC walk of the pin voltages in quarter steps fell into the zero-current state (vref 47 mV)
+whenever a pin sat near 0.9 V, and came back at full level. With one bit jumping straight to
+full level the walk did the same at 70 C and needed gmin stepping at 0 C. At mid-rail inputs
+both gate switches of a segment are half on, so the regulated state is not reached and Newton
+lands in the zero-current state, while a real edge passes mid-rail in nanoseconds. Codes now
+change only in transients, and each DC point starts from the state at the end of a 200 us
+hold, where it converges in 6 to 7 iterations.
+
+DC points started from the top-level nets alone
+-----------------------------------------------
+
+Node sets on vref, na, nb, ctl, pg, vrc, gn and g4 alone failed Newton and fell to gmin
+stepping, with the supply current at 0.2 nA. The source node of M7 (s2) has to be given as
+well. The bench passes the whole node state of the same netlist from the raw file, by the
+names that ngspice lists, so that it names no net inside the core and runs unchanged on the
+extracted netlist.
+
+Settling transient of a mismatch sample from a dead supply
+----------------------------------------------------------
+
+Samples 25 and 29 of a whole run ended their settling transient at 49.4 and 46.7 nA. The
+transient started with uic from the mismatch-free state while the supply's PWL sat at 0 V,
+and the body nodes started at 0 V, so the start of the run was itself a false state. The
+supply is now a DC source from t = 0 and the transient starts from ``.ic`` on every node,
+without uic. Both samples give figures (5.42 and 7.74 ppm/C).
+
+Trapezoidal ringing in the transient check
+------------------------------------------
+
+In sample 20 the settled vref alternated by 1.9 uV from point to point at 50 us steps, and
+the drift check of the settled transient failed. The check transient uses gear integration,
+which settles to 0.002 uV in the same number of steps.
+
+Newton tolerance of the DC points
+---------------------------------
+
+At reltol 1e-5 a DC point stopped 0.73 uV short of its solution, a tenth of the 10 uV that
+the check allows. The DC points and the check run at reltol 1e-6 and vntol 1 nV.
 
 Trim sweeps with the start-up branch at ff_hot
 ----------------------------------------------
@@ -153,3 +200,19 @@ core, carries current. Without a limit the injector also lifted ctl well above i
 regulated level while the core was still slow; a clamp of two diode-connected nfets holds
 sense near two gate voltages. The startup bench of the whole sign-off run gives 0.9 to
 3.0 ms at the three corners at 0 and 70 C.
+
+Start-up overshoot at ss_cold and 0 C
+-------------------------------------
+
+With a 1/1 um injector, vref peaked at 1102 mV against its final 731 mV and the injector
+released twice. The injector let the charge held on the pull-up stack (forty long pfets with
+their gates on vss) reach ctl within a few microseconds, so ctl rose to 0.85 V against its
+regulated 0.50 V, pg fell to 0.1 V, and about 13.5 uA charged vref to 1.04 V. The core then
+sat near 10 nA with nb low for about 300 us until a second injection. The injector is now two
+1/15 um nfets in series, which bound that charge. On the schematic the peak is 733 mV with one
+release and settling in 292 us. The slowest case, ss_cold at 70 C, went from 2967 to 3413 us,
+and the supply current at tt stays at 220 nA. Two other injectors were tried on the way: one
+0.5/15 um device (803 mV, one release, 3426 us at 70 C) and two 0.5/15 um devices in series
+(750 mV, one release, 3687 us). The supply current still peaks near 14.6 uA for a few
+microseconds at ss_cold and 0 C, while nb swings to the supply with vrc still near 0 V. The
+cause of that rise of ctl is not established.
