@@ -4,9 +4,12 @@ Design review
 The architecture was reviewed before design work by reading the kit's model cards and by hand
 calculation. A second reading of the plan added one case about the nulling device. The table
 keeps each finding with its severity, the fix, and the test or run that covers it, with the
-figure that run gave. Runs named `signoff sim` were made on the schematic with
-`signoff sim signoff/trenva.toml BENCH --corner CORNER`; runs named `signoff run` are the
-whole sign-off of signoff/trenva.toml, also on the schematic. pytest cases are in tests/.
+figure that run gave. Runs named `signoff sim` were made with `signoff sim signoff/trenva.toml BENCH --corner
+CORNER`. The run named "the extracted run" is the whole sign-off of signoff/trenva.toml and
+signoff/core.toml made by `.ci/run` in a fresh clone, in which every bench simulates the core
+extracted from its layout (capacitance only) with the OTA and the start-up branch as
+schematics. Figures of the first part that name no run were measured on the schematic before
+the core was drawn. pytest cases are in tests/.
 
 Serious findings
 ----------------
@@ -24,10 +27,10 @@ Serious findings
        code 16 could end at code 31 with 3.9 steps left.
      - The typical zero slope is designed near code 10 (M6 and M7 base sizes), and the
        procedure still measures at code 16.
-     - Trim bench at every corner, slopes at codes 16, 0 and 31 (ppm/°C): tt −84.0, +249.7,
-       −289.3; ss_cold −60.1, +267.9, −262.2; ff_hot −106.6, +234.0, −316.2. Best codes 11,
-       12 and 10 (`signoff sim ... trim --samples 0`). The mismatch samples give no figure
-       yet, because their die sweeps are rejected (design failures, open entry).
+     - Trim bench at every corner, slopes at codes 16, 0 and 31 (ppm/°C), extracted run:
+       tt −73.9, +255.4, −274.3; ss_cold −49.0, +274.1, −245.8; ff_hot −97.2, +239.3,
+       −302.3, best codes 12, 13 and 10. Over the 30 mismatch samples the slope at code 16
+       runs from −87.6 to −69.2 ppm/°C and every best code is 11 or 12.
    * - R2, serious
      - A residual in the mean of both neighbouring steps reads above 0.5 on a die at its
        best code, because steps shrink with code.
@@ -36,28 +39,30 @@ Serious findings
      - pytest `test_residual_around_carry` (zero at 0.49 and 0.51 of a step at codes 14, 15
        and 16, across the 15/16 carry) and `test_mean_step_would_overstate_residual` (the
        mean-step figure exceeds 0.5 where the defined one does not), both passing. Residual
-       at the corners from the trim bench: tt 0.005, ss_cold 0.301, ff_hot 0.106 LSB.
+       at the corners, extracted run: tt 0.493, ss_cold 0.104, ff_hot 0.319 LSB; worst of
+       the 30 samples 0.4995 LSB (sample 22).
    * - R3, serious
      - ctl and nb are both near 1 GOhm and the Miller zero gm/Cc sits near crossover with a
        tail of one I_P, which leaves 33 to 42°.
      - OTA tail of four I_P, a 2.45 pF MIM from ctl to nb in series with a nulling stack of
        six MR1 units on the gate line gn.
-     - Loop bench, worst of codes 0, 16 and 31 with 10 pF: tt 98.4°, ss_cold 95.1°,
-       ff_hot 99.1°, the worst at code 31 at every corner (whole sign-off run).
+     - Loop bench, worst of codes 0, 16 and 31 with 10 pF, extracted run: tt 97.3°,
+       ss_cold 94.1°, ff_hot 97.9°, the worst at code 31 at every corner.
    * - R4, serious
      - After release the 10 pF charges with I_eq(VREF), and an inverter sensor releasing at
        0.45 V takes 4.4 to 8.9 ms.
      - The sensor is a stack of MR1 units on the unloaded copy vrc of the M7 branch, over a
        guard on the tail line; the injector is clamped.
-     - Startup bench at every corner at 0 and 70 °C, release voltage printed: settling 2206 and
-       2043 us at tt, 906 and 3027 us at ss_cold, 1836 and 1701 us at ff_hot (0 and 70 °C);
-       release at 364, 286, 974, 189, 673 and 557 mV in the same order (whole sign-off run).
-       At ss_cold and 0 °C vref overshoots to the release point before it settles.
+     - Startup bench at every corner at 0 and 70 °C, release voltage printed, extracted
+       run: settling 2552 and 2376 us at tt, 747 and 3680 us at ss_cold, 2043 and 1940 us
+       at ff_hot (0 and 70 °C); last release at 373, 304, 648, 222, 673 and 464 mV in the
+       same order.
    * - R5, serious
      - A command bench running inside a mismatch sample would fit the law to the die itself.
      - The coefficient runs use a copy of the header followed by `.param MC_MM_SWITCH=0`.
-     - The trim bench repeats the mismatch-free sweep at code 0 with the seed raised by 7919
-       and fails above 1 uV: seed_difference_uv is 0 at tt, ss_cold and ff_hot.
+     - The trim bench repeats the mismatch-free code-16 points with the seed raised by 7919
+       and fails above 1 uV: seed_difference_uv is 0 at tt, ss_cold and ff_hot and in all 30
+       samples (extracted run).
    * - Second review, case 1
      - The nulling nfet between ctl and nb, both near 0.46 V, with its gate on vref is 0.2 V
        below threshold, so the MIM is disconnected at crossover.
@@ -94,9 +99,9 @@ Minor findings
      - Supply and trim benches (I_P enters VREF and the supply current).
    * - m4
      - Devices of a pair in different model bins differ in kt1 by up to 25 mV.
-     - Pairs, segments, M4 and MR1 are repeated instances of one unit device, typed out by
-       cells/generate.py; no subcircuit carries m=.
-     - cells/generate.py and the generated netlists.
+     - Pairs, segments, M4 and MR1 are built from one unit device each; in the schematic an
+       array is one instance with m=N mult=N, and in the layout every unit is drawn.
+     - the cell netlists and the LVS of signoff/core.toml (extracted run).
    * - m5
      - The OTA pair's source-gate voltage leaves little headroom for the tail at ss_cold.
      - The pair's well is at its common source, and each side is eight 5/1 um units; the
@@ -109,11 +114,119 @@ Minor findings
    * - m7
      - CI time on two cores.
      - Both mismatch rows read the same 30 trim runs; the sweeps start from one settled state.
-     - Whole sign-off run in a fresh clone on two cores: 2077 s for the
-       spec group, of which the 33 trim runs take most. The 30-minute aim is missed.
+     - Extracted run in a fresh clone on 8 cores: 1334 s for the spec group of
+       signoff/trenva.toml; the whole `.ci/run` time is under P5 below.
    * - m8
      - The pair source s1 binds its 150 mV floor at 0 °C and code 31.
      - M3 is 175 units of 1.5/6 um against M4 of three 0.5/15 um units (K3/K4 about 440).
      - DC sweep of codes 0 to 31 at ss_cold and 0 °C from the trim bench's settled state
        (schematic, core and OTA): s1 is 214 mV at code 0 and 208 mV at code 31, s2 313 and
        266 mV.
+
+Second review: the first circuit and the revised plan
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, with its figure
+   * - C1, serious
+     - 29 of 30 mismatch samples needed gmin stepping in the die sweep, which crosses a
+       change of code at every jump from 70 to 0 °C, and were voided, so the mismatch rows
+       had no figure.
+     - The die is measured as the tester and the law need it. Codes change only by pin edges
+       through 10 kOhm in transients of the die (Gray order, one pin a change), and the
+       values come from DC points at a fixed code started from the end of each hold.
+       Any stepping still voids a run.
+     - tc_trimmed_mismatch and trim_residual_mismatch over all 30 samples, extracted run:
+       trimmed TC 3.3 to 17.6 ppm/°C (worst sample 21), residual 0.003 to 0.4995 LSB
+       (worst sample 22), no run voided. About 3,400 to 3,700 transient steps and 191 to
+       193 DC points a sample.
+   * - C2, serious
+     - The netlists were typed out by a script, with arrays as hundreds of identical lines.
+     - Hand-written cells, each array one instance with m=N mult=N.
+     - Trim bench at tt on the schematic, written-out cells against hand-written cells:
+       procedure's code 11 and best code 11 in both. A DC operating point at reltol 1e-7
+       after a 6 ms transient, run outside the sign-off on both netlists, gives the same
+       VREF to 0.1 uV at codes 11 and 16 at 0, 27 and 70 °C.
+   * - C3, serious
+     - `trenva-trim solve --v27 0.70 --v70 0.75` printed 31 and exited 0 with 1,490 ppm/°C
+       left.
+     - When the predicted residual at the chosen code exceeds half a step, the command
+       prints the code, gives the reason on standard error and exits with status 3.
+     - pytest `test_solve_rejects_die_outside_the_range` (both ends, and 0.51 LSB just
+       outside each end), `test_solve_accepts_just_inside_the_range` (0.49 LSB at codes 0
+       and 31), `test_assess_at_the_ends` and `test_assess_accepts_every_die_inside_the_range`,
+       all passing.
+   * - C4, serious
+     - At ss_cold and 0 °C the injector kicked twice and VREF rose to about 1.05 V before it
+       settled to 0.731 V.
+     - The injector is two 1/15 um nfets in series, which bound the charge that the pull-up
+       stack dumps into ctl. The startup bench prints the peak VREF and the number of
+       injector releases.
+     - Startup bench, extracted run: peak VREF equals the final value within 0.01 mV at
+       every corner and both ends (713.7 and 710.0 mV at tt, 731.2 and 728.7 mV at ss_cold,
+       695.6 and 690.8 mV at ff_hot). One release everywhere but ss_cold at 0 °C, where the
+       injector lets go twice without overshoot and settles in 747 us. The schematic before
+       the change peaked at 1102 mV (design failures, start-up overshoot).
+   * - P1, serious
+     - MS, M3C and M5C were in no layout group, so LVS would fail.
+     - Both are drawn beside their arrays, and the layout script checks its devices and nets
+       against cells/core.spice before it writes the GDS.
+     - LVS of signoff/core.toml, extracted run: 78 devices and 15 ports match after
+       parallel units merge. DRC zero in the kit's KLayout deck and in Magic.
+   * - P2, serious
+     - A purely proportional code term in the model is 2.6 mV off at tt.
+     - The model's code term is ln(K(c)/K(16))·(a + b·T).
+     - Not covered yet: the Verilog-A model and its bench are not built (signoff/pending).
+   * - P3, serious
+     - A yield of model dies that differ only in level and slope would be circular.
+     - The yield bench fits its own seeded dies and draws from their joint spread.
+     - Not covered yet: the yield bench is not built (signoff/pending).
+   * - P4, serious
+     - A DC branch 1.3 mV off its solution passed the current and regulation checks.
+     - The 0 and 70 °C points of the procedure's code and of the best code are checked
+       against a 3 ms settled transient of the same die, to 10 uV.
+     - transient_check_uv per sample, extracted run: at most 0.34 uV (sample 23) over the
+       30 samples, 0.07 to 0.10 uV at the three corners.
+   * - P5, serious
+     - The trim runs on the extracted core would take most of CI's time.
+     - The trim bench's cost is held by count (about 3,500 transient steps and 191 DC
+       points a sample).
+     - A trim sample takes about 105 CPU seconds on the extracted core. The whole `.ci/run`
+       in a fresh clone on 8 cores took 1651 s and 131 CPU minutes (the spec group of
+       signoff/trenva.toml 1334 s, its fault 63 s, signoff/core.toml about 4 minutes), so
+       the 30-minute aim is met on 8 cores and the aim of 120 CPU minutes is missed by
+       about a tenth. The loop bench (7.4 CPU minutes at ss_cold on the extracted core)
+       and the trim samples take most of it.
+
+Minor findings of the second review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - Two trim groups exchanged make the law fit fail for most pairs, so such a model fault
+       would only crash.
+     - The model fault will exchange groups 1 and 2.
+     - Not covered yet: comes with the model (signoff/pending).
+   * - Magic's latch-up rules want a tap within 15 um of every device.
+     - Substrate tap strips run between the rows of every array.
+     - Magic's full DRC of signoff/core.toml, zero errors.
+   * - The wire loads between the blocks were written three times, and the trim bench kept
+       the index source of a withdrawn sweep.
+     - cells/wires.spice holds them once; trenva.spice, the loop bench and the trim bench
+       instantiate it. benches/trim_top.spice has no index source or code level.
+     - The loop and trim benches in the extracted run.
+   * - A configuration of kind analog needs a row measured by a bench; an area row alone
+       made its spec check end in an error.
+     - signoff/core.toml also judges VREF at tt from the supply bench on the extracted core.
+     - signoff/core.toml, extracted run: 712.04 mV.

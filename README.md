@@ -38,15 +38,17 @@ Block diagram
 | Block | File | Job |
 |---|---|---|
 | bmult | cells/bmult.spice | β-multiplier with MR1 on the gate line vrc, PMOS mirror, level shift MS/MPD to pg |
-| bias | cells/bias.spice | translinear stage, vref at gate and drain of M7, unloaded copy vrc of the M7 branch, gate line gn of the nulling device |
+| bias | cells/bias.spice | translinear stage, vref at gate and drain of M7, unloaded copy vrc of the M7 branch, cascodes M3C and M5C on vc |
 | trim | cells/trim.spice | 31 unit segments each of M6 and M7 in binary groups, gate-switched, with inverters from the pins |
-| ota | cells/ota.spice | PMOS pair with its well at its source, NMOS mirror, tail from pg, Miller MIM with a nulling nfet on gn |
+| ota | cells/ota.spice | PMOS pair with its well at its source, NMOS mirror, tail from pg, Miller MIM with a nulling stack on gn |
 | startup | cells/startup.spice | injector on ctl, sensor made of MR1 units on vrc over a guard on the tail line, clamp |
-| core | cells/core.spice | bmult, bias and trim, the part to be drawn |
-| trenva | cells/trenva.spice | core, ota, startup and the wire loads between them |
+| core | cells/core.spice | bmult, bias and trim, the drawn part |
+| wires | cells/wires.spice | estimated wire loads of the nets between the blocks |
+| trenva | cells/trenva.spice | core, ota, startup and the wire loads |
 
-The cell files are typed out by `cells/generate.py` (`make cells`); edit the script, not the
-netlists.
+The netlists are written by hand. A parallel array of units (one side of a pair, a tail, a trim
+group) is one instance of the kit's device with `m=N mult=N`, so that the kit's mismatch gives
+it the spread of N units; series stacks are one line a device.
 
 Ports
 -----
@@ -60,36 +62,77 @@ Ports
 
 The SPICE port order of `trenva` is `vdd vss vref trim0 trim1 trim2 trim3 trim4`.
 
+Layout of the core
+------------------
+
+The core (bmult, bias and trim) is drawn by layout/core.py, a klayout.db script with its own
+unit devices (`make gds` writes build/gds/core.gds, which is never committed). Every unit of the
+schematic is its own device, in rows joined by straight straps: metal 1 along the rows,
+metal 2 over the array columns, metal 1 buses in the channels between the blocks. The script
+checks its drawn devices (kind, size and nets) against cells/core.spice before it writes the
+GDS.
+
+| Group | Units | Arrangement |
+|---|---|---|
+| M1 with M2 | 1 + 8 of 1.5/6 µm | 3 × 3 common centroid, M1 in the middle, a ring of dummies, MS beside it |
+| s1 array | M3 175, M6 base 10, M6 segments 31 | 12 rows, the M6 groups point-symmetric about the array centre, shared sources |
+| s2 array | M5 175, M7 base 10, M7 segments 31, M7C 20 | 13 rows on the same column grid and centre line |
+| cascodes | M3C, M5C | a column at the drain ends of the arrays |
+| 0.5/15 row | MR1 8, M4 3, T1 3, T2 3 | one row, one orientation, interleaved with all centroids at the centre, dummies at the ends |
+| PMOS sources | MP1, MP2, MPD, P4, P6, P7, P7C | one n-well row, MP1 and MP2 adjacent in the middle, dummies at the ends |
+| trim logic | 5 × (2 inverters, 4 switches) | one row above the arrays |
+
+Bit 0 of each segment array is a single unit, 3.49 µm off the array centre. The layout is
+157.2 × 108.1 µm (16,995 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
+and LVS-matched to cells/core.spice (Magic and Netgen through `signoff run signoff/core.toml`).
+The capacitance-only extraction holds 601 MOS (531 units and 70 dummies) and about 3.7 pF of
+wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
+
+![core layout](doc/core_layout.png)
+
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` makes (`signoff run signoff/trenva.toml`),
-all on the schematic with the SKY130 models, 10 pF on vref and the trim pins driven through
-10 kOhm. The corners are tt (1.8 V, 27 °C), ss_cold (1.5 V, 0 °C) and ff_hot (1.95 V, 70 °C).
+Figures from the whole sign-off run that `.ci/run` makes in a fresh clone (`signoff run` on
+signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven through
+10 kOhm. Every figure comes from the core extracted from its layout (capacitance only), with the
+OTA and the start-up branch as schematics. The corners are tt (1.8 V, 27 °C), ss_cold (1.5 V,
+0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are at tt, each unit of the drawn core
+with its own draw.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 712.0 mV | 731.2 mV | 690.4 mV | supply |
-| Supply current, code 0 | at most 250 nA at tt | 220.4 nA | 174.9 nA | 269.9 nA | supply |
-| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C | 6.56 | 9.96 | 5.63 | trim |
-| Procedure code, best code | | 11, 11 | 12, 12 | 10, 10 | trim |
-| VREF before and after trim | | 712.0, 732.5 mV | 730.0, 746.0 mV | 693.5, 718.6 mV | trim |
-| Residual at the best code | at most 0.5 LSB | 0.005 | 0.301 | 0.106 | trim |
-| Trimmed TC and residual, 30 mismatch samples | 150 ppm/°C, 0.5 LSB | not measured (pending) | | | trim |
+| VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 712.0 mV | 731.2 mV | 690.8 mV | supply |
+| Supply current, code 0 | at most 250 nA at tt | 220.4 nA | 174.9 nA | 270.1 nA | supply |
+| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 11.78 | 4.97 | 10.62 | trim |
+| Procedure code, best code | | 11, 12 | 13, 13 | 10, 10 | trim |
+| VREF before and after trim | | 712.0, 732.5 mV | 730.0, 741.7 mV | 693.5, 718.6 mV | trim |
+| Residual at the best code | at most 0.5 LSB | 0.493 | 0.104 | 0.319 | trim |
+| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 17.62 (sample 21) | | | trim |
+| Residual, worst of 30 samples | at most 0.5 LSB | 0.4995 (sample 22) | | | trim |
 | Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.032 | 0.030 | 0.037 | line |
-| PSRR at 100 Hz | at least 30 dB | 60.5 dB | 63.2 dB | 59.3 dB | psrr |
-| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 2206 / 2043 | 906 / 3027 | 1836 / 1701 | startup |
-| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 98.4° | 95.1° | 99.1° | loop |
+| PSRR at 100 Hz | at least 30 dB | 57.4 dB | 58.9 dB | 56.8 dB | psrr |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 2552 / 2376 | 747 / 3680 | 2043 / 1940 | startup |
+| Peak VREF at start-up, 0 / 70 °C | | 713.7 / 710.0 mV | 731.2 / 728.7 mV | 695.6 / 690.8 mV | startup |
+| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 97.3° | 94.1° | 97.9° | loop |
 | Model against transistors | at most 1 mV | not built (pending) | | | |
 
 The supply current at ss_cold and ff_hot is printed for information; the specification bounds
-it at tt only. The trim bench's VREF before and after trim is the die at 27 °C at code 16 and
-at the procedure's code, at the 27 °C point of its temperature sweep.
+it at tt only. VREF before and after trim is the die at 27 °C at code 16 and at the
+procedure's code. Over the 30 samples VREF at code 16 spreads from 694.9 to 737.5 mV (σ 11.4 mV)
+and after trim from 715.7 to 756.5 mV, and the trim bench's DC points agree with a settled
+transient of the same die to 0.34 µV or better.
 
-The last line of that run is `SIGNOFF OPEN trenva (not signed off)`: 9 of the 12 rows are met,
-and the three that are not (the two mismatch rows and the model row) stand in signoff/pending
-with the parts not built yet, each with its reason and best figure. CI prints the list at
-the end of every run.
+The trim bench changes the code as a tester does, by pin edges in a transient of the die, and
+reads each value from a DC point at a fixed code started at the end of the hold, so no point
+comes from a state that the solver leaves behind. It prints the largest difference between
+those points and a settled transient of the procedure's code and of the best code at 0 and
+70 °C (transient_check_uv, at most 10 µV).
+
+The last line of that run is `SIGNOFF OPEN trenva (not signed off)`: 11 of the 12 rows are
+met, and the model row stands in signoff/pending with the parts not built yet. The drawn
+core's own configuration ends `SIGNOFF PASS core`. CI prints the pending list at the end of
+every run.
 
 Trim procedure
 --------------
@@ -98,27 +141,39 @@ The tester measures VREF at 27 and 70 °C at code 16 and runs
 
     trenva-trim solve --v27 V27 --v70 V70 --coefficients coefficients.json
 
-with the two readings in volts, which prints the code. The coefficients of a corner (g·η, u and the offset between the
-27 to 70 °C slope and the 0 to 70 °C slope) are fitted to a code sweep of the circuit
-without mismatch by `trenva-trim fit`, as the trim bench does at every corner. A missing,
-non-numeric or out-of-range voltage, or coefficients that do not fit the law, end with a
-message and a non-zero exit.
+with the two readings in volts, which prints the code. The coefficients of a corner (g·η, u
+and the offset between the 27 to 70 °C slope and the 0 to 70 °C slope) are fitted to a code
+sweep of the circuit without mismatch by `trenva-trim fit`, as the trim bench does at every
+corner.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the code is printed and the die is trimmed to within half a step |
+| 2 | bad input: a missing, non-numeric or out-of-range voltage, or coefficients that do not fit the law |
+| 3 | reject: the code is printed, and the reason is written on standard error |
+
+A reject means that the die's slope lies beyond the reach of code 0 or code 31, so the chosen
+code leaves a predicted residual slope of more than half a step. The step is the one from that
+code to its neighbour across the zero of the slope, or towards zero where the slope keeps its
+sign. For example, readings of 0.70 and 0.75 V with the typical coefficients give code 31 with
+1,490 ppm/°C left, and exit with status 3.
 
 Use
 ---
 
-Set-up on a fresh machine (ngspice, the SKY130 kit under $PDK_ROOT and `signoff` must be
-installed):
+Set-up on a fresh machine (ngspice, Magic, Netgen, KLayout with the klayout module in
+$PYTHON_EXE, the SKY130 kit under $PDK_ROOT and `signoff` must be installed):
 
     make setup
-    make cells
+    make gds
 
-Run the reference at typical and print VREF, supply current and the trimmed TC:
+Run the reference at typical (the supply bench and the trim bench on the typical die, without
+the mismatch samples, a few minutes) and print VREF, supply current and the trimmed TC:
 
     make typical
 
-Pass the tests, as CI does (pytest, then `signoff run signoff/trenva.toml` and the pending
-list):
+Pass the tests, as CI does (pytest, then `signoff run` on signoff/trenva.toml and
+signoff/core.toml, and the pending list):
 
     make test
 
@@ -126,9 +181,20 @@ The sign-off tool `signoff` is needed by the project and is not part of it. Its 
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
 failed stands in signoff/pending.
 
+Planted faults
+--------------
+
+Each fault is a patch that the sign-off applies to a copy of the project, and each must move
+a checked item past its limit.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| one M2 unit of the M1/M2 block strapped to the na track | tests/faults/layout_strap.patch | lvs of signoff/core.toml |
+| cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner |
+
 Documents
 ---------
 
-- doc/design_review.rst: the findings of the design review of the architecture, each with the
-  run or test that covers it.
+- doc/design_review.rst: the findings of the design reviews, each with the run or test that
+  covers it.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
