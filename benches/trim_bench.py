@@ -178,12 +178,13 @@ def check_regulation(name, data, rows, place):
             )
 
 
+def deck_fields(header, netlist, vdd, temp):
+    return {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "vdd": vdd, "temp": temp}
+
+
 def powerup(name, header, netlist, folder, vdd):
     fields = {
-        "header": Path(header).resolve(),
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": law.ROOM,
+        **deck_fields(header, netlist, vdd, law.ROOM),
         "stop": POWERUP_END,
         "keep": POWERUP_KEEP,
         **levels(law.CODE_MID, vdd),
@@ -200,10 +201,7 @@ def walk(name, header, netlist, folder, vdd, temp, codes, holds, start):
         raise BenchError(f"{name}: holds must be whole multiples of {WALK_HOLD:g} s")
     pins, ends = pin_waveforms(codes, holds, vdd)
     fields = {
-        "header": Path(header).resolve(),
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": temp,
+        **deck_fields(header, netlist, vdd, temp),
         "hold": WALK_HOLD,
         "stop": ends[-1],
         "tmax": WALK_HOLD / 2,
@@ -256,10 +254,7 @@ def point(name, header, netlist, folder, vdd, points, code, temp, start, sweeps)
     for index, (stop, step) in enumerate(sweeps):
         commands += [f"dc temp {temp:g} {stop:g} {step:g}", f"write sweep{index}.raw"]
     fields = {
-        "header": Path(header).resolve(),
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": temp,
+        **deck_fields(header, netlist, vdd, temp),
         "nodeset": node_cards(".nodeset", start),
         "sweeps": "\n".join(commands),
         **levels(code, vdd),
@@ -283,10 +278,7 @@ def transient_check(name, header, netlist, folder, vdd, points, temp, start, tar
         points.state(start, temp),
     )
     fields = {
-        "header": Path(header).resolve(),
-        "netlist": Path(netlist).resolve(),
-        "vdd": vdd,
-        "temp": temp,
+        **deck_fields(header, netlist, vdd, temp),
         "stop": CHECK_HOLD,
         "tmax": CHECK_STEP,
         "initial": node_cards(".ic", ends[target]),

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import curve_fit
 
+from . import measure
+
 CODE_MIN = 0
 CODE_MAX = 31
 CODE_MID = 16
@@ -208,12 +210,9 @@ class Verdict:
 
 
 def neighbour(coefficients, s16, code):
-    # the slope falls with code, so the next code up lies towards zero (and across it where
-    # the sign changes) for a positive slope; at either end the only neighbour sets the step
-    toward = code + 1 if predict(coefficients, s16, code) > 0 else code - 1
-    if not CODE_MIN <= toward <= CODE_MAX:
-        toward = 2 * code - toward
-    return toward
+    # the step of the trim bench's residual, taken on the predicted slopes
+    slopes = predict(coefficients, s16, np.arange(CODE_MIN, CODE_MAX + 1))
+    return measure.neighbour_code(slopes, code)
 
 
 def assess(coefficients, v27, v70):

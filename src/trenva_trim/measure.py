@@ -87,7 +87,7 @@ def best_code(slopes):
     return int(np.argmin(np.abs(slopes)))
 
 
-def _neighbour(slopes, best):
+def neighbour_code(slopes, best):
     last = slopes.size - 1
     inside = [code for code in (best - 1, best + 1) if 0 <= code <= last]
 
@@ -107,7 +107,7 @@ def _neighbour(slopes, best):
 def residual_lsb(slopes):
     slopes = _series("slopes", slopes, 2)
     best = int(np.argmin(np.abs(slopes)))
-    neighbour = _neighbour(slopes, best)
+    neighbour = neighbour_code(slopes, best)
     step = abs(slopes[best] - slopes[neighbour])
     if step == 0:
         raise MeasurementError(f"codes {best} and {neighbour} give the same slope")

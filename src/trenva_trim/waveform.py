@@ -7,16 +7,20 @@ class WaveformError(ValueError):
     pass
 
 
-def _lines(path):
+def _text(path, kind="a text file"):
     try:
         with open(path, encoding="utf-8") as handle:
-            text = handle.read()
+            return handle.read()
     except FileNotFoundError:
         raise WaveformError(f"{path}: no such file") from None
     except UnicodeDecodeError:
-        raise WaveformError(f"{path}: not a text file") from None
+        raise WaveformError(f"{path}: not {kind}") from None
     except OSError as error:
         raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def _lines(path):
+    text = _text(path)
 
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
@@ -118,15 +122,7 @@ def _raw_count(path, fields, key):
 
 
 def read_raw(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise WaveformError(f"{path}: not an ascii raw file") from None
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+    lines = _text(path, "an ascii raw file").splitlines()
 
     fields = {}
     start = None
