@@ -8,8 +8,7 @@ figure that run gave. Runs named `signoff sim` were made with `signoff sim signo
 CORNER`. The run named "the extracted run" is the whole sign-off of signoff/trenva.toml and
 signoff/core.toml made by `.ci/run` in a fresh clone, in which every bench simulates the core
 extracted from its layout (capacitance only) with the OTA and the start-up branch as
-schematics. Figures of the first part that name no run were measured on the schematic before
-the core was drawn. pytest cases are in tests/.
+schematics. pytest cases are in tests/.
 
 Serious findings
 ----------------
@@ -69,8 +68,9 @@ Serious findings
      - Its gate is the line gn, a diode stack of four MR1 units on a copy of M1 fed with
        I_P, so the stack keeps MR1's overdrive with body effect and tracks it with
        temperature.
-     - DC run at typical: the six-unit stack is 4e11 Ohm with its gate on vref and 1.05e7
-       Ohm on gn. Loop bench margins as for R3.
+     - DC run at typical on the schematic of the first circuit: the six-unit stack is 4e11
+       Ohm with its gate on vref and 1.05e7 Ohm on gn. Loop bench margins as for R3
+       (extracted run).
 
 Minor findings
 --------------
@@ -86,17 +86,17 @@ Minor findings
    * - m1
      - η is about 1.45, not 1.3, so steps are larger than first planned.
      - The procedure fits g·η and u to a mismatch-free sweep at the corner.
-     - Trim bench: fitted gain 306, 314 and 301 uV/°C per unit of ln K at tt, ss_cold and
-       ff_hot, u 0.084, 0.082 and 0.085.
+     - Trim bench, extracted run: fitted gain 298, 304 and 294 uV/°C per unit of ln K at
+       tt, ss_cold and ff_hot, u 0.086, 0.085 and 0.086.
    * - m2
      - I_P rises at low codes, so the supply current is highest at code 0.
      - The supply bench measures the current at code 0.
-     - Supply bench, code 0: 220.4 nA at tt against 161.5 nA at
-       code 16 (whole sign-off run).
+     - Supply bench, extracted run: 220.4 nA at code 0 against 161.5 nA at code 16 at tt.
    * - m3
      - MR1 is in moderate inversion, so the closed form for I_P reads high.
      - MR1 is sized from simulation: eight 0.5/15 um units in series (L/W 240).
-     - Supply and trim benches (I_P enters VREF and the supply current).
+     - Supply and trim benches of the extracted run (I_P enters VREF and the supply
+       current).
    * - m4
      - Devices of a pair in different model bins differ in kt1 by up to 25 mV.
      - Pairs, segments, M4 and MR1 are built from one unit device each; in the schematic an
@@ -106,7 +106,8 @@ Minor findings
      - The OTA pair's source-gate voltage leaves little headroom for the tail at ss_cold.
      - The pair's well is at its common source, and each side is eight 5/1 um units; the
        4/3 um pair had left the tail 33 mV.
-     - Power-up transient at ss_cold, code 0: common source 1.300 V, 200 mV across the tail.
+     - Power-up transient at ss_cold, code 0, on the schematic of the first circuit: common
+       source 1.300 V, 200 mV across the tail. The OTA is unchanged since.
    * - m6
      - The code term needs K(c) = K6(c)·K7(c).
      - The law is written with K(c) = K6(c)·K7(c).
@@ -120,8 +121,8 @@ Minor findings
      - The pair source s1 binds its 150 mV floor at 0 °C and code 31.
      - M3 is 175 units of 1.5/6 um against M4 of three 0.5/15 um units (K3/K4 about 440).
      - DC sweep of codes 0 to 31 at ss_cold and 0 °C from the trim bench's settled state
-       (schematic, core and OTA): s1 is 214 mV at code 0 and 208 mV at code 31, s2 313 and
-       266 mV.
+       (schematic of the first circuit, core and OTA): s1 is 214 mV at code 0 and 208 mV at
+       code 31, s2 313 and 266 mV. Not repeated on the extracted core.
 
 Second review: the first circuit and the revised plan
 -----------------------------------------------------
@@ -197,7 +198,8 @@ Second review: the first circuit and the revised plan
      - The trim runs on the extracted core would take most of CI's time.
      - The trim bench's cost is held by count (about 3,500 transient steps and 191 DC
        points a sample).
-     - A trim sample takes about 105 CPU seconds on the extracted core. The whole `.ci/run`
+     - A trim sample takes about 105 CPU seconds on the extracted core (`signoff sim
+       signoff/trenva.toml trim --corner tt --samples 2`, outside the sign-off). The whole `.ci/run`
        in a fresh clone on 8 cores took 1651 s and 131 CPU minutes (the spec group of
        signoff/trenva.toml 1334 s, its fault 63 s, signoff/core.toml about 4 minutes), so
        the 30-minute aim is met on 8 cores and the aim of 120 CPU minutes is missed by

@@ -110,8 +110,9 @@ withdrawn.
 The bench now changes the code only in transients of the die, by pin edges through the
 10 kOhm source resistance, and takes its values from DC points at a fixed code started at
 the end of each hold (see the entries below). With the rewritten cells the first bench also
-failed at ss_cold with gmin stepping in its die sweep; the new one runs all 30 samples and
-the three corners with no stepping.
+failed at ss_cold with gmin stepping in its die sweep. The new one runs all 30 samples and
+the three corners with no stepping, on the schematic (`signoff sim ... trim`) and on the
+extracted core (the clean-clone run of `.ci/run`).
 
 DC continuation of the trim pins
 --------------------------------

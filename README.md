@@ -84,8 +84,8 @@ GDS.
 
 Bit 0 of each segment array is a single unit, 3.49 µm off the array centre. The layout is
 157.2 × 108.1 µm (16,995 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
-and LVS-matched to cells/core.spice (Magic and Netgen through `signoff run signoff/core.toml`).
-The capacitance-only extraction holds 601 MOS (531 units and 70 dummies) and about 3.7 pF of
+and LVS-matched to cells/core.spice, all in the run of `signoff run signoff/core.toml` that
+`.ci/run` makes (Magic and Netgen). The capacitance-only extraction holds 601 MOS (531 units and 70 dummies) and about 3.7 pF of
 wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 
 ![core layout](doc/core_layout.png)
@@ -155,8 +155,9 @@ corner.
 A reject means that the die's slope lies beyond the reach of code 0 or code 31, so the chosen
 code leaves a predicted residual slope of more than half a step. The step is the one from that
 code to its neighbour across the zero of the slope, or towards zero where the slope keeps its
-sign. For example, readings of 0.70 and 0.75 V with the typical coefficients give code 31 with
-1,490 ppm/°C left, and exit with status 3.
+sign. For example, readings of 0.70 and 0.75 V with the test coefficients of
+tests/cases/coeffs_tt.json give code 31 with 1,490 ppm/°C left, and exit with status 3
+(pytest `test_solve_rejects_die_outside_the_range`).
 
 Use
 ---
@@ -189,8 +190,10 @@ a checked item past its limit.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| one M2 unit of the M1/M2 block strapped to the na track | tests/faults/layout_strap.patch | lvs of signoff/core.toml |
-| cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner |
+| one M2 unit of the M1/M2 block strapped to the na track | tests/faults/layout_strap.patch | lvs of signoff/core.toml (62 nfets in the layout against 61 in the schematic) |
+| cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.94 to 2.10 %/V on the extracted core |
+
+Both figures come from the faults check of the clean-clone run of `.ci/run`.
 
 Documents
 ---------
