@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gds pytest signoff test typical clean
+.PHONY: setup gds model pytest signoff test typical clean
 
 setup: $(VENV)/.installed
 
@@ -20,10 +20,17 @@ build/gds/core.gds: layout/core.py cells/core.spice cells/bmult.spice cells/bias
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py --out $@
 
+# the verilog-a model of the macro, compiled for ngspice
+model: build/trenva.osdi
+
+build/trenva.osdi: veriloga/trenva.va
+	mkdir -p build
+	openvaf $< -o $@
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup gds
+signoff: setup gds model
 	status=0; \
 	for config in signoff/trenva.toml signoff/core.toml; do \
 		signoff run $$config || status=1; \

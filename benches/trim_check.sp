@@ -1,4 +1,5 @@
-* trim check: the die left to settle at tight tolerance after its pins have moved it onto a code
+* trim check: the die left to settle at tight tolerance after its pins have moved it onto a code,
+* or after a change of its supply
 * a template: benches/trim_bench.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {netlist}
@@ -6,7 +7,7 @@
 .include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
 
-Vdd vdd 0 {{vdd}}
+Vdd vdd 0 {supply}
 Vcode0 code0 0 {level0}
 Vcode1 code1 0 {level1}
 Vcode2 code2 0 {level2}

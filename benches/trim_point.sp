@@ -5,6 +5,7 @@
 .include {root}/cells/ota.spice
 .include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
+{elements}
 
 Vdd vdd 0 {{vdd}}
 Vcode0 code0 0 {level0}

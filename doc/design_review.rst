@@ -182,12 +182,27 @@ Second review: the first circuit and the revised plan
        parallel units merge. DRC zero in the kit's KLayout deck and in Magic.
    * - P2, serious
      - A purely proportional code term in the model is 2.6 mV off at tt.
-     - The model's code term is ln(K(c)/K(16))·(a + b·T).
-     - Not covered yet: the Verilog-A model and its bench are not built (signoff/pending).
+     - The model's code term is ln(K(c)/K(16))·(a + b·T), fitted with the code-16 curve
+       and u to the 0, 27 and 70 °C levels of the fit codes, leaving out the procedure's code.
+     - model_agreement, `signoff sim` of the model bench on the extracted core: 93, 170 and
+       104 uV at tt, ss_cold and ff_hot, at the procedure's codes 11, 13 and 10. The same
+       bench also fits a purely proportional term (a = 0) and prints its error,
+       161, 158 and 258 uV. On this circuit the proportional term is therefore not 2.6 mV
+       off, because the joint fit of the code-16 curve and u absorbs most of the constant
+       part; the plan's 2.6 mV came from a proportional term with g taken from the slopes
+       alone. The term a + b·T is kept: it lowers the error at tt and ff_hot and leaves it
+       about the same at ss_cold.
    * - P3, serious
      - A yield of model dies that differ only in level and slope would be circular.
      - The yield bench fits its own seeded dies and draws from their joint spread.
-     - Not covered yet: the yield bench is not built (signoff/pending).
+     - trim_yield_stretch, `signoff sim` of the yield bench on the extracted core: ten dies
+       of their own seeds (501 to 510) at each corner, each with its own law (code-16 level,
+       slope and curvature, a, b and u, fit rms 112 to 351 uV), and 200 model dies drawn
+       from their mean and covariance. The drawn spread at tt is σ 12.1 mV in level and
+       3.1 uV/K (4.4 ppm/°C) in the code-16 slope, the same as the 30 samples of the trim
+       bench (11.2 mV and 4.7 ppm/°C); the curvature spreads with σ 121 nV/K². Yield 100 %
+       at tt, ss_cold and ff_hot, with the worst model die at 23.6, 24.6 and 29.8 ppm/°C.
+       The model dies carry no error of single trim segments, which the fit rms shows.
    * - P4, serious
      - A DC branch 1.3 mV off its solution passed the current and regulation checks.
      - The 0 and 70 °C points of the procedure's code and of the best code are checked
@@ -218,8 +233,11 @@ Minor findings of the second review
      - Covered by
    * - Two trim groups exchanged make the law fit fail for most pairs, so such a model fault
        would only crash.
-     - The model fault will exchange groups 1 and 2.
-     - Not covered yet: comes with the model (signoff/pending).
+     - The model fault exchanges the pins of bit cells 1 and 2, in the schematic and in the
+       drawing alike, so LVS still matches (tests/faults/trim_bits_exchanged.patch).
+     - model_agreement under the fault, `signoff sim` of the model bench at tt on a patched
+       copy with its GDS remade: the procedure's fit still succeeds (code 11), the model is
+       9,997 uV off (fit rms 5.5 mV), against 93 uV on the clean copy.
    * - Magic's latch-up rules want a tap within 15 um of every device.
      - Substrate tap strips run between the rows of every array.
      - Magic's full DRC of signoff/core.toml, zero errors.

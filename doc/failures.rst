@@ -217,3 +217,25 @@ and the supply current at tt stays at 220 nA. Two other injectors were tried on 
 (750 mV, one release, 3687 us). The supply current still peaks near 14.6 uA for a few
 microseconds at ss_cold and 0 C, while nb swings to the supply with vrc still near 0 V. The
 cause of that rise of ctl is not established.
+
+Supply sweep of the model bench in gmin stepping
+------------------------------------------------
+
+The first model bench took its two supply points from a DC sweep of the supply source in
+steps of 50 mV, started at the settled state at code 16 and 27 C. Newton failed between
+points and ngspice fell to gmin and source stepping and then to a transient operating point,
+which voids the run. A 200 pA load step from the same state converged at every point. The
+supply points now come from one transient of the same die with the supply ramped to 1.5 V
+and to 1.95 V over 0.5 ms each and held for 2 ms, read at the end of each hold, where vref
+must move less than 2 uV over the last 0.6 ms. That gives 0.227 mV/V at tt, which agrees with
+the line bench (0.032 %/V at 712 mV).
+
+Start-up branch missing from the model's supply current
+-------------------------------------------------------
+
+The trim decks hold the core and the OTA only (trim sweeps with the start-up branch, above),
+so the first supply-current fit of the model read 140.9 nA at code 16 and tt, against
+161.5 nA in the supply bench of the whole macro. The difference is the pull-up stack of the
+start-up branch, which stays on in regulation. The model bench now holds the start-up branch
+alone at the regulated levels of ctl, vrc and g4 at 0, 27 and 70 C and adds its current to
+every point before the fit: 20.6 nA at tt, 7.9 nA at ss_cold and 30.4 nA at ff_hot.

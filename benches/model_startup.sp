@@ -1,0 +1,16 @@
+* model: the start-up branch alone, held at the regulated levels of ctl, vrc and g4
+* a template: benches/model_bench.py fills the fields in braces and runs it in its own folder
+.include {header}
+.include {root}/cells/startup.spice
+
+Vdd vdd 0 {{vdd}}
+Vctl ctl 0 0
+Vvrc vrc 0 0
+Vg4 g4 0 0
+Xstartup vdd 0 ctl vrc g4 startup
+
+.control
+set num_threads=1
+{commands}
+.endc
+.end

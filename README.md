@@ -115,7 +115,8 @@ with its own draw.
 | Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 2552 / 2376 | 747 / 3680 | 2043 / 1940 | startup |
 | Peak VREF at start-up, 0 / 70 °C | | 713.7 / 710.0 mV | 731.2 / 728.7 mV | 695.6 / 690.8 mV | startup |
 | Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 97.3° | 94.1° | 97.9° | loop |
-| Model against transistors | at most 1 mV | not built (pending) | | | |
+| Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 93 µV | 170 µV | 104 µV | model |
+| Model dies within 100 ppm/°C after trim, of 200 | at least 95 % (stretch) | 100 % | 100 % | 100 % | yield |
 
 The supply current at ss_cold and ff_hot is printed for information; the specification bounds
 it at tt only. VREF before and after trim is the die at 27 °C at code 16 and at the
@@ -159,6 +160,53 @@ sign. For example, readings of 0.70 and 0.75 V with the test coefficients of
 tests/cases/coeffs_tt.json give code 31 with 1,490 ppm/°C left, and exit with status 3
 (pytest `test_solve_rejects_die_outside_the_range`).
 
+Verilog-A model
+---------------
+
+veriloga/trenva.va is a behavioural model of the macro with the same ports in the same order.
+`make model` compiles it with OpenVAF into build/trenva.osdi, which ngspice loads with
+`pre_osdi build/trenva.osdi` in its control section. The output is
+
+    VREF = V16(T) − ln(K(c)/K(16))·(a + b·T) + s_line·(VDD − 1.8 V)
+    V16(T) = v27 + s16·(T − 27 °C) + c16·(T − 27 °C)²,   K(c)/K(16) = ((1 + c·u)/(1 + 16·u))²
+
+with T in kelvin in the code term. Each trim pin is read against vdd/2 with a smooth edge
+20 mV wide, so the code is continuous for Newton. VREF is a source behind the output
+resistance rout, and the model draws idd27·exp(idd_tc·(T − 27 °C) − idd_code·ln(K(c)/K(16)))
+from vdd. The model holds over 0 to 70 °C and 1.5 to 1.95 V. It has no start-up behaviour,
+no noise and no mismatch.
+
+The parameters are fitted at each corner by the model bench, which writes the model card
+trenva_model.spice into its run folder. The bench fits on its own runs of the whole circuit
+(extracted core): the 11 fit codes and code 16 at 0, 27 and 70 °C, one transient with the
+supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the start-up
+branch alone for its share of the supply current. It trims the die by the procedure, leaves
+the procedure's code out of the fit, and compares the model with the transistors at that code
+from 0 to 70 °C in 1 °C steps. The figures below come from `signoff sim signoff/trenva.toml
+model --corner CORNER`.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| v27 (at 1.8 V) | 711.9 mV | 729.9 mV | 693.3 mV |
+| s16 | −57.0 µV/K | −39.6 µV/K | −72.3 µV/K |
+| c16 | 225 nV/K² | 183 nV/K² | 256 nV/K² |
+| a | 7.00 mV | 6.47 mV | 7.46 mV |
+| b | 145.3 µV/K | 147.8 µV/K | 143.4 µV/K |
+| u | 0.0902 | 0.0896 | 0.0906 |
+| s_line | 0.227 mV/V | 0.233 mV/V | 0.221 mV/V |
+| rout | 11.5 MΩ | 12.9 MΩ | 10.5 MΩ |
+| procedure's code | 11 | 13 | 10 |
+| largest error, 0 to 70 °C | 93 µV at 14 °C | 170 µV at 57 °C | 104 µV at 15 °C |
+
+The yield bench makes ten seeded dies of its own at its corner on transistors (seeds 501 to
+510), fits each die's own law, draws 200 model dies from the mean and covariance of those
+laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
+coefficients from its model readings at code 16. It prints the share of model dies within
+100 ppm/°C by the box method, every die's law and the spread drawn from. With the
+`signoff sim` runs at the three corners all 200 model dies trim within 100 ppm/°C, the worst at
+23.6, 24.6 and 29.8 ppm/°C. The model dies carry the spread of each die's law but not the
+error of single trim segments, which shows in each die's fit rms (112 to 351 µV).
+
 Use
 ---
 
@@ -192,6 +240,7 @@ a checked item past its limit.
 |---|---|---|
 | one M2 unit of the M1/M2 block strapped to the na track | tests/faults/layout_strap.patch | lvs of signoff/core.toml (62 nfets in the layout against 61 in the schematic) |
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.94 to 2.10 %/V on the extracted core |
+| the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement: the model is 9,997 µV off at tt (`signoff sim` of the model bench on a patched copy) |
 
 Both figures come from the faults check of the clean-clone run of `.ci/run`.
 
