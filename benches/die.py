@@ -77,14 +77,19 @@ def header_seed(header):
         raise BenchError(f"cannot read the seed in {seeded[0]!r}") from None
 
 
-def mismatch_free_header(header, folder, seed):
+def header_copy(header, folder, seed, mismatch):
+    # ngspice honours the later value of MC_MM_SWITCH
     lines = Path(header).read_text().splitlines()
     seeded = header_seed(header)[0]
     out = [f".option seed={seed}" if line == seeded else line for line in lines]
-    out.append(".param MC_MM_SWITCH=0")
-    path = folder / f"header_nominal_{seed}.spice"
+    out.append(f".param MC_MM_SWITCH={1 if mismatch else 0}")
+    path = folder / f"header_{'die' if mismatch else 'nominal'}_{seed}.spice"
     path.write_text("\n".join(out) + "\n")
     return path
+
+
+def mismatch_free_header(header, folder, seed):
+    return header_copy(header, folder, seed, mismatch=False)
 
 
 def run_ngspice(name, folder, template, fields):
@@ -378,3 +383,16 @@ def model_sweep(name, folder, vdd, instances, first=law.COLD, stop=law.HOT, step
     if temps.size != expected.size or not np.allclose(temps, expected, atol=1e-6):
         raise BenchError(f"{name}: the model sweep does not run from {first:g} to {stop:g} °C in steps of {step:g}")
     return temps, np.array([vector(name, data, f"v(out{index})") for index in range(len(instances))])
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run(main, bench):
+    try:
+        main()
+    except (BenchError, law.TrimError, measure.MeasurementError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,7 +2,6 @@
 
 import json
 import re
-import sys
 from dataclasses import asdict
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from die import (
     FIT_CODES, MAX_IDD, WALK_HOLD, BenchError, code_table, cost, environment, law, measure, model_sweep, point,
-    run_ngspice, settle, source_sweeps, transient_check, vector, vref_grid, walk,
+    print_figures, run, run_ngspice, settle, source_sweeps, transient_check, vector, vref_grid, walk,
 )
 from trenva_trim import model  # noqa: E402
 
@@ -113,13 +112,8 @@ def main():
         "dc_points": cost["dc_points"],
     }
     (folder / "model.json").write_text(json.dumps({"law": asdict(macro), "rout": rout, **current, "code": code}, indent=2) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, law.TrimError, measure.MeasurementError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "model")

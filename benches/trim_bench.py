@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import json
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 from die import (
     ALL_CODES, CHECK_LIMIT, FIT_CODES, RELAX_HOLD, SECOND_SEED_OFFSET, SEED_MATCH, WALK_CODES,
     WALK_HOLD, BenchError, Points, code_table, cost, environment, header_seed, law, measure,
-    mismatch_free_header, point, transient_check, vref_grid, walk,
+    mismatch_free_header, point, print_figures, run, transient_check, vref_grid, walk,
 )
 
 
@@ -107,8 +106,7 @@ def main():
         "transient_steps": cost["transient_steps"],
         "dc_points": cost["dc_points"],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     if check > CHECK_LIMIT:
         raise BenchError(
             f"a dc point is {check * 1e6:.2f} uV off the settled transient of the same die, "
@@ -117,8 +115,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, law.TrimError, measure.MeasurementError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "trim")

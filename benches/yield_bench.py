@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from die import (
-    FIT_CODES, BenchError, code_table, cost, environment, header_seed, law, measure,
-    mismatch_free_header, model_sweep, vref_grid,
+    FIT_CODES, BenchError, code_table, cost, environment, header_copy, header_seed, law, measure,
+    mismatch_free_header, model_sweep, print_figures, run, vref_grid,
 )
 from trenva_trim import model  # noqa: E402
 
@@ -17,16 +16,6 @@ DRAW_SEED = 20261225
 TC_LIMIT = 100.0                     # ppm/degC, the specification's trimmed TC
 NAMES = ("v27", "s16", "c16", "a", "b", "u")
 UNITS = (("v27_mv", 1e3), ("s16_uv_per_k", 1e6), ("c16_nv_per_k2", 1e9), ("a_mv", 1e3), ("b_uv_per_k", 1e6), ("u", 1.0))
-
-
-def seeded_header(header, folder, seed):
-    lines = Path(header).read_text().splitlines()
-    seeded = header_seed(header)[0]
-    out = [f".option seed={seed}" if line == seeded else line for line in lines]
-    out.append(".param MC_MM_SWITCH=1")
-    path = folder / f"header_die_{seed}.spice"
-    path.write_text("\n".join(out) + "\n")
-    return path
 
 
 def cards(prefix, laws):
@@ -52,7 +41,7 @@ def main():
     print("die  seed  " + "  ".join(name for name, _ in UNITS) + "  fit_rms_uv")
     laws = []
     for index, seed in enumerate(DIE_SEEDS):
-        die_header = seeded_header(header, folder, seed)
+        die_header = header_copy(header, folder, seed, mismatch=True)
         table, _ = code_table(f"die{index}_", die_header, netlist, folder, vdd, FIT_CODES, start=ends[mid])
         fitted, rms = model.fit(codes, temps, vref_grid(table, codes), vdd=vdd)
         laws.append(fitted)
@@ -95,13 +84,8 @@ def main():
     for (name, scale), value, sigma in zip(UNITS, mean, np.sqrt(np.diag(covariance))):
         figures[f"mean_{name}"] = value * scale
         figures[f"sigma_{name}"] = sigma * scale
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, law.TrimError, measure.MeasurementError) as error:
-        print(f"yield bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "yield")

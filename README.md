@@ -210,11 +210,12 @@ error of single trim segments, which shows in each die's fit rms (112 to 351 µV
 Use
 ---
 
-Set-up on a fresh machine (ngspice, Magic, Netgen, KLayout with the klayout module in
-$PYTHON_EXE, the SKY130 kit under $PDK_ROOT and `signoff` must be installed):
+Set-up on a fresh machine (ngspice, OpenVAF, Magic, Netgen, KLayout with the klayout module
+in $PYTHON_EXE, the SKY130 kit under $PDK_ROOT and `signoff` must be installed):
 
     make setup
     make gds
+    make model
 
 Run the reference at typical (the supply bench and the trim bench on the typical die, without
 the mismatch samples, a few minutes) and print VREF, supply current and the trimmed TC:
