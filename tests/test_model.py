@@ -65,12 +65,25 @@ def test_fit_reports_points_off_the_law():
     assert 0.3e-3 < rms < 6e-3
 
 
+def test_fit_without_the_mid_code():
+    # the procedure's code is left out of the fit, and it can be 16
+    codes = np.delete(CODES, 6)
+    values = np.delete(table(TRUE), 6, axis=0)
+    law, rms = model.fit(codes, TEMPS, values)
+    assert rms < 1e-9
+    assert law.v27 == pytest.approx(TRUE.v27, abs=1e-9)
+
+
+def test_fit_rejects_two_temperatures():
+    with pytest.raises(TrimError, match="three temperatures"):
+        model.fit(CODES, TEMPS[:2], table(TRUE)[:, :2])
+
+
 @pytest.mark.parametrize(
     "codes, values, message",
     [
         (CODES, np.full((CODES.size, 2), 0.7), "shape"),
         (CODES, np.where(np.eye(CODES.size, 3) > 0, np.nan, 0.7), "non-finite"),
-        (np.delete(CODES, 6), np.full((CODES.size - 1, 3), 0.7), "code 16"),
         (np.array([0, 3, 16, 33], dtype=float), np.full((4, 3), 0.7), "codes must lie"),
         (np.array([16.0]), np.full((1, 3), 0.7), "at least"),
     ],

@@ -59,8 +59,8 @@ def _points(codes, temps, values):
         raise TrimError("codes or temperatures are repeated")
     if codes.min() < CODE_MIN or codes.max() > CODE_MAX:
         raise TrimError(f"codes must lie in {CODE_MIN}..{CODE_MAX}")
-    if CODE_MID not in codes or temps.size < 3:
-        raise TrimError(f"fit needs code {CODE_MID} and three temperatures")
+    if temps.size < 3:
+        raise TrimError("fit needs three temperatures")
     code_grid, temp_grid = np.meshgrid(codes, temps, indexing="ij")
     return code_grid.ravel(), temp_grid.ravel(), values.ravel()
 
@@ -73,8 +73,8 @@ def fit(codes, temps, values, vdd=VDD_NOMINAL, s_line=0.0, proportional=False):
     code, temp, value = _points(codes, temps, values)
     value = value - s_line * (vdd - VDD_NOMINAL)
 
-    # start from the code-16 curve and a proportional code term
-    mid = code == CODE_MID
+    # start from the curve of the code nearest to 16 and a proportional code term
+    mid = code == code[np.argmin(np.abs(code - CODE_MID))]
     quadratic = np.polyfit(temp[mid] - ROOM, value[mid], 2)
     c16, s16, v27 = (float(x) for x in quadratic)
     low, high = np.argmin(code), np.argmax(code)
