@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gds model pytest signoff test typical clean
+.PHONY: setup gds model pytest signoff test typical datasheet clean
 
 setup: $(VENV)/.installed
 
@@ -45,6 +45,12 @@ typical: setup gds
 	signoff sim signoff/trenva.toml supply --corner tt
 	@echo "trim bench at tt, no mismatch samples: the procedure's code and the trimmed TC"
 	signoff sim signoff/trenva.toml trim --corner tt --samples 0 --out build/signoff/typical_trim
+
+# curves and tables of the datasheet, outside CI; reads the trim samples of a whole `make signoff`
+datasheet: setup gds
+	$(PYTHON) -m pip install --quiet -e '.[plots]'
+	signoff sim records/datasheet.toml curves startup_wave psrr_sweep --corner tt,ss_cold,ff_hot --out build/datasheet -j 2
+	$(PYTHON) records/plots.py --runs build/datasheet --signoff build/signoff/trenva --core build/signoff/core
 
 clean:
 	rm -rf build

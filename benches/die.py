@@ -285,12 +285,12 @@ def transient_check(name, header, netlist, folder, vdd, points, temp, start, tar
         f"{name}_edge", header, netlist, folder, vdd, temp, [start, target], [WALK_HOLD, WALK_HOLD],
         points.state(start, temp),
     )
-    return settle(name, header, netlist, folder, vdd, target, temp, ends[target], [(CHECK_HOLD, vdd)])[0]
+    return settle(name, header, netlist, folder, vdd, target, temp, ends[target], [(CHECK_HOLD, vdd)])[0][0]
 
 
-def settle(name, header, netlist, folder, vdd, code, temp, start, holds):
+def settle(name, header, netlist, folder, vdd, code, temp, start, holds, template="trim_check.sp", window=CHECK_HOLD / 5):
     # the die from a state at one code, its supply moved in ramps to each (end of hold, level);
-    # returns vref settled at the end of each hold
+    # returns vref settled at the end of each hold and the supply current there
     supply, last = [f"0 {vdd:g}"], 0.0
     for end, level in holds:
         supply += [f"{last + SUPPLY_RAMP:.9g} {level:g}", f"{end:.9g} {level:g}"]
@@ -303,20 +303,20 @@ def settle(name, header, netlist, folder, vdd, code, temp, start, holds):
         "initial": node_cards(".ic", start),
         **levels(code, vdd),
     }
-    work = run_ngspice(name, folder, "trim_check.sp", fields)
+    work = run_ngspice(name, folder, template, fields)
     data = read(name, work / "check.raw")
-    time, vref = vector(name, data, "time"), vector(name, data, "v(vref)")
+    time, vref, idd = vector(name, data, "time"), vector(name, data, "v(vref)"), -vector(name, data, "i(vdd)")
     values = []
     for end, level in holds:
         row = max(int(np.searchsorted(time, end + 1e-12)) - 1, 0)
         check_regulation(name, data, [row], lambda row: f"code {code}, {temp:g} °C, {level:g} V")
         try:
-            value, drift = measure.hold_value(time, vref, end, CHECK_HOLD / 5)
+            value, drift = measure.hold_value(time, vref, end, window)
         except measure.MeasurementError as error:
             raise BenchError(f"{name}: {error}") from None
         if drift > SETTLE_DRIFT:
             raise BenchError(f"{name}: vref at code {code}, {level:g} V still moves {drift * 1e6:.2f} uV at the end of its hold")
-        values.append(value)
+        values.append((value, float(np.interp(end, time, idd))))
     return values
 
 

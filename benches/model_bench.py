@@ -48,7 +48,7 @@ def main():
     code = law.solve(coefficients, table.vref(mid, room), table.vref(mid, hot))
 
     # two supply points and a small load at mid code, 27 degC
-    low, high = settle("supply", header, netlist, folder, vdd, mid, room, ends[mid], SUPPLY_HOLDS)
+    (low, _), (high, _) = settle("supply", header, netlist, folder, vdd, mid, room, ends[mid], SUPPLY_HOLDS)
     s_line = (high - low) / (SUPPLY_HOLDS[1][1] - SUPPLY_HOLDS[0][1])
     load = source_sweeps(
         "load", header, netlist, folder, vdd, mid, room, ends[mid], "Iload",

@@ -239,3 +239,23 @@ so the first supply-current fit of the model read 140.9 nA at code 16 and tt, ag
 start-up branch, which stays on in regulation. The model bench now holds the start-up branch
 alone at the regulated levels of ctl, vrc and g4 at 0, 27 and 70 C and adds its current to
 every point before the fit: 20.6 nA at tt, 7.9 nA at ss_cold and 30.4 nA at ff_hot.
+
+DC sweeps of the whole macro with the injector's middle node floating
+---------------------------------------------------------------------
+
+The first curves bench swept the whole macro, start-up branch included. A supply sweep at tt
+and code 0 fell into gmin stepping below about 1.65 V, and a temperature sweep at ff_hot and
+code 27 near 36 °C and at 70 °C. In regulation both injector devices are off, so the node j1
+between them is held only by junction leakage. The same sweeps ran clean with the injector
+devices left out, or without the sign-off's ngspice compatibility setting (ngbehavior=hsa).
+This is the likely cause of the stepping noted above for the trim sweeps at ff_hot. The curves
+bench reads VREF from the core and the OTA alone, as the trim bench does, and takes the supply
+current from held transients of the whole macro, whose VREF agrees with the DC points to
+0.23 uV. The injector is unchanged, because the node does no harm in a transient.
+
+DC point straight from the end of the power-up at ss_cold
+---------------------------------------------------------
+
+A DC point of the curves bench started from the state at the end of the 2.5 ms power-up fell
+into gmin stepping at ss_cold, because vref is still charging its 10 pF then. The bench now
+holds the die 2 ms at mid code before its first DC point, as the trim bench does.

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from trenva_trim import measure
 from trenva_trim.measure import (
     MeasurementError,
     best_code,
@@ -361,3 +362,49 @@ def test_largest_difference(reference, values, expected):
 def test_largest_difference_bad_input(reference, values):
     with pytest.raises(MeasurementError):
         largest_difference(reference, values)
+
+
+FREQUENCY = np.logspace(-1, 5, 61)
+
+
+def test_spot_density_of_a_flicker_spectrum():
+    density = 2e-6 / np.sqrt(FREQUENCY)
+    assert measure.spot_density(FREQUENCY, density, 10.0) == pytest.approx(2e-6 / math.sqrt(10), rel=1e-9)
+    assert measure.spot_density(FREQUENCY, density, 1e3) == pytest.approx(2e-6 / math.sqrt(1e3), rel=1e-9)
+    # between two analysis points
+    assert measure.spot_density(FREQUENCY, density, 33.0) == pytest.approx(2e-6 / math.sqrt(33), rel=1e-9)
+
+
+def test_integrated_noise_of_flat_and_flicker_spectra():
+    flat = np.full(FREQUENCY.size, 1e-6)
+    assert measure.integrated_noise(FREQUENCY, flat, 0.1, 10.0) == pytest.approx(1e-6 * math.sqrt(9.9), rel=1e-4)
+    flicker = 2e-6 / np.sqrt(FREQUENCY)
+    assert measure.integrated_noise(FREQUENCY, flicker, 0.1, 10.0) == pytest.approx(
+        2e-6 * math.sqrt(math.log(100.0)), rel=1e-4
+    )
+
+
+def test_integrated_noise_grows_with_the_band_in_both_orders_of_input():
+    flat = np.full(FREQUENCY.size, 1e-6)
+    narrow = measure.integrated_noise(FREQUENCY, flat, 1.0, 10.0)
+    wide = measure.integrated_noise(FREQUENCY, flat, 0.1, 100.0)
+    assert wide > narrow
+    with pytest.raises(measure.MeasurementError, match="increasing"):
+        measure.integrated_noise(FREQUENCY[::-1], flat, 0.1, 10.0)
+
+
+@pytest.mark.parametrize(
+    "frequency, density, low, high, message",
+    [
+        (FREQUENCY, np.full(FREQUENCY.size, 1e-6), 0.01, 10.0, "outside"),
+        (FREQUENCY, np.full(FREQUENCY.size, 1e-6), 10.0, 1e6, "outside"),
+        (FREQUENCY, np.full(FREQUENCY.size, -1e-6), 0.1, 10.0, "positive"),
+        (FREQUENCY, np.full(FREQUENCY.size - 1, 1e-6), 0.1, 10.0, "points"),
+        (FREQUENCY, np.where(FREQUENCY > 1, np.nan, 1e-6), 0.1, 10.0, "non-finite"),
+        (FREQUENCY, np.full(FREQUENCY.size, 1e-6), 10.0, 1.0, "outside|empty"),
+        ([], [], 0.1, 10.0, "empty"),
+    ],
+)
+def test_noise_measures_reject_garbled_spectra(frequency, density, low, high, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.integrated_noise(frequency, density, low, high)

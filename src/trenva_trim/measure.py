@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 
 class MeasurementError(ValueError):
@@ -178,3 +179,31 @@ def largest_difference(reference, values):
     difference = np.abs(values - reference)
     index = int(np.argmax(difference))
     return index, float(difference[index])
+
+
+def _spectrum(frequency, density, low, high):
+    frequency, density = _pair("frequency", frequency, "density", density, 2)
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise MeasurementError("frequency and density must be positive")
+    low, high = _scalar("low", low), _scalar("high", high)
+    if not frequency[0] * (1 - 1e-9) <= low <= high <= frequency[-1] * (1 + 1e-9):
+        raise MeasurementError(
+            f"{low:g} to {high:g} Hz lies outside the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz)"
+        )
+    return frequency, density
+
+
+def spot_density(frequency, density, at):
+    # straight lines on log-log axes between the analysis points
+    frequency, density = _spectrum(frequency, density, at, at)
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
+
+
+def integrated_noise(frequency, density, low, high):
+    # the power density, interpolated on log-log axes at 200 points a decade, integrated over the band
+    frequency, density = _spectrum(frequency, density, low, high)
+    if high <= low:
+        raise MeasurementError("the band is empty")
+    grid = np.logspace(math.log10(low), math.log10(high), int(200 * math.log10(high / low)) + 2)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), 2 * np.log(density)))
+    return float(math.sqrt(trapezoid(power, grid)))
