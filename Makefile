@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gds model pytest signoff test typical datasheet clean
+.PHONY: setup gds model pytest signoff test typical crossings startup-mismatch datasheet clean
 
 setup: $(VENV)/.installed
 
@@ -45,6 +45,19 @@ typical: setup gds
 	signoff sim signoff/trenva.toml supply --corner tt
 	@echo "trim bench at tt, no mismatch samples: the procedure's code and the trimmed TC"
 	signoff sim signoff/trenva.toml trim --corner tt --samples 0 --out build/signoff/typical_trim
+
+# records outside CI: the record is written first, then signoff's status is passed on
+crossings: setup gds
+	signoff sim records/crossings.toml supply line psrr startup -j 2 --out build/records/crossings; \
+	status=$$?; \
+	$(PYTHON) records/record.py crossings build/records/crossings doc/crossings.rst || exit 1; \
+	exit $$status
+
+startup-mismatch: setup gds
+	signoff sim records/startup_mismatch.toml startup -j 2 --out build/records/startup_mismatch; \
+	status=$$?; \
+	$(PYTHON) records/record.py startup-mismatch build/records/startup_mismatch doc/startup_mismatch.rst || exit 1; \
+	exit $$status
 
 # curves and tables of the datasheet, outside CI; reads the trim samples of a whole `make signoff`
 datasheet: setup gds

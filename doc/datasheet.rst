@@ -241,8 +241,11 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - the sign-off of signoff/core.toml in the same run
      - layout of the core
    * - model bench
-     - benches/model_bench.py
+     - `signoff sim signoff/trenva.toml model --corner CORNER` at the three corners
      - Verilog-A model against the extracted core
+   * - yield bench
+     - `signoff sim signoff/trenva.toml yield --corner CORNER` at the three corners
+     - ten seeded dies on the extracted core, 200 Verilog-A model dies
 
 The Run column names the run and then its bench. The curves bench reads VREF from DC points at
 fixed codes, each started from the end of a transient hold that the trim pins reached, as the
@@ -468,12 +471,19 @@ transients agrees with the DC points to 0.23 µV or better.
      - µm²
      - layout
    * - Model against transistors
-     - from the model bench, see the README
-     -
-     -
-     -
+     - procedure's code, 0 to 70 °C in 1 °C steps, each corner
+     - 93 (tt)
+     - 93
+     - 170 (ss_cold)
      - µV
      - model bench
+   * - Model dies within 100 ppm/°C after trim
+     - 200 model dies drawn from ten seeded dies of the bench's own, each corner
+     - 100
+     - 100
+     - 100
+     - %
+     - yield bench
 
 The supply current is that of the whole macro, start-up branch included. VREF after trim is
 higher than at mid code because the procedure's code lies below 16. The spread of VREF over
@@ -482,6 +492,17 @@ mismatch is left for the second trim for absolute level, which is not part of th
 The noise figures are an estimate. They come from the small-signal .noise analysis of ngspice
 at the settled operating point, and the flicker noise of the kit's models dominates them up to
 about 1 kHz. No noise was measured in transient.
+
+Behavioural model
+-----------------
+
+veriloga/trenva.va models the macro with the same ports, for simulation of the chip around it.
+It gives VREF(T, VDD, code) from the law of the trim, a source behind the output resistance,
+and the supply current, over 0 to 70 °C and 1.5 to 1.95 V. It has no start-up behaviour, no
+noise and no mismatch. `make model` compiles it with OpenVAF for ngspice. The parameters of
+each corner are fitted by the model bench to its own runs of the whole circuit and are listed
+in the README with the model's equations. The model follows the transistors at the procedure's
+code within 93, 170 and 104 µV at tt, ss_cold and ff_hot.
 
 Typical characteristics
 -----------------------

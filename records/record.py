@@ -1,0 +1,445 @@
+#!/usr/bin/env python3
+"""Write the record of a signoff sim run outside CI as reStructuredText.
+
+    python3 records/record.py crossings RUN_FOLDER doc/crossings.rst
+    python3 records/record.py startup-mismatch RUN_FOLDER doc/startup_mismatch.rst
+"""
+
+import argparse
+import csv
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CONFIGS = {
+    "crossings": Path("records/crossings.toml"),
+    "startup-mismatch": Path("records/startup_mismatch.toml"),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+PRINT_LINE = re.compile(r"^\s*print\s+(.+)$", re.IGNORECASE)
+FAILURE_HINT = re.compile(
+    r"error|does not|has not|not in regulation|too small|singular|converge|abort|fail|killed|time-?out",
+    re.IGNORECASE,
+)
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: dict
+    temp: float
+    sample: int | None
+    folder: Path
+    figures: dict = field(default_factory=dict)
+    failure: str | None = None
+
+
+def read_toml(path):
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+# run folders and their logs
+
+def folder_name(corner, temp, sample):
+    name = corner
+    if temp is not None:
+        name += f"_temp_{temp:g}"
+    if sample is not None:
+        name += f"_sample_{sample}"
+    return name
+
+
+def where_name(corner, temp, sample):
+    name = corner
+    if temp is not None:
+        name += f" temp={temp:g}"
+    if sample is not None:
+        name += f" sample {sample}"
+    return name
+
+
+def planned_runs(config, run_folder):
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    runs = {}
+    for row in config["spec"]:
+        bench = row["figure"].split(".")[0]
+        extra = set(row.get("at", {})) - {"temp"}
+        if extra:
+            raise RecordError(f"row {row['name']}: at holds {sorted(extra)}, the record knows only temp")
+        temps = row.get("at", {}).get("temp")
+        samples = range(1, row["samples"] + 1) if row.get("samples") else [None]
+        for corner_name in row.get("corners", list(corners)):
+            if corner_name not in corners:
+                raise RecordError(f"row {row['name']} names the unknown corner {corner_name}")
+            for temp in temps if temps is not None else [None]:
+                for sample in samples:
+                    key = (bench, where_name(corner_name, temp, sample))
+                    if key in runs:
+                        continue
+                    folder = run_folder / "spec" / bench / folder_name(corner_name, temp, sample)
+                    corner = corners[corner_name]
+                    actual = corner["temp"] if temp is None else temp
+                    runs[key] = Run(bench, corner, actual, sample, folder)
+    return runs
+
+
+def failure_reason(log_lines):
+    hints = [line.strip() for line in log_lines if FAILURE_HINT.search(line) and line.strip()]
+    if hints:
+        return "; ".join(dict.fromkeys(hints[-3:]))
+    tail = [line.strip() for line in log_lines if line.strip()]
+    if tail:
+        return f"no figure printed, the log ends with: {tail[-1]}"
+    return "run.log is empty"
+
+
+def read_run(run, wanted):
+    log = run.folder / "run.log"
+    if not run.folder.is_dir():
+        run.failure = "no run folder: signoff did not run it"
+        return
+    if not log.is_file():
+        run.failure = "no run.log in its folder"
+        return
+    lines = log.read_text(errors="replace").splitlines()
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match:
+            run.figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in wanted if name not in run.figures]
+    if missing:
+        run.failure = failure_reason(lines)
+
+
+def read_values(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise RecordError(f"{path} is missing: the signoff sim run did not finish")
+    values = {}
+    with path.open(newline="") as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                values[(entry["row"], entry["where"])] = float(entry["value"])
+            except (KeyError, TypeError, ValueError):
+                raise RecordError(f"{path}: unreadable line {entry}")
+    return values
+
+
+def read_table(run_folder):
+    path = run_folder / "spec" / "table.md"
+    if not path.is_file():
+        raise RecordError(f"{path} is missing: the signoff sim run did not finish")
+    rows = []
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise RecordError(f"{path}: unreadable line {line!r}")
+        rows.append(cells)
+    if not rows:
+        raise RecordError(f"{path} holds no row")
+    return rows
+
+
+def printed_figures(config, bench):
+    deck = next((item.get("deck") for item in config["bench"] if item["name"] == bench), None)
+    if deck is None or not Path(deck).is_file():
+        raise RecordError(f"bench {bench} has no deck file")
+    names = []
+    for line in Path(deck).read_text().splitlines():
+        match = PRINT_LINE.match(line)
+        if match:
+            names += match.group(1).split()
+    return names
+
+
+def bound_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return f"at least {row['min']:g}{unit}"
+
+
+# runs against signoff's values and table
+
+def collect(config, run_folder):
+    values = read_values(run_folder)
+    statuses = read_table(run_folder)
+    runs = planned_runs(config, run_folder)
+    rows_by_bench = {}
+    for row in config["spec"]:
+        rows_by_bench.setdefault(row["figure"].split(".")[0], []).append(row)
+
+    for (bench, where), run in runs.items():
+        wanted = [row["figure"].split(".")[1] for row in rows_by_bench[bench]]
+        read_run(run, wanted)
+        for row in rows_by_bench[bench]:
+            name = row["figure"].split(".")[1]
+            recorded = values.get((row["name"], where))
+            logged = run.figures.get(name)
+            if logged is None and recorded is not None:
+                raise RecordError(f"{where}: values.csv holds {row['name']} but run.log has no {name}")
+            if recorded is None and logged is not None and run.failure is None:
+                run.failure = f"signoff recorded no value of {row['name']} ({name} = {logged:g} in run.log)"
+            if recorded is not None and abs(recorded - logged) > 1e-4 * max(abs(logged), 1e-12) + 1e-9:
+                raise RecordError(f"{where}: {row['name']} is {recorded:g} in values.csv and {logged:g} in run.log")
+    return runs, rows_by_bench, statuses
+
+
+def verdict_lines(statuses):
+    # the rows as signoff judged them, in its own words
+    lines = list_table(["Row", "Limit", "Worst", "Unit", "Where", "Status"],
+                       [[cells[0], cells[1], cells[2], cells[3], cells[4], cells[7]] for cells in statuses])
+    misses = [cells for cells in statuses if not cells[7].startswith("met")]
+    return lines, misses
+
+
+# reStructuredText
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines + [""]
+
+
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), width=92) + [""]
+
+
+def title(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def corner_label(corner, temp):
+    res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
+    passives = f"passives {res}" if res == cap else f"res {res}, cap {cap}"
+    return f"{corner['process']}, {corner['vdd']:g} V, {temp:g} °C, {passives}"
+
+
+def netlist_sentence(config):
+    extracted = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    schematic = [cell["name"] for cell in config["cell"] if not cell.get("layout")]
+    parts = []
+    if extracted:
+        parts.append(f"{' and '.join(extracted)} extracted from its layout (capacitance only)")
+    if schematic:
+        parts.append(f"the {' and '.join(schematic)} cells as schematics")
+    return "Every figure comes from the " + ", with ".join(parts) + ", as in CI."
+
+
+def provenance(config_path, benches, run_folder):
+    return [
+        ".. Generated by records/record.py from the runs of",
+        f"   signoff sim {config_path} {' '.join(benches)} --out {run_folder}",
+        "   Do not edit it by hand.",
+        "",
+    ]
+
+
+def write_crossings(config, config_path, run_folder):
+    runs, rows_by_bench, statuses = collect(config, run_folder)
+    benches = list(rows_by_bench)
+    corners = config["corner"]
+
+    # a run at a temperature from the row's at list goes with the corner that has that temperature
+    def place(run):
+        same = [index for index, corner in enumerate(corners)
+                if corner_label(corner, corner["temp"]) == corner_label(run.corner, run.temp)]
+        index = same[0] if same else corners.index(run.corner) + 0.5
+        return index, run.temp, benches.index(run.bench)
+
+    ordered = sorted(runs.values(), key=place)
+
+    results, failures = [], []
+    for run in ordered:
+        bench = run.bench
+        label = corner_label(run.corner, run.temp)
+        if run.failure:
+            failures.append(f"{label}, {bench} bench: {run.failure}.")
+        for row in rows_by_bench[bench]:
+            name = row["figure"].split(".")[1]
+            shown = "no value" if run.failure else number(run.figures[name])
+            results.append([label, bench, name, shown, bound_text(row) + (" (stretch)" if row.get("stretch") else "")])
+    verdicts, misses = verdict_lines(statuses)
+
+    others = []
+    for run in ordered:
+        bench = run.bench
+        extra = [name for name in printed_figures(config, bench) if name in run.figures]
+        judged = {row["figure"].split(".")[1] for row in rows_by_bench[bench]}
+        shown = ", ".join(f"{name} {number(run.figures[name])}" for name in extra if name not in judged)
+        if shown:
+            others.append([corner_label(run.corner, run.temp), bench, shown])
+
+    lines = provenance(config_path, benches, run_folder)
+    lines += title("Corner crossings", "=")
+    lines += paragraph(
+        "The three corners of CI move process, supply, temperature and the passives together",
+        "(tt at 1.8 V and 27 °C, ss_cold at 1.5 V and 0 °C with the passives high, ff_hot at",
+        "1.95 V and 70 °C with the passives low). The crossings below combine them the other way,",
+        "and the shortest bench of each block runs once at each crossing: supply for the core,",
+        "psrr and line for the OTA, and startup for the start-up branch.",
+        "The skewed processes sf and fs run at 1.5 V because the low supply leaves the least headroom.",
+        "The startup bench runs at 0 and 70 °C at every crossing, so the cold and hot crossings of",
+        "a skewed process share its runs. The line bench sweeps the supply itself, so its figure",
+        "does not depend on the supply of the crossing. The macro holds no resistor of the PDK, and",
+        "the extracted wiring capacitance does not follow the corner, so the passives corner moves",
+        "only the Miller MIM capacitor of the OTA and shows in the start-up and AC figures alone.",
+        netlist_sentence(config),
+        "These runs are made by ``make crossings`` and are not part of CI.",
+    )
+    lines += list_table(
+        ["Corner", "Process", "Supply", "Temperature", "Passives"],
+        [[corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} °C",
+          corner.get("res", "typical") if corner.get("res") == corner.get("cap") else
+          f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"]
+         for corner in corners],
+    )
+
+    lines += title("Results", "-")
+    lines += paragraph(
+        "Each figure is listed with the limit of the row of the configuration that holds it.",
+        "The supply current is bounded at tt only by the specification, so its row here is a stretch",
+        "row that gates nothing.",
+    )
+    lines += list_table(["Crossing", "Bench", "Figure", "Value", "Limit"], results,
+                        widths=[30, 10, 18, 10, 22])
+    lines += title("Verdicts", "-")
+    lines += ["signoff judged each row over all the crossings as follows.", ""]
+    lines += verdicts
+    lines += title("Misses and failed runs", "-")
+    if not misses and not failures:
+        lines += ["signoff found every row met at every crossing, and every run finished.", ""]
+    else:
+        if misses:
+            lines += ["signoff found these rows not met:", ""]
+            lines += [f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}." for cells in misses] + [""]
+        if failures:
+            lines += ["These runs failed, with the reason from their logs:", ""]
+            lines += [f"- {text}" for text in failures] + [""]
+
+    if others:
+        lines += title("Other printed figures", "-")
+        lines += ["The benches print these figures beside the judged ones.", ""]
+        lines += list_table(["Crossing", "Bench", "Figures"], others, widths=[30, 10, 60])
+    return lines
+
+
+def write_startup_mismatch(config, config_path, run_folder):
+    runs, rows_by_bench, statuses = collect(config, run_folder)
+    if list(rows_by_bench) != ["startup"]:
+        raise RecordError(f"{config_path} must hold startup rows only")
+    (row,) = rows_by_bench["startup"]
+    figure = row["figure"].split(".")[1]
+    columns = [figure] + [name for name in printed_figures(config, "startup") if name != figure]
+    corner_name = config["corner"][0]["name"]
+
+    per_sample, failures, by_temp = [], [], {}
+    for (bench, where), run in sorted(runs.items(), key=lambda item: (item[1].sample, item[1].temp)):
+        by_temp.setdefault(run.temp, []).append(run)
+        cells = [number(run.figures[name]) if name in run.figures else "no value" for name in columns]
+        per_sample.append([str(run.sample), f"{run.temp:g} °C"] + cells)
+        if run.failure:
+            failures.append(f"sample {run.sample} at {run.temp:g} °C: {run.failure}.")
+    verdicts, misses = verdict_lines(statuses)
+
+    summary = []
+    for temp, entries in sorted(by_temp.items()):
+        for name in columns:
+            limit = bound_text(row) if name == figure else "none"
+            present = [(run.figures[name], run.sample) for run in entries if not run.failure and name in run.figures]
+            if not present:
+                summary.append([name, f"{temp:g} °C", "no value", "no value", limit])
+                continue
+            least, greatest = min(present), max(present)
+            if least[0] == greatest[0]:
+                summary.append([name, f"{temp:g} °C", f"{number(least[0])} (every sample)",
+                                f"{number(greatest[0])} (every sample)", limit])
+            else:
+                summary.append([name, f"{temp:g} °C", f"{number(least[0])} (sample {least[1]})",
+                                f"{number(greatest[0])} (sample {greatest[1]})", limit])
+
+    samples = row["samples"]
+    temps = " and ".join(f"{temp:g}" for temp in sorted(by_temp))
+    corner = config["corner"][0]
+    lines = provenance(config_path, ["startup"], run_folder)
+    lines += title("Start-up under mismatch", "=")
+    lines += paragraph(
+        "The startup bench ramps vdd from 0 V in 50 µs with the trim pins at mid code and 10 pF on",
+        "vref, and the settling time is the last exit of vref from the 1 % band around its final value.",
+        f"Here it runs at {corner_name} ({corner['vdd']:g} V) at {temps} °C on each of {samples}",
+        f"mismatch samples with the fixed seeds 1 to {samples}, the seeds of the trim bench's",
+        "mismatch rows. Every unit of the drawn core has its own draw.",
+        netlist_sentence(config),
+        "These runs are made by ``make startup-mismatch`` and are not part of CI.",
+    )
+    lines += title("Summary", "-")
+    lines += paragraph(
+        f"The limit of {figure} is the specification's start-up row, which every sample must meet.",
+        "The other figures are printed by the bench and have no limit.",
+    )
+    lines += list_table(["Figure", "Temperature", "Least", "Greatest", "Limit"], summary)
+    lines += ["signoff judged the row over all the runs as follows.", ""]
+    lines += verdicts
+    if misses:
+        lines += [f"- not met: {cells[0]}, {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}." for cells in misses] + [""]
+    lines += title("Failed runs", "-")
+    if failures:
+        lines += ["These runs failed, with the reason from their logs:", ""]
+        lines += [f"- {text}" for text in failures] + [""]
+    else:
+        lines += [f"All {len(runs)} runs finished with every figure printed.", ""]
+    lines += title("Samples", "-")
+    lines += list_table(["Sample", "Temperature"] + columns, per_sample)
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("record", choices=sorted(CONFIGS))
+    parser.add_argument("run_folder", type=Path)
+    parser.add_argument("output", type=Path)
+    arguments = parser.parse_args(argv)
+
+    try:
+        config_path = CONFIGS[arguments.record]
+        config = read_toml(config_path)
+        if arguments.record == "crossings":
+            lines = write_crossings(config, config_path, arguments.run_folder)
+        else:
+            lines = write_startup_mismatch(config, config_path, arguments.run_folder)
+    except RecordError as error:
+        print(f"record.py: {error}", file=sys.stderr)
+        return 1
+
+    while lines and not lines[-1]:
+        lines.pop()
+    arguments.output.write_text("\n".join(lines) + "\n")
+    print(f"wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -227,6 +227,21 @@ signoff/core.toml, and the pending list):
 
     make test
 
+Records that take too long for CI are make targets, each written by a committed script from
+its own `signoff sim` runs on the same netlists as CI:
+
+    make crossings          # doc/crossings.rst
+    make startup-mismatch   # doc/startup_mismatch.rst
+    make datasheet          # doc/datasheet/ and its figures; needs a whole make signoff first
+
+The crossings run each block's shortest bench (supply, line and psrr, startup) at ff with
+1.5 V and 70 °C, at sf and fs at 1.5 V and 0 and 70 °C, and with the passives against the
+transistors (ss with passives low, ff with passives high). Every row is met at every crossing
+in the committed record. One weak case is listed there and not bounded by any row: at sf,
+1.5 V and 0 °C the injector releases twice and VREF peaks at 967 mV before it settles to
+674 mV. The start-up record runs the startup bench on the 30 mismatch samples at 0 and 70 °C:
+every sample settles within 2877 µs with one injector release and no overshoot.
+
 The sign-off tool `signoff` is needed by the project and is not part of it. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
 failed stands in signoff/pending.
@@ -251,3 +266,5 @@ Documents
 - doc/design_review.rst: the findings of the design reviews, each with the run or test that
   covers it.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
+- doc/datasheet.rst: the datasheet of the macro, with its curves in doc/datasheet/.
+- doc/crossings.rst and doc/startup_mismatch.rst: the records made outside CI.
