@@ -219,7 +219,11 @@ Second review: the first circuit and the revised plan
        signoff/trenva.toml 1334 s, its fault 63 s, signoff/core.toml about 4 minutes), so
        the 30-minute aim is met on 8 cores and the aim of 120 CPU minutes is missed by
        about a tenth. The loop bench (7.4 CPU minutes at ss_cold on the extracted core)
-       and the trim samples take most of it.
+       and the trim samples take most of it. With the model bench (about 2 CPU minutes a
+       corner), the yield bench (about 6.5 a corner) and the model fault, the whole `.ci/run`
+       of 61efd9a in a fresh clone took 3252 s and 238 CPU minutes (spec group 2874 s, faults
+       133 s) while other characterization runs shared the 8 cores, so the 30-minute aim was
+       missed in that run.
 
 Minor findings of the second review
 -----------------------------------

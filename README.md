@@ -130,10 +130,17 @@ comes from a state that the solver leaves behind. It prints the largest differen
 those points and a settled transient of the procedure's code and of the best code at 0 and
 70 °C (transient_check_uv, at most 10 µV).
 
-The last line of that run is `SIGNOFF OPEN trenva (not signed off)`: 11 of the 12 rows are
-met, and the model row stands in signoff/pending with the parts not built yet. The drawn
-core's own configuration ends `SIGNOFF PASS core`. CI prints the pending list at the end of
-every run.
+The model and yield rows come from the same run. The model is fitted at each corner to the
+bench's own runs and compared with the transistors at the procedure's code, a code that the
+fit leaves out (Verilog-A model, below).
+
+The last line of that run is `SIGNOFF PASS trenva`: all 12 rows are met and both planted
+faults are caught, and the drawn core's own configuration ends `SIGNOFF PASS core`. The list
+signoff/pending is empty. CI prints it at the end of every run. signoff notes that the
+operating points of the psrr and loop benches converge only through ngspice's transient
+fallback. The likely cause is the middle node of the start-up injector, which floats once the
+injector lets go (design failures), and the AC figures of both benches are read at that
+operating point.
 
 Trim procedure
 --------------
@@ -256,9 +263,9 @@ a checked item past its limit.
 |---|---|---|
 | one M2 unit of the M1/M2 block strapped to the na track | tests/faults/layout_strap.patch | lvs of signoff/core.toml (62 nfets in the layout against 61 in the schematic) |
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.94 to 2.10 %/V on the extracted core |
-| the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement: the model is 9,997 µV off at tt (`signoff sim` of the model bench on a patched copy) |
+| the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at every corner, 9,527 to 10,300 µV |
 
-Both figures come from the faults check of the clean-clone run of `.ci/run`.
+The figures come from the faults check of the clean-clone run of `.ci/run`.
 
 Documents
 ---------
