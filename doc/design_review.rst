@@ -222,8 +222,10 @@ Second review: the first circuit and the revised plan
        and the trim samples take most of it. With the model bench (about 2 CPU minutes a
        corner), the yield bench (about 6.5 a corner) and the model fault, the whole `.ci/run`
        of 61efd9a in a fresh clone took 3252 s and 238 CPU minutes (spec group 2874 s, faults
-       133 s) while other characterization runs shared the 8 cores, so the 30-minute aim was
-       missed in that run.
+       133 s) while other characterization runs shared the 8 cores. Alone on the machine, the
+       run of 868c2e8 took 1950 s and 191 CPU minutes (spec group 1576 s, faults 116 s,
+       signoff/core.toml about 4 minutes): the 30-minute aim is missed by about 2.5 minutes
+       and the 120 CPU minutes by about 70.
 
 Minor findings of the second review
 -----------------------------------
