@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from die import (
-    ALL_CODES, CHECK_LIMIT, FIT_CODES, POWERUP_END, POWERUP_KEEP, RELAX_HOLD, SETTLE_HOLD,
+    ALL_CODES, CHECK_LIMIT, FIT_CODES, POWERUP_END, POWERUP_KEEP, RELAX_HOLD, ROOT, SETTLE_HOLD,
     SUPPLY_RAMP, WALK_CODES, WALK_HOLD, BenchError, check_regulation, cost, deck_fields,
     environment, header_seed, law, levels, measure, mismatch_free_header, node_cards, node_state,
     point, Points, print_figures, read, run, run_ngspice, settle, transient_check, vector, walk,
@@ -33,6 +33,7 @@ NOISE_BAND = (0.1, 10.0)
 NOISE_SPOTS = (10.0, 1e3)
 NOISE_CORNER = "tt"
 STARTUP = "xstartup."
+STARTUP_BRANCH = f".include {ROOT}/cells/startup.spice\nXstartup vdd 0 ctl vrc g4 startup"
 
 
 def powerup(header, netlist, folder, vdd):
@@ -62,7 +63,7 @@ def supply_steps(name, header, netlist, folder, vdd, code, start):
     supplies = np.round(np.arange(SUPPLY_LOW, SUPPLY_HIGH + SUPPLY_STEP / 2, SUPPLY_STEP), 6)
     ends = SUPPLY_HOLD * np.arange(1, supplies.size + 1)
     results = settle(name, header, netlist, folder, vdd, code, law.ROOM, start, list(zip(ends, supplies)),
-                     template="curves_check.sp", window=(SUPPLY_HOLD - SUPPLY_RAMP) / 5)
+                     elements=STARTUP_BRANCH, window=(SUPPLY_HOLD - SUPPLY_RAMP) / 5)
     return [(float(supply), vref, idd) for supply, (vref, idd) in zip(supplies, results)]
 
 
@@ -146,10 +147,11 @@ def main():
 
     # the trimmed code against a settled transient at both ends
     neighbour = code + 1 if code < law.CODE_MAX else code - 1
-    check = 0.0
-    for temp in (cold, hot):
-        settled = transient_check(f"check_{code}_{temp:g}", header, netlist, folder, vdd, points, temp, neighbour, code)
-        check = max(check, abs(settled - points.vref(code, temp)))
+    settled = [
+        transient_check(f"check_{code}_{temp:g}", header, netlist, folder, vdd, points, temp, neighbour, code)
+        for temp in (cold, hot)
+    ]
+    _, check = measure.largest_difference([points.vref(code, cold), points.vref(code, hot)], settled)
 
     # vref over temperature
     curve_temps = np.arange(cold, hot + CURVE_STEP / 2, CURVE_STEP)
@@ -176,7 +178,7 @@ def main():
         for temp in CURRENT_TEMPS:
             start = {**points.state(current_code, temp), **startup}
             (vref, idd), = settle(f"current_{current_code}_{temp:g}", header, netlist, folder, vdd, current_code,
-                                  temp, start, [(CURRENT_HOLD, vdd)], template="curves_check.sp",
+                                  temp, start, [(CURRENT_HOLD, vdd)], elements=STARTUP_BRANCH,
                                   window=(CURRENT_HOLD - SUPPLY_RAMP) / 5)
             shift = max(shift, abs(vref - points.vref(current_code, temp)))
             rows.append((current_code, temp, vref, idd))

@@ -288,7 +288,7 @@ def transient_check(name, header, netlist, folder, vdd, points, temp, start, tar
     return settle(name, header, netlist, folder, vdd, target, temp, ends[target], [(CHECK_HOLD, vdd)])[0][0]
 
 
-def settle(name, header, netlist, folder, vdd, code, temp, start, holds, template="trim_check.sp", window=CHECK_HOLD / 5):
+def settle(name, header, netlist, folder, vdd, code, temp, start, holds, elements="", window=CHECK_HOLD / 5):
     # the die from a state at one code, its supply moved in ramps to each (end of hold, level);
     # returns vref settled at the end of each hold and the supply current there
     supply, last = [f"0 {vdd:g}"], 0.0
@@ -301,9 +301,10 @@ def settle(name, header, netlist, folder, vdd, code, temp, start, holds, templat
         "stop": holds[-1][0],
         "tmax": CHECK_STEP,
         "initial": node_cards(".ic", start),
+        "elements": elements,
         **levels(code, vdd),
     }
-    work = run_ngspice(name, folder, template, fields)
+    work = run_ngspice(name, folder, "trim_check.sp", fields)
     data = read(name, work / "check.raw")
     time, vref, idd = vector(name, data, "time"), vector(name, data, "v(vref)"), -vector(name, data, "i(vdd)")
     values = []

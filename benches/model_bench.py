@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from die import (
-    FIT_CODES, MAX_IDD, WALK_HOLD, BenchError, code_table, cost, environment, law, measure, model_sweep, point,
+    CHECK_LIMIT, FIT_CODES, MAX_IDD, WALK_HOLD, BenchError, code_table, cost, environment, law, measure, model_sweep, point,
     print_figures, run, run_ngspice, settle, source_sweeps, transient_check, vector, vref_grid, walk,
 )
 from trenva_trim import model  # noqa: E402
@@ -76,7 +76,7 @@ def main():
     transistors = np.array([table.vref(code, temp) for temp in TEMPS])
     settled = [transient_check(f"check_{temp:g}", header, netlist, folder, vdd, table, temp, near, code) for temp in (cold, hot)]
     _, check = measure.largest_difference([table.vref(code, cold), table.vref(code, hot)], settled)
-    if check > 10e-6:
+    if check > CHECK_LIMIT:
         raise BenchError(f"a dc point at code {code} is {check * 1e6:.2f} uV off the settled transient")
 
     # the verilog-a model at the same code, supply and temperatures

@@ -1,11 +1,13 @@
 * trim check: the die left to settle at tight tolerance after its pins have moved it onto a code,
 * or after a change of its supply
-* a template: benches/trim_bench.py fills the fields in braces and runs it in its own folder
+* a template: the command benches fill the fields in braces and run it in its own folder; the
+* curves bench adds the start-up branch as extra elements
 .include {header}
 .include {netlist}
 .include {root}/cells/ota.spice
 .include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
+{elements}
 
 Vdd vdd 0 {supply}
 Vcode0 code0 0 {level0}

@@ -241,9 +241,11 @@ Minor findings of the second review
        would only crash.
      - The model fault exchanges the pins of bit cells 1 and 2, in the schematic and in the
        drawing alike, so LVS still matches (tests/faults/trim_bits_exchanged.patch).
-     - model_agreement under the fault, `signoff sim` of the model bench at tt on a patched
-       copy with its GDS remade: the procedure's fit still succeeds (code 11), the model is
-       9,997 uV off (fit rms 5.5 mV), against 93 uV on the clean copy.
+     - model_agreement under the fault, faults check of the clean-clone CI run of 949a702 on
+       the extracted core: 9,527 to 10,300 uV at the three corners. At tt, `signoff sim` of the
+       model bench on a patched copy with its GDS remade shows the procedure's fit still
+       succeeding (code 11) and the model 9,997 uV off (fit rms 5.5 mV), against 93 uV on the
+       clean copy.
    * - Magic's latch-up rules want a tap within 15 um of every device.
      - Substrate tap strips run between the rows of every array.
      - Magic's full DRC of signoff/core.toml, zero errors.

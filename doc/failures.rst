@@ -227,7 +227,7 @@ points and ngspice fell to gmin and source stepping and then to a transient oper
 which voids the run. A 200 pA load step from the same state converged at every point. The
 supply points now come from one transient of the same die with the supply ramped to 1.5 V
 and to 1.95 V over 0.5 ms each and held for 2 ms, read at the end of each hold, where vref
-must move less than 2 uV over the last 0.6 ms. That gives 0.227 mV/V at tt, which agrees with
+must move less than 2 uV over the last 0.6 ms. That gives 0.227 mV/V at tt (model bench, `signoff sim`, extracted core), which agrees with
 the line bench (0.032 %/V at 712 mV).
 
 Start-up branch missing from the model's supply current
@@ -238,12 +238,13 @@ so the first supply-current fit of the model read 140.9 nA at code 16 and tt, ag
 161.5 nA in the supply bench of the whole macro. The difference is the pull-up stack of the
 start-up branch, which stays on in regulation. The model bench now holds the start-up branch
 alone at the regulated levels of ctl, vrc and g4 at 0, 27 and 70 C and adds its current to
-every point before the fit: 20.6 nA at tt, 7.9 nA at ss_cold and 30.4 nA at ff_hot.
+every point before the fit: 20.6 nA at tt, 7.9 nA at ss_cold and 30.4 nA at ff_hot (model
+bench, `signoff sim` at each corner, start-up branch as schematic).
 
 DC sweeps of the whole macro with the injector's middle node floating
 ---------------------------------------------------------------------
 
-The first curves bench swept the whole macro, start-up branch included. A supply sweep at tt
+The first curves bench swept the whole macro on the extracted core, start-up branch included. A supply sweep at tt
 and code 0 fell into gmin stepping below about 1.65 V, and a temperature sweep at ff_hot and
 code 27 near 36 °C and at 70 °C. In regulation both injector devices are off, so the node j1
 between them is held only by junction leakage. The same sweeps ran clean with the injector

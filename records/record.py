@@ -52,22 +52,17 @@ def read_toml(path):
 
 # run folders and their logs
 
-def folder_name(corner, temp, sample):
+def run_name(corner, temp, sample, temp_mark="_temp_", sample_mark="_sample_"):
     name = corner
     if temp is not None:
-        name += f"_temp_{temp:g}"
+        name += f"{temp_mark}{temp:g}"
     if sample is not None:
-        name += f"_sample_{sample}"
+        name += f"{sample_mark}{sample}"
     return name
 
 
 def where_name(corner, temp, sample):
-    name = corner
-    if temp is not None:
-        name += f" temp={temp:g}"
-    if sample is not None:
-        name += f" sample {sample}"
-    return name
+    return run_name(corner, temp, sample, " temp=", " sample ")
 
 
 def planned_runs(config, run_folder):
@@ -88,7 +83,7 @@ def planned_runs(config, run_folder):
                     key = (bench, where_name(corner_name, temp, sample))
                     if key in runs:
                         continue
-                    folder = run_folder / "spec" / bench / folder_name(corner_name, temp, sample)
+                    folder = run_folder / "spec" / bench / run_name(corner_name, temp, sample)
                     corner = corners[corner_name]
                     actual = corner["temp"] if temp is None else temp
                     runs[key] = Run(bench, corner, actual, sample, folder)

@@ -93,9 +93,9 @@ wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` makes in a fresh clone (`signoff run` on
-signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven through
-10 kOhm. Every figure comes from the core extracted from its layout (capacitance only), with the
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 949a702 (`signoff
+run` on signoff/trenva.toml), which gave the same figures as the run of 868c2e8. They were taken
+with the SKY130 models, 10 pF on vref and the trim pins driven through 10 kOhm. Every figure comes from the core extracted from its layout (capacitance only), with the
 OTA and the start-up branch as schematics. The corners are tt (1.8 V, 27 °C), ss_cold (1.5 V,
 0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are at tt, each unit of the drawn core
 with its own draw.
@@ -214,6 +214,10 @@ coefficients from its model readings at code 16. It prints the share of model di
 23.6, 24.6 and 29.8 ppm/°C. The model dies carry the spread of each die's law but not the
 error of single trim segments, which shows in each die's fit rms (112 to 351 µV).
 
+The model and yield benches write the decks of their Verilog-A instances (one to 200, each with
+its fitted card) at run time from benches/model_vref.sp; these decks are not committed, and no
+circuit netlist is written by a script.
+
 Use
 ---
 
@@ -244,7 +248,8 @@ its own `signoff sim` runs on the same netlists as CI:
 The crossings run each block's shortest bench (supply, line and psrr, startup) at ff with
 1.5 V and 70 °C, at sf and fs at 1.5 V and 0 and 70 °C, and with the passives against the
 transistors (ss with passives low, ff with passives high). Every row is met at every crossing
-in the committed record. One weak case is listed there and not bounded by any row: at sf,
+in the committed record, made on the extracted core with the OTA and the start-up branch as
+schematics, as in CI. One weak case is listed there and not bounded by any row: at sf,
 1.5 V and 0 °C the injector releases twice and VREF peaks at 967 mV before it settles to
 674 mV. The start-up record runs the startup bench on the 30 mismatch samples at 0 and 70 °C:
 every sample settles within 2877 µs with one injector release and no overshoot.
@@ -265,7 +270,8 @@ a checked item past its limit.
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.94 to 2.10 %/V on the extracted core |
 | the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at every corner, 9,527 to 10,300 µV |
 
-The figures come from the faults check of the clean-clone run of `.ci/run`.
+The figures come from the faults check of the clean-clone run of `.ci/run` at 949a702, on the
+extracted core.
 
 Documents
 ---------
