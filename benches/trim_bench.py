@@ -99,6 +99,7 @@ def main():
         "slope0_ppm": slope_ppm(law.CODE_MIN),
         "slope31_ppm": slope_ppm(law.CODE_MAX),
         "best_slope_ppm": slope_ppm(best),
+        "step_ppm": abs(slopes[best] - slopes[neighbour]) / die.vref(best, room) * 1e6,
         "idd_na": die.idd(mid, room) * 1e9,
         "fit_gain_uv_per_c": coefficients.gain * 1e6,
         "fit_u": coefficients.u,
