@@ -7,28 +7,64 @@ from pathlib import Path
 import numpy as np
 
 from die import (
-    ALL_CODES, CHECK_LIMIT, FIT_CODES, RELAX_HOLD, SECOND_SEED_OFFSET, SEED_MATCH, WALK_CODES,
-    WALK_HOLD, BenchError, Points, code_table, cost, environment, header_seed, law, measure,
-    mismatch_free_header, point, print_figures, run, transient_check, vref_grid, walk,
+    ALL_CODES, CHECK_LIMIT, FIT_CODES, RELAX_HOLD, SECOND_SEED_OFFSET, SEED_MATCH, WALK_HOLD,
+    BenchError, Points, code_table, cost, environment, header_seed, law, measure,
+    mismatch_free_header, point, print_figures, run, transient_check, walk,
 )
+from trenva_trim import modes, shipped  # noqa: E402
+from trenva_trim.waveform import WaveformError, read_table  # noqa: E402
+
+WINDOW_REACH = 3
+WIDENINGS = 4
+# a hold of the walk for each this many codes of a jump, so that a long jump still ends
+# within newton's reach of the new code
+JUMP_CODES = 8
+
+
+def write_table(path, points, codes, title):
+    lines = [f"# {title}, written by benches/trim_bench.py", "code temp vref"]
+    for code in codes:
+        for temp in (law.COLD, law.ROOM, law.HOT):
+            lines.append(f"{code} {temp:g} {points.vref(code, temp):.10f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fit_sweep(path, corner):
+    # the same table and fit as `trenva-trim fit --sweep`
+    try:
+        table = read_table(path)
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
+    codes, temps, grid = law.sweep_grid(table["code"], table["temp"], table["vref"])
+    return replace(law.fit(codes, temps, grid), corner=corner)
+
+
+def walk_order(start, codes):
+    # up from the start code, then down, so that no jump crosses the whole range twice
+    above = sorted(code for code in codes if code > start)
+    below = sorted((code for code in codes if code < start), reverse=True)
+    order = [start, *above, *below]
+    holds = [WALK_HOLD] + [
+        WALK_HOLD * (1 + abs(code - previous) // JUMP_CODES) for previous, code in zip(order, order[1:])
+    ]
+    return order, holds
 
 
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"]
+    header, netlist, vdd, corner = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], env["SIGNOFF_CORNER"]
     seed = header_seed(header)[1]
     mid, cold, room, hot = law.CODE_MID, law.COLD, law.ROOM, law.HOT
-    if mid not in WALK_CODES[:1] or sorted(WALK_CODES) != list(ALL_CODES):
-        raise BenchError("the walk does not start at the mid code and visit every code once")
+    package = shipped.load()
     from_room = [(cold, cold - room), (hot, hot - room)]
 
-    # mismatch-free die: power-up at mid code, then the fit codes at 27 degC
+    # mismatch-free die: power-up at mid code, then the sweep codes at 27 degC
     nominal_header = mismatch_free_header(header, folder, seed)
     nominal, ends = code_table("nominal_", nominal_header, netlist, folder, vdd, FIT_CODES)
-    grid = vref_grid(nominal, FIT_CODES)
-    coefficients = law.fit(np.array(FIT_CODES, dtype=float), np.array([cold, room, hot]), grid)
-    coefficients = replace(coefficients, corner=env["SIGNOFF_CORNER"])
+    write_table(folder / "sweep.txt", nominal, FIT_CODES, f"mismatch-free code sweep of the trim bench at {corner}")
+    write_table(folder / "code16.txt", nominal, [mid], f"mismatch-free code-16 readings of the trim bench at {corner}")
+    coefficients = fit_sweep(folder / "sweep.txt", corner)
     (folder / "coefficients.json").write_text(json.dumps(coefficients.to_json(), indent=2) + "\n")
 
     # a fit that still held mismatch would change with the seed
@@ -44,37 +80,65 @@ def main():
             f"{seed} and {other_seed}: the fit would carry one die's mismatch"
         )
 
-    # the die: every code at 0 degC, reached by the pins from the mismatch-free state at mid code
-    holds = [RELAX_HOLD] + [WALK_HOLD] * (len(WALK_CODES) - 1)
-    ends = walk("die_walk", header, netlist, folder, vdd, cold, WALK_CODES, holds, nominal.state(mid, cold))
+    # the die relaxed at mid code from the mismatch-free state, and the tester readings there
     die = Points("die")
-
-    # tester readings at mid code
-    point("die_16", header, netlist, folder, vdd, die, mid, cold, ends[mid], [(room, room - cold), (hot, hot - cold)])
+    relaxed = walk("die_relax", header, netlist, folder, vdd, cold, [mid], [RELAX_HOLD], nominal.state(mid, cold))
+    point("die_16", header, netlist, folder, vdd, die, mid, cold, relaxed[mid], [(room, room - cold), (hot, hot - cold)])
     v27, v70 = die.vref(mid, room), die.vref(mid, hot)
     code = law.solve(coefficients, v27, v70)
+    shipped_code = law.solve(package.coefficients, v27, v70)
+    one_temperature = modes.one_temperature(package.coefficients, package.line, v27)
+    boxed = {code, shipped_code, one_temperature.code, package.default_code}
 
-    # box tc at the procedure's code, and the 0 and 70 degC values of every code
-    point("die_box", header, netlist, folder, vdd, die, code, cold, ends[code], [(hot, 1.0)])
-    for other_code in WALK_CODES:
-        if not die.has(other_code, hot):
-            sweeps = [(hot, hot - cold)]
-            if other_code in (law.CODE_MIN, law.CODE_MAX):
-                sweeps.append((room, room - cold))
-            point(f"die_{other_code}", header, netlist, folder, vdd, die, other_code, cold, ends[other_code], sweeps)
-    temps = np.arange(cold, hot + 0.5, 1.0)
-    box = np.array([die.vref(code, temp) for temp in temps])
-    tc = measure.box_tc_ppm(temps, box)
+    # each code reached by the pins in a transient from a measured code, then a dc point there:
+    # 0 to 70 degC in 1 degC steps where a box tc is wanted, else the two ends
+    walks, reached = [], {}
 
-    table = np.array([[die.vref(c, cold), die.vref(c, hot)] for c in ALL_CODES])
-    slopes = measure.endpoint_slopes([cold, hot], table)
-    residual, best, neighbour = measure.residual_lsb(slopes)
+    def take(codes):
+        new = [c for c in codes if not die.has(c, hot)]
+        if not new:
+            return
+        start = min((c for c in ALL_CODES if die.has(c, cold)), key=lambda c: (abs(c - new[0]), c))
+        order, holds = walk_order(start, new)
+        ends = walk(f"die_walk{len(walks)}", header, netlist, folder, vdd, cold, order, holds, die.state(start, cold))
+        walks.append(order)
+        for c in order[1:]:
+            reached[c] = ends[c]
+            if c in boxed:
+                sweeps = [(hot, 1.0)]
+            else:
+                sweeps = [(hot, hot - cold)]
+                if c in (law.CODE_MIN, law.CODE_MAX):
+                    sweeps.append((room, room - cold))
+            point(f"die_{c}", header, netlist, folder, vdd, die, c, cold, ends[c], sweeps)
+
+    window = measure.trim_window(code, WINDOW_REACH, law.CODE_MIN, law.CODE_MAX)
+    take(sorted(set(window) | boxed))
+    widened = []
+    for _ in range(WIDENINGS + 1):
+        measured = {c: (die.vref(c, hot) - die.vref(c, cold)) / (hot - cold) for c in ALL_CODES if die.has(c, hot)}
+        missing = measure.codes_to_widen(measured, coefficients.u, law.CODE_MIN, law.CODE_MAX)
+        if not missing:
+            break
+        if len(widened) == WIDENINGS:
+            raise BenchError(f"codes {missing} are still wanted after {WIDENINGS} widenings of the window")
+        widened.append(missing)
+        take(missing)
+    residual, best, neighbour = measure.residual_on_codes(measured, law.CODE_MIN, law.CODE_MAX)
     if not die.has(best, room):
-        point(f"die_{best}_room", header, netlist, folder, vdd, die, best, cold, ends[best], [(room, room - cold)])
+        point(f"die_{best}_room", header, netlist, folder, vdd, die, best, cold, reached[best], [(room, room - cold)])
+
+    temps = np.arange(cold, hot + 0.5, 1.0)
+
+    def box_tc(c):
+        return measure.box_tc_ppm(temps, [die.vref(c, temp) for temp in temps])
 
     # the same die driven onto both codes by its pins from a neighbour code, as a tester does
     targets = [code] if best == code else [code, best]
-    start = next(c for c in (code + 1, code - 1, code + 2, code - 2) if c in ALL_CODES and c not in targets)
+    start = next(
+        c for c in (code + 1, code - 1, code + 2, code - 2)
+        if c in ALL_CODES and c not in targets and die.has(c, cold) and die.has(c, hot)
+    )
     reference, settled = [], []
     for temp in (cold, hot):
         for target in targets:
@@ -87,8 +151,9 @@ def main():
     def slope_ppm(c):
         return measure.slope_ppm(cold, die.vref(c, cold), hot, die.vref(c, hot), die.vref(c, room))
 
+    spread = [c for c in window if abs(c - code) <= WINDOW_REACH] + [c for codes in widened for c in codes]
     figures = {
-        "tc_ppm": tc,
+        "tc_ppm": box_tc(code),
         "residual_lsb": residual,
         "code": code,
         "best_code": best,
@@ -99,7 +164,18 @@ def main():
         "slope0_ppm": slope_ppm(law.CODE_MIN),
         "slope31_ppm": slope_ppm(law.CODE_MAX),
         "best_slope_ppm": slope_ppm(best),
-        "step_ppm": abs(slopes[best] - slopes[neighbour]) / die.vref(best, room) * 1e6,
+        "step_ppm": abs(measured[best] - measured[neighbour]) / die.vref(best, room) * 1e6,
+        "shipped_code": shipped_code,
+        "shipped_tc_ppm": box_tc(shipped_code),
+        "default_code": package.default_code,
+        "default_tc_ppm": box_tc(package.default_code),
+        "onetemp_code": one_temperature.code,
+        "onetemp_slope16_ppm": one_temperature.slope / v27 * 1e6,
+        "onetemp_tc_ppm": box_tc(one_temperature.code),
+        "window_low": min(spread),
+        "window_high": max(spread),
+        "widenings": len(widened),
+        "codes_measured": sum(die.has(c, hot) for c in ALL_CODES),
         "idd_na": die.idd(mid, room) * 1e9,
         "fit_gain_uv_per_c": coefficients.gain * 1e6,
         "fit_u": coefficients.u,

@@ -3,7 +3,19 @@ import math
 import numpy as np
 import pytest
 
-from trenva_trim.law import Coefficients, TrimError, assess, fit, neighbour, predict, solve
+from trenva_trim.law import (
+    Coefficients,
+    TrimError,
+    assess,
+    assess_slope,
+    code_for_slope,
+    fit,
+    neighbour,
+    predict,
+    solve,
+    sweep_grid,
+)
+from trenva_trim import law
 
 GAIN = 275e-6
 U = 0.1
@@ -230,3 +242,68 @@ def test_coefficients_round_trip():
 def test_coefficients_missing_key_raises():
     with pytest.raises(TrimError, match="u"):
         Coefficients.from_json({"gain_v_per_c": GAIN, "offset_v_per_c": 0.0})
+
+
+# the finer trim step
+
+def test_fit_recovers_a_finer_step():
+    # u = 1/36 at the trim bench's sweep: codes 0 to 30 in threes at 0, 27 and 70 °C
+    codes = np.arange(0, 31, 3)
+    temps = np.array([0.0, 27.0, 70.0])
+    fitted = fit(codes, temps, sweep(gain=298e-6, u=1 / 36, s16=-50e-6, noise=0.3e-6, codes=codes, temps=temps))
+    assert fitted.gain == pytest.approx(298e-6, rel=0.02)
+    assert fitted.u == pytest.approx(1 / 36, rel=0.02)
+    assert fitted.offset == pytest.approx(OFFSET, rel=0.05)
+
+
+def test_solve_with_a_finer_step():
+    finer = Coefficients(gain=298e-6, u=1 / 36, offset=OFFSET)
+    for s16 in np.linspace(-150e-6, 60e-6, 211):
+        code = solve(finer, *readings(finer, s16))
+        assert code == int(np.argmin(np.abs(predict(finer, s16, CODES))))
+
+
+# code from a slope
+
+def test_code_for_slope_matches_solve():
+    # zeros at codes 13.3 and 19.01
+    s16 = GAIN * math.log(2.33 / 2.6)
+    assert code_for_slope(NOMINAL, s16) == solve(NOMINAL, *readings(NOMINAL, s16)) == 13
+    assert code_for_slope(NOMINAL, -s16) == 19
+
+
+@pytest.mark.parametrize("s16", [math.nan, math.inf, "1e-5", None, True])
+def test_code_for_slope_bad_slope(s16):
+    with pytest.raises(TrimError):
+        code_for_slope(NOMINAL, s16)
+
+
+def test_assess_slope_matches_assess():
+    v27, v70 = readings(NOMINAL, 20e-6)
+    assert assess_slope(NOMINAL, law.tester_slope(NOMINAL, v27, v70)) == assess(NOMINAL, v27, v70)
+
+
+# sweep tables
+
+def test_sweep_grid_sorts_the_rows():
+    codes, temps, grid = sweep_grid([3, 0, 3, 0], [70, 0, 0, 70], [0.4, 0.1, 0.3, 0.2])
+    assert codes.tolist() == [0, 3]
+    assert temps.tolist() == [0.0, 70.0]
+    assert grid.tolist() == [[0.1, 0.2], [0.3, 0.4]]
+
+
+@pytest.mark.parametrize(
+    "codes, temps, vref, message",
+    [
+        ([0, 0], [0, 0], [0.1, 0.2], "repeats"),
+        ([0, 3, 3], [0, 0, 70], [0.1, 0.2, 0.3], "lacks"),
+        ([0.5, 3], [0, 0], [0.1, 0.2], "not an integer"),
+        ([0, 3], [0, 0], [0.1], "equal length"),
+        ([], [], [], "empty"),
+        ([0, 3], [0, 0], [0.1, float("nan")], "non-finite"),
+        ([0, "x"], [0, 0], [0.1, 0.2], "not numeric"),
+    ],
+)
+def test_sweep_grid_bad_table(codes, temps, vref, message):
+    with pytest.raises(TrimError, match=message):
+        sweep_grid(codes, temps, vref)

@@ -1,4 +1,4 @@
-from .law import Coefficients, TrimError, fit, predict, solve, tester_slope
+from .law import Coefficients, TrimError, code_for_slope, fit, predict, solve, tester_slope
 from .measure import (
     MeasurementError,
     best_code,
@@ -9,6 +9,8 @@ from .measure import (
     slope_ppm,
     worst,
 )
+from .modes import SlopeLine, fit_line, one_temperature
+from .shipped import Shipped
 from .waveform import WaveformError, read_columns, read_table, read_wrdata
 
 __version__ = "0.1.0"
@@ -16,12 +18,17 @@ __version__ = "0.1.0"
 __all__ = [
     "Coefficients",
     "MeasurementError",
+    "Shipped",
+    "SlopeLine",
     "TrimError",
     "WaveformError",
     "best_code",
     "box_tc_ppm",
+    "code_for_slope",
     "endpoint_slopes",
     "fit",
+    "fit_line",
+    "one_temperature",
     "predict",
     "read_columns",
     "read_table",

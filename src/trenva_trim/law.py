@@ -175,8 +175,11 @@ def tester_slope(coefficients, v27, v70):
     return (float(v70) - float(v27)) / (HOT - ROOM) + coefficients.offset
 
 
-def solve(coefficients, v27, v70):
-    s16 = tester_slope(coefficients, v27, v70)
+def code_for_slope(coefficients, s16):
+    if isinstance(s16, bool) or not isinstance(s16, (int, float, np.floating, np.integer)):
+        raise TrimError(f"slope at code {CODE_MID} must be a number, got {s16!r}")
+    if not math.isfinite(s16):
+        raise TrimError(f"slope at code {CODE_MID} is not finite ({s16})")
 
     exponent = s16 / coefficients.gain
     if exponent > 700:
@@ -190,6 +193,10 @@ def solve(coefficients, v27, v70):
         sorted(candidates),
         key=lambda code: abs(predict(coefficients, s16, code)),
     )
+
+
+def solve(coefficients, v27, v70):
+    return code_for_slope(coefficients, tester_slope(coefficients, v27, v70))
 
 
 @dataclass(frozen=True)
@@ -215,10 +222,43 @@ def neighbour(coefficients, s16, code):
     return measure.neighbour_code(slopes, code)
 
 
-def assess(coefficients, v27, v70):
-    s16 = tester_slope(coefficients, v27, v70)
-    code = solve(coefficients, v27, v70)
+def assess_slope(coefficients, s16):
+    code = code_for_slope(coefficients, s16)
     other = neighbour(coefficients, s16, code)
     residual = predict(coefficients, s16, code)
     step = abs(residual - predict(coefficients, s16, other))
     return Verdict(code=code, neighbour=other, slope=s16, residual=residual, step=step)
+
+
+def assess(coefficients, v27, v70):
+    return assess_slope(coefficients, tester_slope(coefficients, v27, v70))
+
+
+def sweep_grid(codes, temps, vref):
+    # a sweep table, one row a point, as a grid of codes by temperatures
+    try:
+        codes, temps, vref = (np.asarray(column, dtype=float) for column in (codes, temps, vref))
+    except (TypeError, ValueError):
+        raise TrimError("sweep columns are not numeric") from None
+    if not codes.ndim == temps.ndim == vref.ndim == 1 or not codes.size == temps.size == vref.size:
+        raise TrimError("sweep columns must be one-dimensional and of equal length")
+    if codes.size == 0:
+        raise TrimError("sweep is empty")
+    for name, values in (("codes", codes), ("temperatures", temps), ("vref", vref)):
+        if not np.all(np.isfinite(values)):
+            raise TrimError(f"sweep {name} contain non-finite values")
+    if np.any(codes != np.round(codes)):
+        raise TrimError("sweep has a code that is not an integer")
+
+    rows, columns = np.unique(codes), np.unique(temps)
+    grid = np.full((rows.size, columns.size), np.nan)
+    row = np.searchsorted(rows, codes)
+    column = np.searchsorted(columns, temps)
+    counts = np.zeros(grid.shape, dtype=int)
+    np.add.at(counts, (row, column), 1)
+    if np.any(counts > 1):
+        raise TrimError("sweep repeats a code and temperature")
+    if np.any(counts == 0):
+        raise TrimError("sweep lacks some code and temperature pairs")
+    grid[row, column] = vref
+    return rows.astype(int), columns, grid

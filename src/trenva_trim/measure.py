@@ -1,4 +1,5 @@
 import math
+from collections.abc import Mapping
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -113,6 +114,88 @@ def residual_lsb(slopes):
     if step == 0:
         raise MeasurementError(f"codes {best} and {neighbour} give the same slope")
     return float(abs(slopes[best]) / step), best, neighbour
+
+
+def _code(name, value, first, last):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise MeasurementError(f"{name} must be a whole number, got {value!r}")
+    if not first <= value <= last:
+        raise MeasurementError(f"{name} {value} lies outside {first}..{last}")
+    return int(value)
+
+
+def _measured(slopes, first, last):
+    if not isinstance(slopes, Mapping):
+        raise MeasurementError("slopes must map codes to slopes")
+    if len(slopes) < 2:
+        raise MeasurementError(f"slopes needs at least 2 codes, got {len(slopes)}")
+    codes = sorted(_code("code", code, first, last) for code in slopes)
+    values = np.array([_scalar(f"slope of code {code}", slopes[code]) for code in codes])
+    return np.array(codes), values
+
+
+def trim_window(code, reach, first, last):
+    if isinstance(reach, bool) or not isinstance(reach, (int, np.integer)) or reach < 0:
+        raise MeasurementError(f"reach must be a whole number of codes, got {reach!r}")
+    if first >= last:
+        raise MeasurementError(f"the code range {first}..{last} is empty")
+    code = _code("code", code, first, last)
+    near = range(max(first, code - reach), min(last, code + reach) + 1)
+    return sorted(set(near) | {first, last})
+
+
+def _bracketed(slopes, best):
+    # the zero lies between the best code and a measured neighbour on the other side of it
+    return any(code in slopes and slopes[code] * slopes[best] < 0 for code in (best - 1, best + 1))
+
+
+def codes_to_widen(slopes, u, first, last):
+    # slopes fall with code, so the best measured code is the best of all once the zero lies
+    # between it and a measured neighbour; a zero between two measured codes further apart is
+    # placed on the law's scale ln(1 + c·u), and the codes about it are added
+    codes, values = _measured(slopes, first, last)
+    u = _scalar("u", u)
+    if u <= 0:
+        raise MeasurementError(f"u must be positive, got {u:g}")
+
+    wanted = set()
+    scale = np.log1p(codes * u)
+    for index in range(codes.size - 1):
+        low, high = int(codes[index]), int(codes[index + 1])
+        if high - low < 2 or values[index] * values[index + 1] >= 0:
+            continue
+        share = values[index] / (values[index] - values[index + 1])
+        zero = math.expm1(scale[index] + share * (scale[index + 1] - scale[index])) / u
+        centre = min(max(round(zero), low + 1), high - 1)
+        wanted |= {code for code in (centre - 1, centre, centre + 1) if low < code < high}
+
+    if not wanted:
+        table = dict(zip(codes.tolist(), values.tolist()))
+        best = int(codes[np.argmin(np.abs(values))])
+        if not _bracketed(table, best):
+            wanted = {code for code in (best - 1, best + 1) if first <= code <= last}
+    return sorted(wanted - set(codes.tolist()))
+
+
+def residual_on_codes(slopes, first, last):
+    # residual_lsb of the measured codes alone, once codes_to_widen wants none
+    codes, values = _measured(slopes, first, last)
+    table = dict(zip(codes.tolist(), values.tolist()))
+    best = int(codes[np.argmin(np.abs(values))])
+    if not _bracketed(table, best):
+        for code in (best - 1, best + 1):
+            if first <= code <= last and code not in table:
+                raise MeasurementError(f"code {code} beside the best code {best} is not measured")
+
+    full = np.full(last + 1, np.nan)
+    full[codes] = values
+    other = neighbour_code(full, best)
+    if other < first or other not in table:
+        raise MeasurementError(f"code {other} beside the best code {best} is not measured")
+    step = abs(full[best] - full[other])
+    if step == 0:
+        raise MeasurementError(f"codes {best} and {other} give the same slope")
+    return float(abs(full[best]) / step), best, other
 
 
 def settling_time(t, v, tolerance=0.01, final=None):
