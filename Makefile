@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gds model pytest signoff test typical crossings startup-mismatch datasheet clean
+.PHONY: setup gds model pytest signoff test typical coefficients crossings startup-mismatch datasheet clean
 
 setup: $(VENV)/.installed
 
@@ -45,6 +45,22 @@ typical: setup gds
 	signoff sim signoff/trenva.toml supply --corner tt
 	@echo "trim bench at tt, no mismatch samples: the procedure's code and the trimmed TC"
 	signoff sim signoff/trenva.toml trim --corner tt --samples 0 --out build/signoff/typical_trim
+
+# the trim data that the package ships, from the trim bench's mismatch-free sweeps: the
+# coefficients of tt, the default code and the one-temperature line over tt, ss_cold and ff_hot
+TRIM_RUNS := build/coefficients/spec/trim
+TRIM_DATA := src/trenva_trim/coefficients.json
+
+coefficients: setup gds
+	rm -rf build/coefficients
+	signoff sim signoff/trenva.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/coefficients
+	$(VENV)/bin/trenva-trim fit --sweep $(TRIM_RUNS)/tt/sweep.txt --corner tt --out build/coefficients/tt.json
+	$(VENV)/bin/trenva-trim ship --coefficients build/coefficients/tt.json \
+		--readings tt=$(TRIM_RUNS)/tt/code16.txt \
+		--readings ss_cold=$(TRIM_RUNS)/ss_cold/code16.txt \
+		--readings ff_hot=$(TRIM_RUNS)/ff_hot/code16.txt \
+		--generated-by "make coefficients: trenva-trim fit and ship on the mismatch-free sweeps of the trim bench (signoff sim, extracted core) at tt, ss_cold and ff_hot; do not edit" \
+		--out $(TRIM_DATA)
 
 # records outside CI: the record is written first, then signoff's status is passed on
 crossings: setup gds

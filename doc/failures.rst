@@ -260,3 +260,26 @@ DC point straight from the end of the power-up at ss_cold
 A DC point of the curves bench started from the state at the end of the 2.5 ms power-up fell
 into gmin stepping at ss_cold, because vref is still charging its 10 pF then. The bench now
 holds the die 2 ms at mid code before its first DC point, as the trim bench does.
+
+Procedure's code at tt moved by one more fit code
+-------------------------------------------------
+
+With code 16 added to the 11 fit codes of the trim bench's coefficient fit, g·η went from
+298.27 to 298.58 µV/°C and u from 0.0857 to 0.0855, and the procedure's code at tt moved from
+11 to 12 (trim bench, `signoff sim` at tt with no samples, extracted core). The
+mismatch-free die at tt has the zero of its slope 0.493 LSB from code 12, almost halfway
+between codes 11 and 12, so a small change of the fit data can move its code. The fit stays on
+the 11 fit codes. The bench leaves them as the table that `trenva-trim fit` reads, which gives
+exactly the bench's own coefficients, and leaves code 16 in a table of its own for the
+one-temperature line.
+
+Trim bench in the zero-current state without signoff's settings
+---------------------------------------------------------------
+
+Run by hand on the header and netlist of a `signoff sim` run folder (sample 1 at tt, extracted
+core), but without the .spiceinit that signoff writes there, the trim bench stopped at its
+first mismatch-free DC point (code 16, 0 °C) with 0.8 nA, the zero-current state, and its
+regulation check failed the run. The .spiceinit sets ngspice's compatibility mode
+(ngbehavior=hsa) among other options.
+With it in place the same run gives the figures of the signoff run to the last digit. Hand
+runs of the bench, such as the timing of one sample, use signoff's .spiceinit.

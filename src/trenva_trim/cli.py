@@ -33,7 +33,8 @@ def _parser():
         "--one-temperature", action="store_true", help="code from the reading at 27 °C alone"
     )
     solver.add_argument(
-        "--coefficients", help="coefficients JSON (default: the coefficients shipped with the package)"
+        "--coefficients",
+        help="coefficients or trim data JSON (default: the trim data shipped with the package)",
     )
     solver.add_argument("--json", action="store_true", help="print code and slopes as JSON")
 

@@ -6,8 +6,8 @@ import numpy as np
 from . import law
 from .law import CODE_MID, COLD, HOT, ROOM, TrimError
 
-# bounds of a sound line: code-16 slopes of a few hundred ppm/°C at most, and a gradient
-# no steeper than a level proportional to absolute temperature would give
+# bounds of a sound line: a code-16 slope within 1 mV/°C, and a gradient within three times
+# that of a level proportional to absolute temperature (1/300 per °C)
 SLOPE_LIMIT = 1e-3
 GRADIENT_LIMIT = 0.01
 
