@@ -3,10 +3,12 @@
 
     python3 records/record.py crossings RUN_FOLDER doc/crossings.rst
     python3 records/record.py startup-mismatch RUN_FOLDER doc/startup_mismatch.rst
+    python3 records/record.py startup-supply RUN_FOLDER doc/startup_supply.rst
 """
 
 import argparse
 import csv
+import itertools
 import re
 import sys
 import textwrap
@@ -17,6 +19,7 @@ from pathlib import Path
 CONFIGS = {
     "crossings": Path("records/crossings.toml"),
     "startup-mismatch": Path("records/startup_mismatch.toml"),
+    "startup-supply": Path("records/startup_supply.toml"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -39,6 +42,7 @@ class Run:
     temp: float
     sample: int | None
     folder: Path
+    params: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     failure: str | None = None
 
@@ -52,17 +56,26 @@ def read_toml(path):
 
 # run folders and their logs
 
-def run_name(corner, temp, sample, temp_mark="_temp_", sample_mark="_sample_"):
-    name = corner
-    if temp is not None:
-        name += f"{temp_mark}{temp:g}"
-    if sample is not None:
-        name += f"{sample_mark}{sample}"
-    return name
+def param_text(value):
+    return value if isinstance(value, str) else f"{value:g}"
 
 
-def where_name(corner, temp, sample):
-    return run_name(corner, temp, sample, " temp=", " sample ")
+def run_name(corner, at, sample):
+    # signoff names a run by its corner, the row's at values in key order, then the sample
+    name = corner + "".join(f"_{key}_{param_text(value)}" for key, value in sorted(at.items()))
+    return name if sample is None else f"{name}_sample_{sample}"
+
+
+def where_name(corner, at, sample):
+    name = corner + "".join(f" {key}={param_text(value)}" for key, value in sorted(at.items()))
+    return name if sample is None else f"{name} sample {sample}"
+
+
+def at_points(row):
+    at = row.get("at", {})
+    keys = sorted(at)
+    lists = [at[key] if isinstance(at[key], list) else [at[key]] for key in keys]
+    return [dict(zip(keys, values)) for values in itertools.product(*lists)]
 
 
 def planned_runs(config, run_folder):
@@ -70,23 +83,19 @@ def planned_runs(config, run_folder):
     runs = {}
     for row in config["spec"]:
         bench = row["figure"].split(".")[0]
-        extra = set(row.get("at", {})) - {"temp"}
-        if extra:
-            raise RecordError(f"row {row['name']}: at holds {sorted(extra)}, the record knows only temp")
-        temps = row.get("at", {}).get("temp")
         samples = range(1, row["samples"] + 1) if row.get("samples") else [None]
         for corner_name in row.get("corners", list(corners)):
             if corner_name not in corners:
                 raise RecordError(f"row {row['name']} names the unknown corner {corner_name}")
-            for temp in temps if temps is not None else [None]:
+            for at in at_points(row):
                 for sample in samples:
-                    key = (bench, where_name(corner_name, temp, sample))
+                    key = (bench, where_name(corner_name, at, sample))
                     if key in runs:
                         continue
-                    folder = run_folder / "spec" / bench / run_name(corner_name, temp, sample)
+                    folder = run_folder / "spec" / bench / run_name(corner_name, at, sample)
                     corner = corners[corner_name]
-                    actual = corner["temp"] if temp is None else temp
-                    runs[key] = Run(bench, corner, actual, sample, folder)
+                    params = {name: value for name, value in at.items() if name != "temp"}
+                    runs[key] = Run(bench, corner, at.get("temp", corner["temp"]), sample, folder, params=params)
     return runs
 
 
@@ -161,6 +170,8 @@ def printed_figures(config, bench):
 
 def bound_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row and row["min"] == row["max"]:
+        return f"exactly {row['min']:g}{unit}"
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}{unit}"
     if "max" in row:
@@ -346,9 +357,8 @@ def write_startup_mismatch(config, config_path, run_folder):
     runs, rows_by_bench, statuses = collect(config, run_folder)
     if list(rows_by_bench) != ["startup"]:
         raise RecordError(f"{config_path} must hold startup rows only")
-    (row,) = rows_by_bench["startup"]
-    figure = row["figure"].split(".")[1]
-    columns = [figure] + [name for name in printed_figures(config, "startup") if name != figure]
+    limits = {row["figure"].split(".")[1]: row for row in rows_by_bench["startup"]}
+    columns = list(limits) + [name for name in printed_figures(config, "startup") if name not in limits]
     corner_name = config["corner"][0]["name"]
 
     per_sample, failures, by_temp = [], [], {}
@@ -363,7 +373,7 @@ def write_startup_mismatch(config, config_path, run_folder):
     summary = []
     for temp, entries in sorted(by_temp.items()):
         for name in columns:
-            limit = bound_text(row) if name == figure else "none"
+            limit = bound_text(limits[name]) if name in limits else "none"
             present = [(run.figures[name], run.sample) for run in entries if not run.failure and name in run.figures]
             if not present:
                 summary.append([name, f"{temp:g} °C", "no value", "no value", limit])
@@ -376,7 +386,7 @@ def write_startup_mismatch(config, config_path, run_folder):
                 summary.append([name, f"{temp:g} °C", f"{number(least[0])} (sample {least[1]})",
                                 f"{number(greatest[0])} (sample {greatest[1]})", limit])
 
-    samples = row["samples"]
+    samples = max(row["samples"] for row in limits.values())
     temps = " and ".join(f"{temp:g}" for temp in sorted(by_temp))
     corner = config["corner"][0]
     lines = provenance("startup-mismatch", config_path, ["startup"])
@@ -392,11 +402,12 @@ def write_startup_mismatch(config, config_path, run_folder):
     )
     lines += title("Summary", "-")
     lines += paragraph(
-        f"The limit of {figure} is the specification's start-up row, which every sample must meet.",
-        "The other figures are printed by the bench and have no limit.",
+        "The limit of settle_us is the specification's start-up row. The limits of the other",
+        "judged figures are the start-up rows of the project's own in signoff/trenva.toml. Every",
+        "sample must meet each of them. The remaining figures are printed by the bench and have no limit.",
     )
     lines += list_table(["Figure", "Temperature", "Least", "Greatest", "Limit"], summary)
-    lines += ["signoff judged the row over all the runs as follows.", ""]
+    lines += ["signoff judged the rows over all the runs as follows.", ""]
     lines += verdicts
     if misses:
         lines += [f"- not met: {cells[0]}, {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}." for cells in misses] + [""]
@@ -411,6 +422,63 @@ def write_startup_mismatch(config, config_path, run_folder):
     return lines
 
 
+def write_startup_supply(config, config_path, run_folder):
+    runs, rows_by_bench, statuses = collect(config, run_folder)
+    if sorted(rows_by_bench) != ["brownout", "ramp"]:
+        raise RecordError(f"{config_path} must hold ramp and brownout rows only")
+    corners = [corner["name"] for corner in config["corner"]]
+
+    def label(run):
+        params = ", ".join(f"{name} {param_text(value)}" for name, value in sorted(run.params.items()))
+        return f"{run.corner['name']}, {params}, {run.temp:g} °C"
+
+    benches = [bench["name"] for bench in config["bench"]]
+    ordered = sorted(runs.values(), key=lambda run: (
+        benches.index(run.bench), corners.index(run.corner["name"]),
+        sorted((name, str(value)) for name, value in run.params.items()), run.temp))
+    tables, failures = {}, []
+    for run in ordered:
+        judged = [row["figure"].split(".")[1] for row in rows_by_bench[run.bench]]
+        shown = ["no value" if run.failure or name not in run.figures else number(run.figures[name]) for name in judged]
+        tables.setdefault(run.bench, (judged, []))[1].append([label(run)] + shown)
+        if run.failure:
+            failures.append(f"{label(run)}, {run.bench} bench: {run.failure}.")
+    verdicts, misses = verdict_lines(statuses)
+
+    lines = provenance("startup-supply", config_path, ["ramp", "brownout"])
+    lines += title("Start-up with other supply ramps and after a brown-out", "=")
+    lines += paragraph(
+        "The specification times the start-up from a supply ramp of 50 µs. These runs repeat it with",
+        "ramps far faster and far slower than that, and after a brown-out, at the three corners of CI",
+        "at 0 and 70 °C, with the trim pins at mid code and 10 pF on vref. The ramp bench ramps vdd from",
+        "0 V to the corner's supply in 1 µs or 5 ms. The brownout bench powers up with a 50 µs ramp,",
+        "lets the macro settle for 3 ms, drops vdd in 20 µs to 0 V or 0.3 V, where the core stops at",
+        "every corner, holds it there for 1 ms and brings it back in 20 µs. Each settling time is",
+        "counted from the supply reaching 1.5 V on its way up, and each limit is that of the",
+        "project's own start-up rows in signoff/trenva.toml.",
+        netlist_sentence(config),
+        "These runs are made by ``make startup-supply`` and are not part of CI.",
+    )
+    for bench, (judged, rows) in tables.items():
+        lines += title(f"{bench.capitalize()} bench", "-")
+        limits = {row["figure"].split(".")[1]: bound_text(row) for row in rows_by_bench[bench]}
+        lines += list_table(["Run"] + [f"{name} ({limits[name]})" for name in judged], rows)
+    lines += title("Verdicts", "-")
+    lines += ["signoff judged each row over all the runs as follows.", ""]
+    lines += verdicts
+    lines += title("Misses and failed runs", "-")
+    if not misses and not failures:
+        lines += ["signoff found every row met in every run, and every run finished.", ""]
+    else:
+        if misses:
+            lines += ["signoff found these rows not met:", ""]
+            lines += [f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}." for cells in misses] + [""]
+        if failures:
+            lines += ["These runs failed, with the reason from their logs:", ""]
+            lines += [f"- {text}" for text in failures] + [""]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("record", choices=sorted(CONFIGS))
@@ -421,10 +489,12 @@ def main(argv=None):
     try:
         config_path = CONFIGS[arguments.record]
         config = read_toml(config_path)
-        if arguments.record == "crossings":
-            lines = write_crossings(config, config_path, arguments.run_folder)
-        else:
-            lines = write_startup_mismatch(config, config_path, arguments.run_folder)
+        writer = {
+            "crossings": write_crossings,
+            "startup-mismatch": write_startup_mismatch,
+            "startup-supply": write_startup_supply,
+        }[arguments.record]
+        lines = writer(config, config_path, arguments.run_folder)
     except RecordError as error:
         print(f"record.py: {error}", file=sys.stderr)
         return 1
