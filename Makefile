@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gds model pytest signoff test typical crossings startup-mismatch datasheet clean
+.PHONY: setup gds model pytest signoff test typical crossings startup-mismatch startup-supply datasheet clean
 
 setup: $(VENV)/.installed
 
@@ -58,6 +58,11 @@ startup-mismatch: setup gds
 	status=$$?; \
 	$(PYTHON) records/record.py startup-mismatch build/records/startup_mismatch doc/startup_mismatch.rst || exit 1; \
 	exit $$status
+
+# start-up with supply ramps of 1 us and 5 ms and after brownouts, outside CI; its record is
+# written from the run folder. SIM_FLAGS=--schematic runs it before the core is drawn again.
+startup-supply: setup gds
+	signoff sim records/startup_supply.toml ramp brownout -j 2 $(SIM_FLAGS) --out build/records/startup_supply
 
 # curves and tables of the datasheet, outside CI; reads the trim samples of a whole `make signoff`
 datasheet: setup gds

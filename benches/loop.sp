@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 Xcore vdd 0 pg ctl na nb vref vrc gn g4 trim0 trim1 trim2 trim3 trim4 core
 Xota vdd 0 pg na nb ctlo gn ota
-Xstartup vdd 0 ctl vrc g4 startup
+Xstartup vdd 0 ctl vrc g4 pg vref startup
 Cload vref 0 10p
 
 * tian probe between the ota output and the rest of ctl
@@ -25,11 +25,19 @@ Rtrim2 code2 trim2 10k
 Rtrim3 code3 trim3 10k
 Rtrim4 code4 trim4 10k
 
+* guesses of the regulated state for a plain operating point at each code. Every node of the
+* start-up branch has a dc path, so the zero-current state is no solution; the guesses on the
+* branch's latches pick their released state.
+.nodeset v(pg)={vdd - 0.93} v(ctl)=0.48 v(ctlo)=0.48 v(na)=0.48 v(nb)=0.48 v(gn)=1.2
+.nodeset v(vref)=0.75 v(vrc)=0.75 v(g4)=0.56 v(xcore.g6)=0.68 v(xcore.s1)=0.26 v(xcore.s2)=0.34
+.nodeset v(xota.cs)=1.2 v(xota.cx)=0.48 v(xota.d8)=0.51
+.nodeset v(xstartup.sense)=0 v(xstartup.released)={vdd} v(xstartup.catching)=0
+.nodeset v(xstartup.caught)={vdd}
+
 .control
-* newton lands in states that a transient leaves at once (ss, code 31), and node guesses turn
-* into initial values of the transient op; the operating point is taken at the end of a 6 ms
-* transient from zero with the supply applied, with no newton, gmin or source stepping first
-optran 0 0 0 1u 6m 0
+* newton alone: with no gmin or source stepping a failed point falls to ngspice's transient
+* operating point, whose 10 us from zero leave the core off, and the checks below fail
+option gminsteps=0 srcsteps=0
 let worst = 360
 foreach code 16 0 31
   let bits = $code

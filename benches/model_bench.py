@@ -20,12 +20,12 @@ TEMPS = np.arange(law.COLD, law.HOT + 0.5, 1.0)
 
 
 def startup_current(header, folder, vdd, table):
-    # the trim decks leave the start-up branch out, and its pull-up draws 8 to 30 nA for good
+    # the trim decks leave the start-up branch out; once released it draws well under 1 nA
     commands = []
     for temp in (law.COLD, law.ROOM, law.HOT):
         state = table.state(law.CODE_MID, temp)
         commands.append(f"option temp={temp:g}")
-        commands += [f"alter V{net} dc={state[net]:.9g}" for net in ("ctl", "vrc", "g4")]
+        commands += [f"alter V{net} dc={state[net]:.9g}" for net in ("ctl", "vrc", "g4", "pg", "vref")]
         commands += ["op", f"echo temp {temp:g}", "print i(vdd)"]
     fields = {"header": Path(header).resolve(), "vdd": vdd, "commands": "\n".join(commands)}
     work = run_ngspice("startup", folder, "model_startup.sp", fields)

@@ -1,4 +1,4 @@
-* model: the start-up branch alone, held at the regulated levels of ctl, vrc and g4
+* model: the start-up branch alone, held at the regulated levels of ctl, vrc, g4, pg and vref
 * a template: benches/model_bench.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {root}/cells/startup.spice
@@ -7,7 +7,13 @@ Vdd vdd 0 {{vdd}}
 Vctl ctl 0 0
 Vvrc vrc 0 0
 Vg4 g4 0 0
-Xstartup vdd 0 ctl vrc g4 startup
+Vpg pg 0 0
+Vvref vref 0 0
+Xstartup vdd 0 ctl vrc g4 pg vref startup
+
+* the branch's latches in their released state
+.nodeset v(xstartup.sense)=0 v(xstartup.released)={{vdd}} v(xstartup.catching)=0
+.nodeset v(xstartup.caught)={{vdd}}
 
 .control
 set num_threads=1

@@ -2,18 +2,26 @@
 .include cells/trenva.spice
 
 Vdd vdd 0 pwl 0 0 50u {vdd}
-Xdut vdd 0 vref trim0 trim0 trim0 trim0 trim4 trenva
+Xcore vdd 0 pg ctl na nb vref vrc gn g4 trim0 trim0 trim0 trim0 trim4 core
+Xota vdd 0 pg na nb ctl gn ota
+Xwires 0 pg ctl na nb vrc vref gn wires
 Cload vref 0 10p
 Rtrim0 trim0 0 10k
 Rtrim4 trim4 vdd 10k
 
+* the start-up branch on a source of its own, for its standing current
+Vbranch vdd vdd_branch 0
+Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
+
 .control
-save v(vref) i(vdd) v(xdut.ctl) v(xdut.xstartup.sense) v(xdut.na) v(xdut.nb)
-tran 2u 8m
-meas tran vfinal avg v(vref) from=7.5m to=8m
-meas tran vswing pp v(vref) from=7.5m to=8m
-meas tran ifinal avg i(vdd) from=7.5m to=8m
+save v(vdd) v(vref) i(vdd) i(vbranch) v(ctl) v(xstartup.sense)
+tran 2u 5m
+meas tran vfinal avg v(vref) from=4.5m to=5m
+meas tran vswing pp v(vref) from=4.5m to=5m
+meas tran ifinal avg i(vdd) from=4.5m to=5m
+meas tran ibranch avg i(vbranch) from=4.5m to=5m
 let idd_na = -ifinal*1e9
+let standing_na = ibranch*1e9
 echo "final vref $&vfinal V, swing $&vswing V, supply $&idd_na nA"
 if idd_na < 60
   echo "the core does not conduct"
@@ -24,25 +32,42 @@ if vswing > 0.002
   quit 1
 end
 
-* last exit from the 1 % band
+* last exit from the 1 % band, from the start of the ramp and from the supply at 1.5 V
 let excess = abs(v(vref) - vfinal) - 0.01*vfinal
 meas tran tsettle when excess=0 cross=last
+meas tran tsupply when v(vdd)=1.5 rise=1
 let settle_us = tsettle*1e6
+let settle_supply_us = (tsettle - tsupply)*1e6
 
-* release: the injector stops once sense falls back to ctl
-let drive = v(xdut.xstartup.sense) - v(xdut.ctl)
+* release: the follower stops once sense falls to within 0.1 V of ctl
+let drive = v(xstartup.sense) - v(ctl)
 meas tran trelease when drive=0.1 fall=last
 meas tran vrelease find v(vref) at=trelease
 let release_mv = vrelease*1000
 
-* peak vref, and injector releases as falls of the drive through 0.1 V
 meas tran vpeak max v(vref)
 let peak_vref_mv = vpeak*1000
-let injecting = drive gt 0.1
-let points = length(injecting)
-let before = injecting[0,points-2]
-let after = injecting[1,points-1]
-let releases = floor(mean(before*(1 - after))*(points - 1) + 0.5)
-print settle_us release_mv idd_na peak_vref_mv releases
+let overshoot_pct = (vpeak - vfinal)/vfinal*100
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+
+* releases: falls of the drive below 0.1 V, each counted only after the drive was back above
+* 0.3 V. While sense sinks slowly the loop's ripple on ctl crosses 0.1 V several times.
+let points = length(drive)
+let releases = 0
+let armed = 0
+let k = 0
+while k < points
+  if drive[k] > 0.3
+    let armed = 1
+  end
+  if armed > 0 and drive[k] < 0.1
+    let releases = releases + 1
+    let armed = 0
+  end
+  let k = k + 1
+end
+print settle_us settle_supply_us release_mv idd_na standing_na peak_vref_mv overshoot_pct releases
 .endc
 .end

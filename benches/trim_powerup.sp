@@ -6,7 +6,7 @@
 .include {root}/cells/startup.spice
 .include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
-Xstartup vdd 0 ctl vrc g4 startup
+Xstartup vdd 0 ctl vrc g4 pg vref startup
 
 Vdd vdd 0 pwl 0 0 50u {{vdd}}
 Vcode0 code0 0 {level0}

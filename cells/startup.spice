@@ -1,5 +1,6 @@
-* start-up: injector into ctl until a copy of mr1 on vrc conducts over a guard on the tail line
-.subckt startup vdd vss ctl vrc g4
+* start-up: a latched pull-up and a follower into ctl until a copy of mr1 on vrc conducts over
+* a guard on the tail line, then a catch-up of vref to vrc
+.subckt startup vdd vss ctl vrc g4 pg vref
 
 * pull-up of forty 0.75/20 units with gates on vss: about 20 nA at tt, 8 nA at ss_cold and
 * 30 nA at ff_hot, with no bias needed. The 0.42 to 0.55 um bin fails at ss.
@@ -42,7 +43,11 @@ XPU35 u35 vss u36 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd
 XPU36 u36 vss u37 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPU37 u37 vss u38 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPU38 u38 vss u39 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPU39 u39 vss sense vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPU39 u39 vss u40 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* switch at the foot of the stack, open once released is high. At the top it left the forty
+* stack nodes at 0 V against their n-well, and their junctions leaked 60 pA at 0 C.
+XPUS u40 released sense vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * sensor: eight 2/15 units on the mr1 gate line, over a guard on the tail line. The guard
 * keeps sense high while vrc holds charge but the core carries no current.
@@ -56,13 +61,50 @@ XSN6 r6 vrc r7 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4
 XSN7 r7 vrc guard vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSG guard g4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clamp: two diodes hold sense near two gate voltages, so that the injector cannot lift ctl
-* far above its regulated level while the core is still slow
+* clamp of two diodes on sense, the lower one a third of ms in w/l
 XCL0 sense sense cl vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCL1 cl cl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCL1 cl cl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* injector: two 1/15 devices in series bound the charge that the pull-up stack dumps into
-* ctl. A 1/1 device let ctl jump to 0.85 V at ss_cold and 0 C, and vref rose to 1.10 V.
-XINJ0 sense sense j1 vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINJ1 j1 sense ctl vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slows the rise of sense, so that a restart at full supply lifts ctl over tens of microseconds
+XCAP vss sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* injector: followers from vdd with their gates on sense, into ctl and into vref
+XINJ vdd sense ctl vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPRE vdd sense vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* a copy of the lower clamp diode loads ctl, so that ctl stays below cl and ms carries at most
+* about three times the pull-up current. With ctl 70 mV above its regulated level at ss_cold
+* and 0 C, nb ran to the supply, the miller capacitor lifted ctl to 0.84 V and vref to 1.3 V.
+XLIM ctl cl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* latch: released is held low through sense while the injector works, and pulled up by a
+* quarter copy of I_P from pg once the sensor has pulled sense down
+XHOLD released sense vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XREL released pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* dead core: pg near vdd and g4 near vss turn on xdet, which draws its current from pg and arms
+* the latch again through eight copies. In regulation pg - g4 is at most 0.63 V (ff_hot) and
+* the n-well on vdd raises the threshold of xdet, so it leaks about 35 pA there.
+XDET dead g4 pg vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDEAD dead dead vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XARM released dead vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* catch-up: three copies of I_P into vref while the comparator finds vref below vrc
+XCU feed pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 m=3 mult=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCUS vref caught feed vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* comparator of two pair units with a pmos mirror. caught falls while vrc is above vref.
+XCA mirror vref common vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCB caught vrc common vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCM mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCMY caught mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCTS common catching tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCT tail g4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* catching is set while the latch holds the pull-up on or vref is behind, and cleared by a g4
+* copy once both have ended. The comparator is then off and caught stays at vdd.
+XSETW catching released vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSETC catching caught vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCLR catching g4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDONE caught catching vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 .ends startup
