@@ -260,3 +260,104 @@ DC point straight from the end of the power-up at ss_cold
 A DC point of the curves bench started from the state at the end of the 2.5 ms power-up fell
 into gmin stepping at ss_cold, because vref is still charging its 10 pF then. The bench now
 holds the die 2 ms at mid code before its first DC point, as the trim bench does.
+
+Start-up pull-up switched off at the top of its stack
+-----------------------------------------------------
+
+The start-up branch that lets go first opened its pull-up at the top of the stack of forty
+0.75/20 um pfets. The stack then discharged through its gates-on-vss devices into sense,
+and each of its forty nodes sat near 0 V against the n-well on vdd. The branch drew 85 pA
+after release at tt and 0 C, 61 pA of it through the stack's junctions (operating point from
+the settled state of a power-up transient, schematic of the first core). With the switch at
+the foot of the stack (XPUS) the stack nodes rise to vdd and the branch drew 26 pA at tt and
+0 C and 41 pA at ff_hot.
+
+Dead-core detector slower than the supply ramp at ss_cold
+---------------------------------------------------------
+
+With a 1.5/5 um detector on pg and one mirror unit, the latch node released was lifted with
+the supply during the 50 us ramp at ss_cold and 0 C and came back down only 130 us later, so
+the core was started at full supply instead of during the ramp. The detector is now a 3/1 um
+device and the mirror has eight units, and released is low again by the end of the ramp
+(transient of the whole macro, schematic of the first core).
+
+Follower injector lifting ctl above its regulated level
+-------------------------------------------------------
+
+The follower from vdd held ctl one gate voltage below sense. While the OTA's tail was still
+off it carried almost no current, so at ss_cold and 0 C ctl rose to 0.57 V against its
+regulated 0.50 V. pg fell, nb ran to the supply with vrc still low, and through the Miller
+capacitor ctl rose to 0.84 V. The supply current reached 12 uA and vref peaked at 1.22 to
+1.31 V (67 to 79 %). A second follower that lifted vrc from sense did not stop it and let
+the sensor release the injector twice at tt and 0 C, so it was taken out. XLIM, a copy of the
+lower clamp diode, now loads ctl, so that ctl stays below cl whatever the OTA does and ms
+carries at most about three times the pull-up current. The lower clamp diode is three times
+longer than ms for the same reason. Peaks are now within 0.02 % of the final vref at the
+three corners (startup bench, schematic of the finer-trim core).
+
+Restart transient that depended on the time step
+------------------------------------------------
+
+After a dip of the supply to 0.7 V at ss_cold and 0 C the restart peaked at 1.31 V with the
+startup bench's 2 us steps and at 0.750 and 0.752 V with 1 and 0.5 us steps. The latch lifted
+sense from 0.34 to 1.04 V in 6 us, faster than 2 us steps resolve. XCAP, about 0.25 pF of gate
+on sense, slows the rise to tens of microseconds, and the same restart then peaks at 0.759 V
+with 2 us steps and 0.762 V with 1 us steps (transients of the whole macro, schematic of the
+first core).
+
+Catch-up stopped short of vrc
+-----------------------------
+
+The first catch-up comparator had four vref units against one vrc unit, so it let go with
+vref about nVT ln 4 (50 to 60 mV) below vrc. The core's current depends on vref through the
+shared source s2, so it stayed low while vref waited there, and settling at ss_cold and 70 C
+took 1.51 ms after the supply reached 1.5 V. With one unit on each side the comparator lets
+go as vref meets vrc, and the same case took 1.30 ms (schematic of the first core). A die
+whose final vref sits below vrc, at high codes, sees that difference as overshoot: 4.9 % at
+code 31, ff_hot and 0 C, and none at codes 0 and 16 (transients of the whole macro, schematic
+of the finer-trim core).
+
+Slow release counted twice
+--------------------------
+
+At ss_passives_low and 70 C sense fell slowly through the level where the follower lets go,
+and the ripple of the regulating loop on ctl took the drive sense - ctl through 0.1 V three
+times, which the startup bench counted as two releases. The bench now counts a fall below
+0.1 V only after the drive has been back above 0.3 V.
+
+Operating point of the psrr and loop benches by Newton alone
+------------------------------------------------------------
+
+With every node of the start-up branch on a dc path the zero-current state is no solution,
+but Newton alone still failed from zero (more than 500 iterations, then ngspice's transient
+fallback). Node sets on the lines of the core, the OTA's inner nodes and the branch's latches
+(released, catching, caught, sense) let it converge in 25 to 32 iterations at the three
+corners. At ss_cold and code 0 the first guesses (pg at vdd - 0.9 V, vref and vrc at 0.74 V)
+failed; pg at vdd - 0.93 V and vref and vrc at 0.75 V converge at codes 0, 16 and 31 at the
+three corners and at every crossing of the psrr bench. The decks allow no gmin or source
+stepping, so a point that Newton misses falls to the transient fallback, whose 10 us from zero
+leave the core off and fail the current check.
+
+Core that fades below 1.45 V on a slow supply ramp
+--------------------------------------------------
+
+With a 5 ms ramp at tt and 0 C on the first core, the branch started the core at 1.28 V. The
+OTA's tail had no headroom there, so the core faded, the latch armed again and the branch
+released a second time at 1.43 V. vref settled 34 us after the supply reached 1.5 V with 6 %
+overshoot. An NMOS on g4 that cleared the detector's node kept the latch released, but the
+faded core then recovered alone only 4.3 ms after the supply reached 1.5 V, so it was taken
+out. On the finer-trim core the same ramp releases once at every corner.
+
+Supply dips that leave the core half alive
+------------------------------------------
+
+A dip to 0.45 V for 1 ms at ss_cold and 0 C leaves vref, vrc and g4 near 0.4 to 0.5 V with
+the core drawing a few nanoamperes. pg - g4 is then only about 0.3 V, the dead-core detector
+turns on weakly, and the latch arms again about 1.2 ms after the supply has returned, so vref
+settles 2.27 ms after the supply reached 1.5 V (transient of the whole macro, schematic of the
+finer-trim core). Dips to 0 and 0.3 V, where the core dies at every corner, settle within
+1.55 ms. Dips to 0.7 V for 300 us, which the core survives at 70 C, overshoot by 48 to 58 %
+at tt, ss_cold and ff_hot (first core, 2 us steps) and by 56 % at tt on the finer-trim core
+(1 us steps), with this branch and with the one before it alike: during the dip the OTA drives
+ctl to 0.66 V, and the returning supply finds pg near 0 V. That is not a start-up event and is
+not changed here.
