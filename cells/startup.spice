@@ -84,12 +84,14 @@ XREL released pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd
 
 * dead core: pg near vdd and g4 near vss turn on xdet, which draws its current from pg and arms
 * the latch again through eight copies. In regulation pg - g4 is at most 0.63 V (ff_hot) and
-* the n-well on vdd raises the threshold of xdet, so it leaks about 35 pA there.
+* the n-well on vdd raises the threshold of xdet, so it leaks about 20 pA there, and the eight
+* copies make most of the 0.27 nA that the branch then draws.
 XDET dead g4 pg vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDEAD dead dead vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XARM released dead vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* catch-up: three copies of I_P into vref while the comparator finds vref below vrc
+* catch-up: three copies of I_P into vref while the comparator finds vref below vrc. Once
+* caught is at vdd, the switch and xpre leak less than 0.5 pA into vref at ff_hot and 70 C.
 XCU feed pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 m=3 mult=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCUS vref caught feed vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
