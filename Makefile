@@ -2,8 +2,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# simulations at once in the records outside CI
+JOBS ?= 2
 
-.PHONY: setup gds model pytest signoff test typical coefficients crossings startup-mismatch datasheet clean
+.PHONY: setup gds model pytest signoff test typical coefficients crossings startup-mismatch startup-supply datasheet clean
 
 setup: $(VENV)/.installed
 
@@ -64,21 +66,28 @@ coefficients: setup gds
 
 # records outside CI: the record is written first, then signoff's status is passed on
 crossings: setup gds
-	signoff sim records/crossings.toml supply line psrr startup -j 2 --out build/records/crossings; \
+	signoff sim records/crossings.toml supply line psrr startup -j $(JOBS) --out build/records/crossings; \
 	status=$$?; \
 	$(PYTHON) records/record.py crossings build/records/crossings doc/crossings.rst || exit 1; \
 	exit $$status
 
 startup-mismatch: setup gds
-	signoff sim records/startup_mismatch.toml startup -j 2 --out build/records/startup_mismatch; \
+	signoff sim records/startup_mismatch.toml startup -j $(JOBS) --out build/records/startup_mismatch; \
 	status=$$?; \
 	$(PYTHON) records/record.py startup-mismatch build/records/startup_mismatch doc/startup_mismatch.rst || exit 1; \
+	exit $$status
+
+# start-up with supply ramps of 1 us and 5 ms and after brownouts, outside CI
+startup-supply: setup gds
+	signoff sim records/startup_supply.toml ramp brownout -j $(JOBS) --out build/records/startup_supply; \
+	status=$$?; \
+	$(PYTHON) records/record.py startup-supply build/records/startup_supply doc/startup_supply.rst || exit 1; \
 	exit $$status
 
 # curves and tables of the datasheet, outside CI; reads the trim samples of a whole `make signoff`
 datasheet: setup gds
 	$(PYTHON) -m pip install --quiet -e '.[plots]'
-	signoff sim records/datasheet.toml curves startup_wave psrr_sweep --corner tt,ss_cold,ff_hot --out build/datasheet -j 2
+	signoff sim records/datasheet.toml curves startup_wave psrr_sweep --corner tt,ss_cold,ff_hot --out build/datasheet -j $(JOBS)
 	$(PYTHON) records/plots.py --runs build/datasheet --signoff build/signoff/trenva --core build/signoff/core
 
 clean:
