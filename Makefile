@@ -55,7 +55,7 @@ TRIM_DATA := src/trenva_trim/coefficients.json
 
 coefficients: setup gds
 	rm -rf build/coefficients
-	signoff sim signoff/trenva.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/coefficients
+	signoff sim signoff/trenva.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/coefficients
 	$(VENV)/bin/trenva-trim fit --sweep $(TRIM_RUNS)/tt/sweep.txt --corner tt --out build/coefficients/tt.json
 	$(VENV)/bin/trenva-trim ship --coefficients build/coefficients/tt.json \
 		--readings tt=$(TRIM_RUNS)/tt/code16.txt \
