@@ -32,11 +32,15 @@ build/trenva.osdi: veriloga/trenva.va
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's DRC, LVS and extraction run on a core or two beside the benches of the macro,
+# and its log is printed once both have ended
 signoff: setup gds model
+	mkdir -p build/logs
 	status=0; \
-	for config in signoff/trenva.toml signoff/core.toml; do \
-		signoff run $$config || status=1; \
-	done; \
+	signoff run signoff/core.toml > build/logs/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/trenva.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/logs/signoff_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
