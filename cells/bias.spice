@@ -25,8 +25,8 @@ XT2H_1 t2h g4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.
 * junctions on g4 against the leakage of the pairs. At 20 to 30 pA a unit the junction leakage
 * of s1, s2, g6, vref and vrc adds to the currents of m3 and m5 and bent vref down by 8 to
 * 10 ppm/C towards 70 C. The same leakage on g4 takes current from m4 and so from the tails.
-* These are the row-end dummies of the pair arrays, gate on vss, both diffusions on g4.
-XLK g4 vss g4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=60 mult=60 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* These are the dummies at the left ends of the pair rows, gate on vss, both diffusions on g4.
+XLK g4 vss g4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=30 mult=30 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * the pair units below share every diffusion with a neighbour in the drawn arrays, so each
 * carries half a region

@@ -152,7 +152,7 @@ def pair_array(rows, big, small, singles):
     """Units of one pair array: {(row, col): (group, gate, drain)}.
 
     Each row has pair slots p = 0..7 (columns 2p, 2p+1 left of the centre break, 2p+2, 2p+3 right of it)
-    that share a drain, and single units at the break (columns 8 and 9) and, in a wide row, at its ends.
+    that share a drain, and single units at the break (columns 8 and 9).
     small: [(drain, [(group, gate, units)])]: each drain type fills point-symmetric pairs of pair slots,
     spread over the array. singles: [(row, col, group, gate, drain)] placed first. The rest is big.
     """
@@ -195,21 +195,25 @@ def pair_array(rows, big, small, singles):
 
 
 class Arrays:
-    """The s1 array (12 rows) over the s2 array (13 rows, its middle row wide), on one column grid."""
+    """The s1 array over the s2 array, 15 rows each, on one column grid."""
 
     S1 = dict(g4=0, s1=1, g6=2, d3=3, vref=4, **{f"gs7_{k}": 5 + k for k in range(5)}, **{f"gs6_{k}": 10 + k for k in range(5)})
     S2 = dict(g4=0, s1=1, g6=2, d5=3, vref=4, **{f"gs7_{k}": 5 + k for k in range(5)}, s2=10, vrc=11)
     UP = {"g6", "d3", "vref", *(f"gs{b}_{k}" for b in (6, 7) for k in range(5))}   # vref in column 0 only
     DOWN = {"g4", "s1", "g6", "vref", "vrc", "s2", "d5"}
 
+    ROWS = 15
+
     def __init__(self, d, x0, y0):
         self.d = d
         seg6 = [(f"M6_{k}", f"gs6_{k}", 2 ** k) for k in range(1, 5)]
         seg7 = [(f"M7_{k}", f"gs7_{k}", 2 ** k) for k in range(1, 5)]
-        self.s1 = pair_array(12, ("M3", "g4", "d3"), [("g6", [("M6", "g6", 10), *seg6])],
-                             [(6, 8, "M6_0", "gs6_0", "g6")])
-        self.s2 = pair_array(13, ("M5", "g6", "d5"), [("vref", [("M7", "vref", 10), *seg7]), ("vrc", [("M7C", "vrc", 20)])],
-                             [(6, 8, "M7_0", "gs7_0", "vref"), (6, -1, "M5", "g6", "d5"), (6, 18, "M5", "g6", "d5")])
+        # 34 base units fill whole pair slots with the segments; the other two stand at the break
+        last = self.ROWS - 1
+        self.s1 = pair_array(self.ROWS, ("M3", "g4", "d3"), [("g6", [("M6", "g6", 34), *seg6])],
+                             [(7, 8, "M6_0", "gs6_0", "g6"), (2, 8, "M6", "g6", "g6"), (last - 2, 9, "M6", "g6", "g6")])
+        self.s2 = pair_array(self.ROWS, ("M5", "g6", "d5"), [("vref", [("M7", "vref", 34), *seg7]), ("vrc", [("M7C", "vrc", 48)])],
+                             [(7, 8, "M7_0", "gs7_0", "vref"), (2, 8, "M7", "vref", "vref"), (last - 2, 9, "M7", "vref", "vref")])
         self.x0 = x0
         self.lines = collections.defaultdict(list)     # (x, net) -> [y of each via]
         self.pins_up, self.pins_down = [], []
@@ -220,9 +224,10 @@ class Arrays:
 
     def draw(self, y0):
         d = self.d
-        # rows, bottom to top: s2 rows 0..12, then s1 rows 0..11; tap strips every six or seven rows
-        layout = [("s2", r) for r in range(13)] + [("s1", r) for r in range(12)]
-        taps_after = {("s2", 6), ("s2", 12), ("s1", 5), ("s1", 11)}
+        # rows, bottom to top: s2 rows, then s1 rows; a tap strip every seven or eight rows
+        last = self.ROWS - 1
+        layout = [("s2", r) for r in range(self.ROWS)] + [("s1", r) for r in range(self.ROWS)]
+        taps_after = {("s2", 7), ("s2", last), ("s1", 7), ("s1", last)}
         y = y0 + 0.72
         self.bottom = y0
         tap_ys = [y0]
@@ -235,8 +240,8 @@ class Arrays:
             else:
                 y += ROW
         self.top = tap_ys[-1] + 0.29
-        left = self.xg(-1) - 6.98 - 0.29 - 0.4
-        self.cascode_x = self.xg(18) + 6.98 * 2
+        left = self.xg(0) - 6.98 - 0.29 - 0.4
+        self.cascode_x = self.xg(17) + 6.98 * 2 + 0.4       # clear of the row's nsdm
         right = self.cascode_x + 6.29 + 0.4
         self.tap_ys = tap_ys
         for ty in tap_ys:
@@ -252,8 +257,7 @@ class Arrays:
         slots = self.S1 if which == "s1" else self.S2
         source = "s1" if which == "s1" else "s2"
         tracks = dict(s1=[source, "d3", "g6"], s2=[source, "d5", "vref", "vrc"])[which]
-        wide = which == "s2" and r == 6
-        cols = list(range(-1, 19)) if wide else list(range(18))
+        cols = list(range(18))
         regions = {}
         for c in cols:
             group, gate, drain = units[r, c]
@@ -284,9 +288,9 @@ class Arrays:
         x_a, x_b = self.xg(cols[0]) - SD, self.xg(cols[-1]) + 6.0 + SD
         for k, net in enumerate(tracks):
             d.track(x_a, x_b, y0 + TRACK[k])
-        # dummies at both ends, with gate, source and drain on vss
-        for gx in (self.xg(cols[0]) - 6.98, self.xg(cols[-1]) + 6.98):
-            self.dummy(gx, y0, "vss")
+        # a dummy at each end, gate on vss; the left one has both diffusions on g4 (XLK of bias)
+        self.dummy(self.xg(cols[0]) - 6.98, y0, "g4")
+        self.dummy(self.xg(cols[-1]) + 6.98, y0, "vss")
         d.box("nsdm", self.xg(cols[0]) - 6.98 - SD - 0.125, y0 - 0.125, self.xg(cols[-1]) + 6.98 + 6.0 + SD + 0.125, y0 + 1.625)
         d.box("npc", self.xg(cols[0]) - 6.98, y0 + 1.65, self.xg(cols[-1]) + 6.98 + 6.0, y0 + 2.02)
         # vias from the tracks to the lines of the source and drain nets, in every column of the row
@@ -297,27 +301,34 @@ class Arrays:
                     d.via(sx, y0 + TRACK[k])
                     self.lines[sx, net].append(y0 + TRACK[k])
 
-    def dummy(self, gx, y0, net, slot=14):
-        """One 1.5/6 unit on its own diffusion, all of it on net through a metal 1 plate and a line."""
+    def dummy(self, gx, y0, net):
+        """One 1.5/6 unit on its own diffusion with its gate on vss, its diffusions on net."""
         d = self.d
         d.box("diff", gx - SD, y0, gx + 6.0 + SD, y0 + 1.5)
         d.box("poly", gx, y0 - 0.13, gx + 6.0, y0 + 2.0)
         for xc in (gx - SD / 2, gx + 6.0 + SD / 2):
             d.sd_column(xc, y0, 1.5, y0 - 0.145, y0 + 1.425)
             d.mcon(xc, y0 + TRACK[1])
-        sx = gx + SLOT0 + SLOT * slot
-        d.gate_contact(sx, y0 + 1.75)
-        d.box("m1", gx - SD, y0 + TRACK[1] - 0.13, gx + 6.0 + SD, y0 + 1.995)
-        d.via(sx, y0 + 1.835)
-        self.lines[sx, net].append(y0 + 1.835)
-        d.dummies["nfet 1.5/6"] += 1
+        vss_x = gx + SLOT0 + SLOT * 14
+        d.gate_contact(vss_x, y0 + 1.75)
+        d.via(vss_x, y0 + 1.835)
+        self.lines[vss_x, "vss"].append(y0 + 1.835)
+        if net == "vss":
+            d.box("m1", gx - SD, y0 + TRACK[1] - 0.13, gx + 6.0 + SD, y0 + 1.995)
+            d.dummies["nfet 1.5/6"] += 1
+            return
+        d.track(gx - SD, gx + 6.0 + SD, y0 + TRACK[1])
+        net_x = gx + SLOT0 + SLOT * self.S1[net]
+        d.via(net_x, y0 + TRACK[1])
+        self.lines[net_x, net].append(y0 + TRACK[1])
+        d.device(NFET, 1.5, 6.0, net, "vss", net, "vss", "XLK")
 
     def cascodes(self):
         """M3C at the top of s1 and M5C at the bottom of s2, in a column of their own at the drain end."""
         d = self.d
         gx = self.cascode_x
         for which, r, yr in self.rows:
-            if (which, r) not in (("s1", 11), ("s2", 0)):
+            if (which, r) not in (("s1", self.ROWS - 1), ("s2", 0)):
                 continue
             drain_source = "d3" if which == "s1" else "d5"
             name = "M3C" if which == "s1" else "M5C"
@@ -353,9 +364,6 @@ class Arrays:
             if (net in self.UP or net in ("vss", "vdd")) and (net != "vref" or x == self.xg(0) + SLOT0 + SLOT * 4):
                 hi = self.top + 0.2
                 self.pins_up.append((x, net))
-            if net in ("vss",) and max(ys) < self.rows[13][2]:   # a wide row's dummy: down only
-                hi = max(ys) + 0.16
-                self.pins_up.remove((x, net))
             d.line(x, lo, hi)
             if net == "vss":                # the tap strips join vss in metal at every vss line
                 for ty in self.tap_ys:
@@ -414,16 +422,26 @@ def channel(d, y0, below, above, x_margin, labels=()):
 
 
 def pmos_row(d, x0, y0):
-    """The 1.5/5 PMOS sources in one n-well: islands of two units about a shared vdd source.
+    """The 1.5/5 PMOS sources in one n-well: islands of units on one diffusion, gates on pg.
 
-    MP1 and MP2 share the middle island; a dummy at each end. Returns (top, [(x, net)]).
+    An island lists its regions and gates from left to right. The region between the two units
+    of the series pair P6H has no contact. MP1 and MP2 share the middle island; a dummy at each
+    end. Returns (top, [(x, net)], x_end).
     """
-    islands = [("dummy",), ("P7C", "P4"), ("P6", "P4"), ("MP1", "MP2"), ("P4", "P6"), ("MPD", "P7"), ("dummy",)]
-    drains = dict(P7C="vrc", P4="g4", P6="g6", MP1="na", MP2="nb", MPD="pg", P7="vref")
+    islands = [
+        ["dummy"],
+        ["vrc", "P7C", "vdd", "P4", "g4"],
+        ["g6", "P6", "vdd", "P7", "vref"],
+        ["na", "MP1", "vdd", "MP2", "nb"],
+        ["pg", "MPD", "vdd", "P6", "g6"],
+        ["g4", "P4", "vdd", "P6H_1", "p6h", "P6H_0", "g6"],
+        ["dummy"],
+    ]
+    inner = {"p6h"}
     top, pins, x = y0 + 2.6, [], x0
     gates = []
     for island in islands:
-        if island == ("dummy",):
+        if island == ["dummy"]:
             d.box("diff", x, y0, x + 5.58, y0 + 1.5)
             d.box("poly", x + SD, y0 - 0.13, x + SD + 5.0, y0 + 2.0)
             for xc in (x + SD / 2, x + 5.58 - SD / 2):
@@ -438,24 +456,29 @@ def pmos_row(d, x0, y0):
                 pins.append((x + 1.5, "vdd"))
             x += 5.58 + 0.4
             continue
-        a, b = island
-        d.box("diff", x, y0, x + 10.87, y0 + 1.5)
-        for k, (name, xc) in enumerate(((a, x + SD / 2), (b, x + 10.87 - SD / 2))):
-            d.device(PFET, 1.5, 5.0, drains[name], "pg", "vdd", "vdd", name)
+        regions, names = island[0::2], island[1::2]
+        length = SD + 5.29 * len(names)
+        d.box("diff", x, y0, x + length, y0 + 1.5)
+        for k, name in enumerate(names):
             gx = x + SD + k * 5.29
+            d.device(PFET, 1.5, 5.0, regions[k], "pg", regions[k + 1], "vdd", name)
             d.box("poly", gx, y0 - 0.13, gx + 5.0, y0 + 2.0)
             d.gate_contact(gx + 2.5, y0 + 1.75)
             gates.append(gx + 2.5)
+        for k, net in enumerate(regions):
+            xc = x + SD / 2 + k * 5.29
+            if net in inner:
+                continue
             d.sd_column(xc, y0, 1.5, y0 - 0.145, y0 + 1.425)
+            if net == "vdd":
+                d.mcon(xc, y0 + TRACK[0])
+                continue
             d.mcon(xc, y0 + TRACK[3])
             d.box("m1", xc - 0.145, y0 + TRACK[3] - 0.16, xc + 0.145, y0 + TRACK[3] + 0.16)
             d.via(xc, y0 + TRACK[3])
             d.line(xc, y0 + TRACK[3] - 0.16, top)
-            pins.append((xc, drains[name]))
-        xs = x + 5.435
-        d.sd_column(xs, y0, 1.5, y0 - 0.145, y0 + 1.425)
-        d.mcon(xs, y0 + TRACK[0])
-        x += 10.87 + 0.4
+            pins.append((xc, net))
+        x += length + 0.4
     x_end = x - 0.4
     d.box("m1", gates[0] - 0.145, y0 + 1.675, gates[-1] + 0.145, y0 + 1.995)     # the gate line pg
     xp = gates[len(gates) // 2 - 1] + 1.0
@@ -547,17 +570,21 @@ def m1m2_block(d, x0, y0):
 
 
 def long_row(d, x0, y0):
-    """MR1 (8), M4 (3), T1 (3) and T2 (3), 0.5/15 units standing side by side, drains up.
+    """MR1 (8), M4 (2), T1 (3), T2 (2) and the pair T2H, 0.5/15 units standing side by side.
 
-    The order puts the centroid of every group at the row's centre, and a dummy at each end.
-    Returns (top, [(x, net)], x_end).
+    The order puts the centroid of every group within half a pitch of the row's centre, and a
+    dummy at each end. T2H_1 stands with vss up, so that the pair joins at the bottom beside
+    each other. Returns (top, [(x, net)], x_end).
     """
-    order = ["R", "T1", "T2", "R", "M4", "R", "R", "T2", "M4", "T1", "R", "R", "M4", "R", "T1", "T2", "R"]
+    order = ["R", "T2", "R", "M4", "R", "R", "T1", "T1", "T2H", "T2H", "R", "T1", "R", "M4", "R", "T2", "R"]
     devices, chain = [("dummy", "vss", "vss", "vss")], 0
     for kind in order:
         if kind == "R":
             devices.append((f"R1_{chain}", "nr" if chain == 0 else f"r{chain}", "vrc", "vss" if chain == 7 else f"r{chain + 1}"))
             chain += 1
+        elif kind == "T2H":
+            first = not any(name == "T2H_0" for name, *_ in devices)
+            devices.append(("T2H_0", "s2", "g4", "t2h") if first else ("T2H_1", "vss", "g4", "t2h"))
         else:
             devices.append((kind, dict(M4="g4", T1="s1", T2="s2")[kind], "g4", "vss"))
     devices.append(("dummy", "vss", "vss", "vss"))
@@ -565,7 +592,7 @@ def long_row(d, x0, y0):
     gate_y = dict(vrc=Y + 7.0, g4=Y + 7.6, vss=Y + 8.2)
     bottom_tap, top_tap, top = y0, Y + 16.5, Y + 17.1
     r_top, r_bottom = Y + 16.0, Y - 0.42
-    pins, crossing = [], {}
+    pins, crossing, pair = [], {}, []
     at = {}
     for k, (name, drain, gate, source) in enumerate(devices):
         x = x0 + P * k
@@ -601,6 +628,10 @@ def long_row(d, x0, y0):
                 d.via(xc, r_bottom)
                 d.via(xc, r_top)
                 crossing[xc] = net
+        elif net == "t2h":
+            d.line(x, r_bottom - 0.16, y + 0.16)
+            d.via(x, r_bottom)
+            pair.append(x)
         elif net == "vss":
             if up:
                 d.line(x, y - 0.16, top_tap + 0.305)
@@ -611,6 +642,7 @@ def long_row(d, x0, y0):
         else:
             d.line(x, y - 0.16, top)
             pins.append((x, net))
+    d.track(min(pair) - 0.2, max(pair) + 0.2, r_bottom)
     x_end = x0 + P * (len(devices) - 1) + 1.0
     for net, yc in gate_y.items():
         d.track(x0 - 0.2, x_end + 0.2, yc)
@@ -731,8 +763,9 @@ def summary(d, box, arrays):
     by_kind = collections.Counter(f"{'nfet' if m == NFET else 'pfet'} {w:g}/{l:g}" for m, w, l, *_ in d.devices)
     print(f"core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um = {box.width() * box.height() / 1e6:.0f} um2")
     print(f"devices: {len(d.devices)} ({', '.join(f'{n} {k}' for k, n in sorted(by_kind.items()))}); "
-          f"dummies: {', '.join(f'{n} {k}' for k, n in sorted(d.dummies.items()))}")
-    for name, units, rows in (("s1", arrays.s1, 12), ("s2", arrays.s2, 13)):
+          f"dummies: {', '.join(f'{n} {k}' for k, n in sorted(d.dummies.items()))}, "
+          f"and {sum(1 for *_, group in d.devices if group == 'XLK')} row-end dummies on g4 (XLK)")
+    for name, units, rows in (("s1", arrays.s1, arrays.ROWS), ("s2", arrays.s2, arrays.ROWS)):
         groups = collections.defaultdict(list)
         for (r, c), (group, *_) in units.items():
             groups[group].append((arrays.xg(c) + 3.0, r))
@@ -764,7 +797,7 @@ def main():
         d.line(x, y - 0.2, y_c)
     # the arrays over channel C, channel A over them, and the trim logic over channel A
     low = {net for _, net in below}
-    arrays = Arrays(d, 14.5 + 6.29, y_c + channel_height(low, Arrays.DOWN | {"vss", "vdd"}))
+    arrays = Arrays(d, 14.5, y_c + channel_height(low, Arrays.DOWN | {"vss", "vdd"}))
     margin = min(x for x, _ in below + arrays.pins_down) - 0.6
     y_top_c = channel(d, y_c, below, arrays.pins_down, margin,
                       labels=("vdd", "vss", "pg", "na", "nb", "vref", "vrc", "g4"))
