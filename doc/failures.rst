@@ -260,3 +260,43 @@ DC point straight from the end of the power-up at ss_cold
 A DC point of the curves bench started from the state at the end of the 2.5 ms power-up fell
 into gmin stepping at ss_cold, because vref is still charging its 10 pF then. The bench now
 holds the die 2 ms at mid code before its first DC point, as the trim bench does.
+
+Junction leakage of the pairs at the finer trim step
+----------------------------------------------------
+
+With a base of 36 units under M6 and M7 and M3 and M5 near 0.4 I_P, the pair devices run at
+20 to 30 pA a unit. The junction leakage of the diffusions on s1, s2, g6, vref and vrc adds to
+the currents of M3 and M5 and bends vref down towards 70 C: the best code at typical had a box
+TC of 20 ppm/C from curvature alone with a full diffusion region on every unit, 8.4 ppm/C with
+the half regions that the shared diffusions of the arrays give, and 2.8 ppm/C with no junctions
+at all. The left row-end dummies of the pair arrays now have their gate on vss and both
+diffusions on g4 (XLK in the bias schematic). The same leakage there takes current from M4 and
+so from the tails. The extracted netlist gives every one of these dummies its drain area and
+one of them the area of the whole node, so the simulated junction on g4 is about 1.5 times the
+drawn one. With all 60 row-end dummies on g4 the extracted core read 7.5 ppm/C of curvature at
+typical (over-compensated); with 30 it reads 1.6 ppm/C, and 1.1 to 2.3 ppm/C at the three
+corners (trim bench, `signoff sim`, extracted core).
+
+Start-up slowed by the copy of M7 at a fraction of I_P
+------------------------------------------------------
+
+The first cut fed M7C (28 units) from a series pair of PMOS units at 0.58 I_P. Every unit of
+vrc then had 2.4 times less charging current than before, and at ss_cold the extracted core
+still drew 20 nA with vref at 0.20 V at the end of the trim bench's 2.5 ms power-up, and fell
+to the zero-current state once the start-up branch was left out. The startup bench gave
+4507 us at ss_cold and 70 C. M7C is now 48 units fed by one PMOS unit at I_P, and the
+fraction for M5 comes from a series pair of tail units on s2 (0.52 of a unit). The startup
+bench on the extracted core then gives 1299 and 3887 us at ss_cold, 2299 and 2503 us at
+typical and 1914 and 2065 us at ff_hot (0 and 70 C).
+
+Operating point of the power-up at zero supply
+----------------------------------------------
+
+The trim bench's power-up begins with an operating point at vdd = 0 with the trim pins
+already at their levels. Newton needs 30 to 130 iterations there, and the count changes with
+any detail of the netlist: two dummies more or fewer on g4 moved it from 63 to 128. Above 100
+ngspice falls to dynamic gmin stepping, which voids the run. The first cut with two series
+pairs of PMOS units failed so at fs with 1.5 V for every dummy count tried, and at ss_cold for
+one. The schematic now in use needs 32 to 74 iterations at tt, ss_cold, ff_hot and at sf and fs
+with 1.5 V (77 at most with two dummies more or fewer), and the extracted core ran clean at
+all five.
