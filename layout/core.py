@@ -195,25 +195,27 @@ def pair_array(rows, big, small, singles):
 
 
 class Arrays:
-    """The s1 array over the s2 array, 15 rows each, on one column grid."""
+    """The s1 array (17 rows) over the s2 array (19 rows), on one column grid."""
 
     S1 = dict(g4=0, s1=1, g6=2, d3=3, vref=4, **{f"gs7_{k}": 5 + k for k in range(5)}, **{f"gs6_{k}": 10 + k for k in range(5)})
     S2 = dict(g4=0, s1=1, g6=2, d5=3, vref=4, **{f"gs7_{k}": 5 + k for k in range(5)}, s2=10, vrc=11)
     UP = {"g6", "d3", "vref", *(f"gs{b}_{k}" for b in (6, 7) for k in range(5))}   # vref in column 0 only
     DOWN = {"g4", "s1", "g6", "vref", "vrc", "s2", "d5"}
 
-    ROWS = 15
+    ROWS = dict(s1=17, s2=19)
 
     def __init__(self, d, x0, y0):
         self.d = d
         seg6 = [(f"M6_{k}", f"gs6_{k}", 2 ** k) for k in range(1, 5)]
         seg7 = [(f"M7_{k}", f"gs7_{k}", 2 ** k) for k in range(1, 5)]
         # 34 base units fill whole pair slots with the segments; the other two stand at the break
-        last = self.ROWS - 1
-        self.s1 = pair_array(self.ROWS, ("M3", "g4", "d3"), [("g6", [("M6", "g6", 34), *seg6])],
-                             [(7, 8, "M6_0", "gs6_0", "g6"), (2, 8, "M6", "g6", "g6"), (last - 2, 9, "M6", "g6", "g6")])
-        self.s2 = pair_array(self.ROWS, ("M5", "g6", "d5"), [("vref", [("M7", "vref", 34), *seg7]), ("vrc", [("M7C", "vrc", 48)])],
-                             [(7, 8, "M7_0", "gs7_0", "vref"), (2, 8, "M7", "vref", "vref"), (last - 2, 9, "M7", "vref", "vref")])
+        rows, last = self.ROWS, {name: rows - 1 for name, rows in self.ROWS.items()}
+        self.s1 = pair_array(rows["s1"], ("M3", "g4", "d3"), [("g6", [("M6", "g6", 34), *seg6])],
+                             [(rows["s1"] // 2, 8, "M6_0", "gs6_0", "g6"), (2, 8, "M6", "g6", "g6"),
+                              (last["s1"] - 2, 9, "M6", "g6", "g6")])
+        self.s2 = pair_array(rows["s2"], ("M5", "g6", "d5"), [("vref", [("M7", "vref", 34), *seg7]), ("vrc", [("M7C", "vrc", 28)])],
+                             [(rows["s2"] // 2, 8, "M7_0", "gs7_0", "vref"), (2, 8, "M7", "vref", "vref"),
+                              (last["s2"] - 2, 9, "M7", "vref", "vref")])
         self.x0 = x0
         self.lines = collections.defaultdict(list)     # (x, net) -> [y of each via]
         self.pins_up, self.pins_down = [], []
@@ -224,10 +226,9 @@ class Arrays:
 
     def draw(self, y0):
         d = self.d
-        # rows, bottom to top: s2 rows, then s1 rows; a tap strip every seven or eight rows
-        last = self.ROWS - 1
-        layout = [("s2", r) for r in range(self.ROWS)] + [("s1", r) for r in range(self.ROWS)]
-        taps_after = {("s2", 7), ("s2", last), ("s1", 7), ("s1", last)}
+        # rows, bottom to top: s2 rows, then s1 rows; a tap strip every six to nine rows
+        layout = [("s2", r) for r in range(self.ROWS["s2"])] + [("s1", r) for r in range(self.ROWS["s1"])]
+        taps_after = {("s2", 6), ("s2", 12), ("s2", 18), ("s1", 8), ("s1", 16)}
         y = y0 + 0.72
         self.bottom = y0
         tap_ys = [y0]
@@ -288,9 +289,9 @@ class Arrays:
         x_a, x_b = self.xg(cols[0]) - SD, self.xg(cols[-1]) + 6.0 + SD
         for k, net in enumerate(tracks):
             d.track(x_a, x_b, y0 + TRACK[k])
-        # a dummy at each end, gate on vss; the left one has both diffusions on g4 (XLK of bias)
-        self.dummy(self.xg(cols[0]) - 6.98, y0, "g4")
-        self.dummy(self.xg(cols[-1]) + 6.98, y0, "vss")
+        # dummies at both ends, with gate, source and drain on vss
+        for gx in (self.xg(cols[0]) - 6.98, self.xg(cols[-1]) + 6.98):
+            self.dummy(gx, y0, "vss")
         d.box("nsdm", self.xg(cols[0]) - 6.98 - SD - 0.125, y0 - 0.125, self.xg(cols[-1]) + 6.98 + 6.0 + SD + 0.125, y0 + 1.625)
         d.box("npc", self.xg(cols[0]) - 6.98, y0 + 1.65, self.xg(cols[-1]) + 6.98 + 6.0, y0 + 2.02)
         # vias from the tracks to the lines of the source and drain nets, in every column of the row
@@ -301,34 +302,27 @@ class Arrays:
                     d.via(sx, y0 + TRACK[k])
                     self.lines[sx, net].append(y0 + TRACK[k])
 
-    def dummy(self, gx, y0, net):
-        """One 1.5/6 unit on its own diffusion with its gate on vss, its diffusions on net."""
+    def dummy(self, gx, y0, net, slot=14):
+        """One 1.5/6 unit on its own diffusion, all of it on net through a metal 1 plate and a line."""
         d = self.d
         d.box("diff", gx - SD, y0, gx + 6.0 + SD, y0 + 1.5)
         d.box("poly", gx, y0 - 0.13, gx + 6.0, y0 + 2.0)
         for xc in (gx - SD / 2, gx + 6.0 + SD / 2):
             d.sd_column(xc, y0, 1.5, y0 - 0.145, y0 + 1.425)
             d.mcon(xc, y0 + TRACK[1])
-        vss_x = gx + SLOT0 + SLOT * 14
-        d.gate_contact(vss_x, y0 + 1.75)
-        d.via(vss_x, y0 + 1.835)
-        self.lines[vss_x, "vss"].append(y0 + 1.835)
-        if net == "vss":
-            d.box("m1", gx - SD, y0 + TRACK[1] - 0.13, gx + 6.0 + SD, y0 + 1.995)
-            d.dummies["nfet 1.5/6"] += 1
-            return
-        d.track(gx - SD, gx + 6.0 + SD, y0 + TRACK[1])
-        net_x = gx + SLOT0 + SLOT * self.S1[net]
-        d.via(net_x, y0 + TRACK[1])
-        self.lines[net_x, net].append(y0 + TRACK[1])
-        d.device(NFET, 1.5, 6.0, net, "vss", net, "vss", "XLK")
+        sx = gx + SLOT0 + SLOT * slot
+        d.gate_contact(sx, y0 + 1.75)
+        d.box("m1", gx - SD, y0 + TRACK[1] - 0.13, gx + 6.0 + SD, y0 + 1.995)
+        d.via(sx, y0 + 1.835)
+        self.lines[sx, net].append(y0 + 1.835)
+        d.dummies["nfet 1.5/6"] += 1
 
     def cascodes(self):
         """M3C at the top of s1 and M5C at the bottom of s2, in a column of their own at the drain end."""
         d = self.d
         gx = self.cascode_x
         for which, r, yr in self.rows:
-            if (which, r) not in (("s1", self.ROWS - 1), ("s2", 0)):
+            if (which, r) not in (("s1", self.ROWS["s1"] - 1), ("s2", 0)):
                 continue
             drain_source = "d3" if which == "s1" else "d5"
             name = "M3C" if which == "s1" else "M5C"
@@ -424,20 +418,19 @@ def channel(d, y0, below, above, x_margin, labels=()):
 def pmos_row(d, x0, y0):
     """The 1.5/5 PMOS sources in one n-well: islands of units on one diffusion, gates on pg.
 
-    An island lists its regions and gates from left to right. The region between the two units
-    of the series pair P6H has no contact. MP1 and MP2 share the middle island; a dummy at each
-    end. Returns (top, [(x, net)], x_end).
+    An island lists its regions and gates from left to right. MP1 and MP2 share the middle
+    island; a dummy at each end. Returns (top, [(x, net)], x_end).
     """
     islands = [
         ["dummy"],
-        ["vrc", "P7C", "vdd", "P4", "g4"],
-        ["g6", "P6", "vdd", "P7", "vref"],
+        ["vrc", "P7C", "vdd"],
+        ["g4", "P4", "vdd", "P6", "g6"],
+        ["vref", "P7", "vdd", "P6", "g6"],
         ["na", "MP1", "vdd", "MP2", "nb"],
-        ["pg", "MPD", "vdd", "P6", "g6"],
-        ["g4", "P4", "vdd", "P6H_1", "p6h", "P6H_0", "g6"],
+        ["g6", "P6", "vdd", "P7", "vref"],
+        ["g4", "P4", "vdd", "MPD", "pg"],
         ["dummy"],
     ]
-    inner = {"p6h"}
     top, pins, x = y0 + 2.6, [], x0
     gates = []
     for island in islands:
@@ -467,8 +460,6 @@ def pmos_row(d, x0, y0):
             gates.append(gx + 2.5)
         for k, net in enumerate(regions):
             xc = x + SD / 2 + k * 5.29
-            if net in inner:
-                continue
             d.sd_column(xc, y0, 1.5, y0 - 0.145, y0 + 1.425)
             if net == "vdd":
                 d.mcon(xc, y0 + TRACK[0])
@@ -570,21 +561,18 @@ def m1m2_block(d, x0, y0):
 
 
 def long_row(d, x0, y0):
-    """MR1 (8), M4 (2), T1 (3), T2 (2) and the pair T2H, 0.5/15 units standing side by side.
+    """MR1 (8), M4 (2), T1 (4) and T2 (4), 0.5/15 units standing side by side, drains up.
 
-    The order puts the centroid of every group within half a pitch of the row's centre, and a
-    dummy at each end. T2H_1 stands with vss up, so that the pair joins at the bottom beside
-    each other. Returns (top, [(x, net)], x_end).
+    The order is symmetric about the row's centre, so every group has its centroid there, and
+    a dummy stands at each end. Returns (top, [(x, net)], x_end).
     """
-    order = ["R", "T2", "R", "M4", "R", "R", "T1", "T1", "T2H", "T2H", "R", "T1", "R", "M4", "R", "T2", "R"]
+    half = ["R", "T1", "R", "T2", "M4", "R", "T1", "T2", "R"]
+    order = half + half[::-1]
     devices, chain = [("dummy", "vss", "vss", "vss")], 0
     for kind in order:
         if kind == "R":
             devices.append((f"R1_{chain}", "nr" if chain == 0 else f"r{chain}", "vrc", "vss" if chain == 7 else f"r{chain + 1}"))
             chain += 1
-        elif kind == "T2H":
-            first = not any(name == "T2H_0" for name, *_ in devices)
-            devices.append(("T2H_0", "s2", "g4", "t2h") if first else ("T2H_1", "vss", "g4", "t2h"))
         else:
             devices.append((kind, dict(M4="g4", T1="s1", T2="s2")[kind], "g4", "vss"))
     devices.append(("dummy", "vss", "vss", "vss"))
@@ -592,7 +580,7 @@ def long_row(d, x0, y0):
     gate_y = dict(vrc=Y + 7.0, g4=Y + 7.6, vss=Y + 8.2)
     bottom_tap, top_tap, top = y0, Y + 16.5, Y + 17.1
     r_top, r_bottom = Y + 16.0, Y - 0.42
-    pins, crossing, pair = [], {}, []
+    pins, crossing = [], {}
     at = {}
     for k, (name, drain, gate, source) in enumerate(devices):
         x = x0 + P * k
@@ -628,10 +616,6 @@ def long_row(d, x0, y0):
                 d.via(xc, r_bottom)
                 d.via(xc, r_top)
                 crossing[xc] = net
-        elif net == "t2h":
-            d.line(x, r_bottom - 0.16, y + 0.16)
-            d.via(x, r_bottom)
-            pair.append(x)
         elif net == "vss":
             if up:
                 d.line(x, y - 0.16, top_tap + 0.305)
@@ -642,7 +626,6 @@ def long_row(d, x0, y0):
         else:
             d.line(x, y - 0.16, top)
             pins.append((x, net))
-    d.track(min(pair) - 0.2, max(pair) + 0.2, r_bottom)
     x_end = x0 + P * (len(devices) - 1) + 1.0
     for net, yc in gate_y.items():
         d.track(x0 - 0.2, x_end + 0.2, yc)
@@ -763,9 +746,8 @@ def summary(d, box, arrays):
     by_kind = collections.Counter(f"{'nfet' if m == NFET else 'pfet'} {w:g}/{l:g}" for m, w, l, *_ in d.devices)
     print(f"core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um = {box.width() * box.height() / 1e6:.0f} um2")
     print(f"devices: {len(d.devices)} ({', '.join(f'{n} {k}' for k, n in sorted(by_kind.items()))}); "
-          f"dummies: {', '.join(f'{n} {k}' for k, n in sorted(d.dummies.items()))}, "
-          f"and {sum(1 for *_, group in d.devices if group == 'XLK')} row-end dummies on g4 (XLK)")
-    for name, units, rows in (("s1", arrays.s1, arrays.ROWS), ("s2", arrays.s2, arrays.ROWS)):
+          f"dummies: {', '.join(f'{n} {k}' for k, n in sorted(d.dummies.items()))}")
+    for name, units, rows in (("s1", arrays.s1, arrays.ROWS["s1"]), ("s2", arrays.s2, arrays.ROWS["s2"])):
         groups = collections.defaultdict(list)
         for (r, c), (group, *_) in units.items():
             groups[group].append((arrays.xg(c) + 3.0, r))
