@@ -261,33 +261,47 @@ A DC point of the curves bench started from the state at the end of the 2.5 ms p
 into gmin stepping at ss_cold, because vref is still charging its 10 pF then. The bench now
 holds the die 2 ms at mid code before its first DC point, as the trim bench does.
 
-Junction leakage of the pairs at the finer trim step
-----------------------------------------------------
+Junction leakage of the pairs at 0.4 I_P
+----------------------------------------
 
-With a base of 36 units under M6 and M7 and M3 and M5 near 0.4 I_P, the pair devices run at
-20 to 30 pA a unit. The junction leakage of the diffusions on s1, s2, g6, vref and vrc adds to
-the currents of M3 and M5 and bends vref down towards 70 C: the best code at typical had a box
-TC of 20 ppm/C from curvature alone with a full diffusion region on every unit, 8.4 ppm/C with
-the half regions that the shared diffusions of the arrays give, and 2.8 ppm/C with no junctions
-at all. The left row-end dummies of the pair arrays now have their gate on vss and both
-diffusions on g4 (XLK in the bias schematic). The same leakage there takes current from M4 and
-so from the tails. The extracted netlist gives every one of these dummies its drain area and
-one of them the area of the whole node, so the simulated junction on g4 is about 1.5 times the
-drawn one. With all 60 row-end dummies on g4 the extracted core read 7.5 ppm/C of curvature at
-typical (over-compensated); with 30 it reads 1.6 ppm/C, and 1.1 to 2.3 ppm/C at the three
-corners (trim bench, `signoff sim`, extracted core).
+The first cut of the finer trim step ran M3 and M5 at about 0.4 I_P against a base of 36 units
+under M6 and M7, so the pair devices carried 20 to 30 pA a unit. The junction leakage of the
+diffusions on s1, s2, g6, vref and vrc adds to the currents of M3 and M5 and bent vref down
+towards 70 C: the best code at typical had a box TC of 20 ppm/C from curvature alone with a
+whole diffusion region on every unit, 8.4 ppm/C with the half regions that the shared
+diffusions of the arrays give, and 2.8 ppm/C with no junctions at all. Row-end dummies with
+both diffusions on g4 cancelled it (the same leakage there takes current from M4 and so from
+the tails), but Magic's extraction gives each such dummy its drain area and one of them the
+area of the whole node, so the simulated junction was 1.5 times the drawn one. That design was
+dropped for mismatch (below). With M3 and M5 at a whole I_P the leakage no longer dominates,
+the curvature of the extracted core is 3.6 to 5.6 ppm/C at the three corners, and the pair
+units of the schematic carry the half regions of the drawn arrays.
 
-Start-up slowed by the copy of M7 at a fraction of I_P
+M3 and M5 at 0.4 I_P under mismatch
+-----------------------------------
+
+The current of M3 is the difference of its tail (three units at I_P) and the sources of M6
+(2.58 I_P), so at 0.42 I_P the mismatch of the tail and PMOS units reached it seven times
+amplified. In the 30 samples of the trim bench on the extracted core the level spread from
+690 to 831 mV, and in sample 27 M3 lost five sixths of its current: g6 stood 63 mV further above g4 than
+in the mismatch-free die, the slope at code 16 was -304 ppm/C, beyond the reach of code 0,
+and the sample gave 161.7 ppm/C and 17.2 LSB, failing both mismatch rows. M3 and M5 now carry a
+whole I_P out of tails of four units. The ratio of the branch currents comes from M6 at 3 I_P
+and M7 at 2 I_P (about 6.6), and the rest from M3 and M5 of 239 and 247 units, which puts the
+amplification near that of the first circuit.
+
+Start-up slowed by the copy of M7 and the larger pairs
 ------------------------------------------------------
 
-The first cut fed M7C (28 units) from a series pair of PMOS units at 0.58 I_P. Every unit of
-vrc then had 2.4 times less charging current than before, and at ss_cold the extracted core
-still drew 20 nA with vref at 0.20 V at the end of the trim bench's 2.5 ms power-up, and fell
-to the zero-current state once the start-up branch was left out. The startup bench gave
-4507 us at ss_cold and 70 C. M7C is now 48 units fed by one PMOS unit at I_P, and the
-fraction for M5 comes from a series pair of tail units on s2 (0.52 of a unit). The startup
-bench on the extracted core then gives 1299 and 3887 us at ss_cold, 2299 and 2503 us at
-typical and 1914 and 2065 us at ff_hot (0 and 70 C).
+Two intermediate cuts started too slowly at ss_cold for the trim bench, whose power-up ends at
+2.5 ms at 27 C before the start-up branch is left out. With M7C fed by a series pair of PMOS
+units at 0.58 I_P, every unit of vrc had 2.4 times less charging current than before: the
+extracted core still drew 20 nA with vref at 0.20 V at 2.5 ms and then fell to the
+zero-current state, and the startup bench gave 4507 us at ss_cold and 70 C. With M3 and M5 of
+about 300 units fed from two-unit sources, g4 and g6 reached 0.08 V at 0.2 ms against 0.5 V in
+the first circuit, and the schematic failed the same way. M7C now takes a whole I_P into 28
+units, g6 is fed by three units and the pairs hold 239 and 247 units. The startup bench on the
+schematic gives 537 and 2586 us at ss_cold (0 and 70 C) and 1341 and 1632 us at typical.
 
 Operating point of the power-up at zero supply
 ----------------------------------------------
@@ -295,8 +309,7 @@ Operating point of the power-up at zero supply
 The trim bench's power-up begins with an operating point at vdd = 0 with the trim pins
 already at their levels. Newton needs 30 to 130 iterations there, and the count changes with
 any detail of the netlist: two dummies more or fewer on g4 moved it from 63 to 128. Above 100
-ngspice falls to dynamic gmin stepping, which voids the run. The first cut with two series
-pairs of PMOS units failed so at fs with 1.5 V for every dummy count tried, and at ss_cold for
-one. The schematic now in use needs 32 to 74 iterations at tt, ss_cold, ff_hot and at sf and fs
-with 1.5 V (77 at most with two dummies more or fewer), and the extracted core ran clean at
-all five.
+ngspice falls to dynamic gmin stepping, which voids the run. An intermediate cut with two
+series pairs of PMOS units failed so at fs with 1.5 V for every dummy count tried, and at
+ss_cold for one. The schematic now in use needs 32 to 62 iterations at tt, ss_cold, ff_hot and
+at sf and fs with 1.5 V.
