@@ -282,9 +282,9 @@ M3 and M5 at 0.4 I_P under mismatch
 
 The current of M3 is the difference of its tail (three units at I_P) and the sources of M6
 (2.58 I_P), so at 0.42 I_P the mismatch of the tail and PMOS units reached it seven times
-amplified. In the 30 samples of the trim bench on the extracted core the level spread from
-690 to 831 mV, and in sample 27 M3 lost five sixths of its current: g6 stood 63 mV further above g4 than
-in the mismatch-free die, the slope at code 16 was -304 ppm/C, beyond the reach of code 0,
+amplified. In the 30 samples of the trim bench on the extracted core the level spread from 690
+to 831 mV, and in sample 27 M3 lost five sixths of its current: g6 stood 63 mV further above g4
+than in the mismatch-free die, the slope at code 16 was -304 ppm/C, beyond the reach of code 0,
 and the sample gave 161.7 ppm/C and 17.2 LSB, failing both mismatch rows. M3 and M5 now carry a
 whole I_P out of tails of four units. The ratio of the branch currents comes from M6 at 3 I_P
 and M7 at 2 I_P (about 6.6), and the rest from M3 and M5 of 239 and 247 units, which puts the
