@@ -24,6 +24,6 @@ for layer, datatype, colour, pattern in STYLE:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 box = view.active_cellview().cell.dbbox()
-width = 1100
+width = 900
 view.save_image_with_options(str(out), width, int(width * box.height() / box.width()), 0, 0, 0, box, False)
 print(f"wrote {out} ({out.stat().st_size // 1024} kB)")
