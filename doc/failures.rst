@@ -384,3 +384,56 @@ at tt, ss_cold and ff_hot (first core, 2 us steps) and by 56 % at tt on the fine
 (1 us steps), with this branch and with the one before it alike: during the dip the OTA drives
 ctl to 0.66 V, and the returning supply finds pg near 0 V. That is not a start-up event and is
 not changed here.
+
+Junction leakage of the pairs at 0.4 I_P
+----------------------------------------
+
+The first cut of the finer trim step ran M3 and M5 at about 0.4 I_P against a base of 36 units
+under M6 and M7, so the pair devices carried 20 to 30 pA a unit. The junction leakage of the
+diffusions on s1, s2, g6, vref and vrc adds to the currents of M3 and M5 and bent vref down
+towards 70 C: the best code at typical had a box TC of 20 ppm/C from curvature alone with a
+whole diffusion region on every unit, 8.4 ppm/C with the half regions that the shared
+diffusions of the arrays give, and 2.8 ppm/C with no junctions at all. Row-end dummies with
+both diffusions on g4 cancelled it (the same leakage there takes current from M4 and so from
+the tails), but Magic's extraction gives each such dummy its drain area and one of them the
+area of the whole node, so the simulated junction was 1.5 times the drawn one. That design was
+dropped for mismatch (below). With M3 and M5 at a whole I_P the leakage no longer dominates,
+the curvature of the extracted core is 3.6 to 5.6 ppm/C at the three corners, and the pair
+units of the schematic carry the half regions of the drawn arrays.
+
+M3 and M5 at 0.4 I_P under mismatch
+-----------------------------------
+
+The current of M3 is the difference of its tail (three units at I_P) and the sources of M6
+(2.58 I_P), so at 0.42 I_P the mismatch of the tail and PMOS units reached it seven times
+amplified. In the 30 samples of the trim bench on the extracted core the level spread from 690
+to 831 mV, and in sample 27 M3 lost five sixths of its current: g6 stood 63 mV further above g4
+than in the mismatch-free die, the slope at code 16 was -304 ppm/C, beyond the reach of code 0,
+and the sample gave 161.7 ppm/C and 17.2 LSB, failing both mismatch rows. M3 and M5 now carry a
+whole I_P out of tails of four units. The ratio of the branch currents comes from M6 at 3 I_P
+and M7 at 2 I_P (about 6.6), and the rest from M3 and M5 of 239 and 247 units, which puts the
+amplification near that of the first circuit.
+
+Start-up slowed by the copy of M7 and the larger pairs
+------------------------------------------------------
+
+Two intermediate cuts started too slowly at ss_cold for the trim bench, whose power-up ends at
+2.5 ms at 27 C before the start-up branch is left out. With M7C fed by a series pair of PMOS
+units at 0.58 I_P, every unit of vrc had 2.4 times less charging current than before: the
+extracted core still drew 20 nA with vref at 0.20 V at 2.5 ms and then fell to the
+zero-current state, and the startup bench gave 4507 us at ss_cold and 70 C. With M3 and M5 of
+about 300 units fed from two-unit sources, g4 and g6 reached 0.08 V at 0.2 ms against 0.5 V in
+the first circuit, and the schematic failed the same way. M7C now takes a whole I_P into 28
+units, g6 is fed by three units and the pairs hold 239 and 247 units. The startup bench on the
+schematic gives 537 and 2586 us at ss_cold (0 and 70 C) and 1341 and 1632 us at typical.
+
+Operating point of the power-up at zero supply
+----------------------------------------------
+
+The trim bench's power-up begins with an operating point at vdd = 0 with the trim pins
+already at their levels. Newton needs 30 to 130 iterations there, and the count changes with
+any detail of the netlist: two dummies more or fewer on g4 moved it from 63 to 128. Above 100
+ngspice falls to dynamic gmin stepping, which voids the run. An intermediate cut with two
+series pairs of PMOS units failed so at fs with 1.5 V for every dummy count tried, and at
+ss_cold for one. The schematic now in use needs 32 to 62 iterations at tt, ss_cold, ff_hot and
+at sf and fs with 1.5 V.

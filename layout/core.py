@@ -152,7 +152,7 @@ def pair_array(rows, big, small, singles):
     """Units of one pair array: {(row, col): (group, gate, drain)}.
 
     Each row has pair slots p = 0..7 (columns 2p, 2p+1 left of the centre break, 2p+2, 2p+3 right of it)
-    that share a drain, and single units at the break (columns 8 and 9) and, in a wide row, at its ends.
+    that share a drain, and single units at the break (columns 8 and 9).
     small: [(drain, [(group, gate, units)])]: each drain type fills point-symmetric pairs of pair slots,
     spread over the array. singles: [(row, col, group, gate, drain)] placed first. The rest is big.
     """
@@ -195,21 +195,27 @@ def pair_array(rows, big, small, singles):
 
 
 class Arrays:
-    """The s1 array (12 rows) over the s2 array (13 rows, its middle row wide), on one column grid."""
+    """The s1 array (17 rows) over the s2 array (19 rows), on one column grid."""
 
     S1 = dict(g4=0, s1=1, g6=2, d3=3, vref=4, **{f"gs7_{k}": 5 + k for k in range(5)}, **{f"gs6_{k}": 10 + k for k in range(5)})
     S2 = dict(g4=0, s1=1, g6=2, d5=3, vref=4, **{f"gs7_{k}": 5 + k for k in range(5)}, s2=10, vrc=11)
     UP = {"g6", "d3", "vref", *(f"gs{b}_{k}" for b in (6, 7) for k in range(5))}   # vref in column 0 only
     DOWN = {"g4", "s1", "g6", "vref", "vrc", "s2", "d5"}
 
+    ROWS = dict(s1=17, s2=19)
+
     def __init__(self, d, x0, y0):
         self.d = d
         seg6 = [(f"M6_{k}", f"gs6_{k}", 2 ** k) for k in range(1, 5)]
         seg7 = [(f"M7_{k}", f"gs7_{k}", 2 ** k) for k in range(1, 5)]
-        self.s1 = pair_array(12, ("M3", "g4", "d3"), [("g6", [("M6", "g6", 10), *seg6])],
-                             [(6, 8, "M6_0", "gs6_0", "g6")])
-        self.s2 = pair_array(13, ("M5", "g6", "d5"), [("vref", [("M7", "vref", 10), *seg7]), ("vrc", [("M7C", "vrc", 20)])],
-                             [(6, 8, "M7_0", "gs7_0", "vref"), (6, -1, "M5", "g6", "d5"), (6, 18, "M5", "g6", "d5")])
+        # 34 base units fill whole pair slots with the segments; the other two stand at the break
+        rows, last = self.ROWS, {name: rows - 1 for name, rows in self.ROWS.items()}
+        self.s1 = pair_array(rows["s1"], ("M3", "g4", "d3"), [("g6", [("M6", "g6", 34), *seg6])],
+                             [(rows["s1"] // 2, 8, "M6_0", "gs6_0", "g6"), (2, 8, "M6", "g6", "g6"),
+                              (last["s1"] - 2, 9, "M6", "g6", "g6")])
+        self.s2 = pair_array(rows["s2"], ("M5", "g6", "d5"), [("vref", [("M7", "vref", 34), *seg7]), ("vrc", [("M7C", "vrc", 28)])],
+                             [(rows["s2"] // 2, 8, "M7_0", "gs7_0", "vref"), (2, 8, "M7", "vref", "vref"),
+                              (last["s2"] - 2, 9, "M7", "vref", "vref")])
         self.x0 = x0
         self.lines = collections.defaultdict(list)     # (x, net) -> [y of each via]
         self.pins_up, self.pins_down = [], []
@@ -220,9 +226,9 @@ class Arrays:
 
     def draw(self, y0):
         d = self.d
-        # rows, bottom to top: s2 rows 0..12, then s1 rows 0..11; tap strips every six or seven rows
-        layout = [("s2", r) for r in range(13)] + [("s1", r) for r in range(12)]
-        taps_after = {("s2", 6), ("s2", 12), ("s1", 5), ("s1", 11)}
+        # rows, bottom to top: s2 rows, then s1 rows; a tap strip every six to nine rows
+        layout = [("s2", r) for r in range(self.ROWS["s2"])] + [("s1", r) for r in range(self.ROWS["s1"])]
+        taps_after = {("s2", 6), ("s2", 12), ("s2", 18), ("s1", 8), ("s1", 16)}
         y = y0 + 0.72
         self.bottom = y0
         tap_ys = [y0]
@@ -235,8 +241,8 @@ class Arrays:
             else:
                 y += ROW
         self.top = tap_ys[-1] + 0.29
-        left = self.xg(-1) - 6.98 - 0.29 - 0.4
-        self.cascode_x = self.xg(18) + 6.98 * 2
+        left = self.xg(0) - 6.98 - 0.29 - 0.4
+        self.cascode_x = self.xg(17) + 6.98 * 2 + 0.4       # clear of the row's nsdm
         right = self.cascode_x + 6.29 + 0.4
         self.tap_ys = tap_ys
         for ty in tap_ys:
@@ -252,8 +258,7 @@ class Arrays:
         slots = self.S1 if which == "s1" else self.S2
         source = "s1" if which == "s1" else "s2"
         tracks = dict(s1=[source, "d3", "g6"], s2=[source, "d5", "vref", "vrc"])[which]
-        wide = which == "s2" and r == 6
-        cols = list(range(-1, 19)) if wide else list(range(18))
+        cols = list(range(18))
         regions = {}
         for c in cols:
             group, gate, drain = units[r, c]
@@ -317,7 +322,7 @@ class Arrays:
         d = self.d
         gx = self.cascode_x
         for which, r, yr in self.rows:
-            if (which, r) not in (("s1", 11), ("s2", 0)):
+            if (which, r) not in (("s1", self.ROWS["s1"] - 1), ("s2", 0)):
                 continue
             drain_source = "d3" if which == "s1" else "d5"
             name = "M3C" if which == "s1" else "M5C"
@@ -353,9 +358,6 @@ class Arrays:
             if (net in self.UP or net in ("vss", "vdd")) and (net != "vref" or x == self.xg(0) + SLOT0 + SLOT * 4):
                 hi = self.top + 0.2
                 self.pins_up.append((x, net))
-            if net in ("vss",) and max(ys) < self.rows[13][2]:   # a wide row's dummy: down only
-                hi = max(ys) + 0.16
-                self.pins_up.remove((x, net))
             d.line(x, lo, hi)
             if net == "vss":                # the tap strips join vss in metal at every vss line
                 for ty in self.tap_ys:
@@ -414,16 +416,25 @@ def channel(d, y0, below, above, x_margin, labels=()):
 
 
 def pmos_row(d, x0, y0):
-    """The 1.5/5 PMOS sources in one n-well: islands of two units about a shared vdd source.
+    """The 1.5/5 PMOS sources in one n-well: islands of units on one diffusion, gates on pg.
 
-    MP1 and MP2 share the middle island; a dummy at each end. Returns (top, [(x, net)]).
+    An island lists its regions and gates from left to right. MP1 and MP2 share the middle
+    island; a dummy at each end. Returns (top, [(x, net)], x_end).
     """
-    islands = [("dummy",), ("P7C", "P4"), ("P6", "P4"), ("MP1", "MP2"), ("P4", "P6"), ("MPD", "P7"), ("dummy",)]
-    drains = dict(P7C="vrc", P4="g4", P6="g6", MP1="na", MP2="nb", MPD="pg", P7="vref")
+    islands = [
+        ["dummy"],
+        ["vrc", "P7C", "vdd"],
+        ["g4", "P4", "vdd", "P6", "g6"],
+        ["vref", "P7", "vdd", "P6", "g6"],
+        ["na", "MP1", "vdd", "MP2", "nb"],
+        ["g6", "P6", "vdd", "P7", "vref"],
+        ["g4", "P4", "vdd", "MPD", "pg"],
+        ["dummy"],
+    ]
     top, pins, x = y0 + 2.6, [], x0
     gates = []
     for island in islands:
-        if island == ("dummy",):
+        if island == ["dummy"]:
             d.box("diff", x, y0, x + 5.58, y0 + 1.5)
             d.box("poly", x + SD, y0 - 0.13, x + SD + 5.0, y0 + 2.0)
             for xc in (x + SD / 2, x + 5.58 - SD / 2):
@@ -438,24 +449,27 @@ def pmos_row(d, x0, y0):
                 pins.append((x + 1.5, "vdd"))
             x += 5.58 + 0.4
             continue
-        a, b = island
-        d.box("diff", x, y0, x + 10.87, y0 + 1.5)
-        for k, (name, xc) in enumerate(((a, x + SD / 2), (b, x + 10.87 - SD / 2))):
-            d.device(PFET, 1.5, 5.0, drains[name], "pg", "vdd", "vdd", name)
+        regions, names = island[0::2], island[1::2]
+        length = SD + 5.29 * len(names)
+        d.box("diff", x, y0, x + length, y0 + 1.5)
+        for k, name in enumerate(names):
             gx = x + SD + k * 5.29
+            d.device(PFET, 1.5, 5.0, regions[k], "pg", regions[k + 1], "vdd", name)
             d.box("poly", gx, y0 - 0.13, gx + 5.0, y0 + 2.0)
             d.gate_contact(gx + 2.5, y0 + 1.75)
             gates.append(gx + 2.5)
+        for k, net in enumerate(regions):
+            xc = x + SD / 2 + k * 5.29
             d.sd_column(xc, y0, 1.5, y0 - 0.145, y0 + 1.425)
+            if net == "vdd":
+                d.mcon(xc, y0 + TRACK[0])
+                continue
             d.mcon(xc, y0 + TRACK[3])
             d.box("m1", xc - 0.145, y0 + TRACK[3] - 0.16, xc + 0.145, y0 + TRACK[3] + 0.16)
             d.via(xc, y0 + TRACK[3])
             d.line(xc, y0 + TRACK[3] - 0.16, top)
-            pins.append((xc, drains[name]))
-        xs = x + 5.435
-        d.sd_column(xs, y0, 1.5, y0 - 0.145, y0 + 1.425)
-        d.mcon(xs, y0 + TRACK[0])
-        x += 10.87 + 0.4
+            pins.append((xc, net))
+        x += length + 0.4
     x_end = x - 0.4
     d.box("m1", gates[0] - 0.145, y0 + 1.675, gates[-1] + 0.145, y0 + 1.995)     # the gate line pg
     xp = gates[len(gates) // 2 - 1] + 1.0
@@ -547,12 +561,13 @@ def m1m2_block(d, x0, y0):
 
 
 def long_row(d, x0, y0):
-    """MR1 (8), M4 (3), T1 (3) and T2 (3), 0.5/15 units standing side by side, drains up.
+    """MR1 (8), M4 (2), T1 (4) and T2 (4), 0.5/15 units standing side by side, drains up.
 
-    The order puts the centroid of every group at the row's centre, and a dummy at each end.
-    Returns (top, [(x, net)], x_end).
+    The order is symmetric about the row's centre, so every group has its centroid there, and
+    a dummy stands at each end. Returns (top, [(x, net)], x_end).
     """
-    order = ["R", "T1", "T2", "R", "M4", "R", "R", "T2", "M4", "T1", "R", "R", "M4", "R", "T1", "T2", "R"]
+    half = ["R", "T1", "R", "T2", "M4", "R", "T1", "T2", "R"]
+    order = half + half[::-1]
     devices, chain = [("dummy", "vss", "vss", "vss")], 0
     for kind in order:
         if kind == "R":
@@ -732,7 +747,7 @@ def summary(d, box, arrays):
     print(f"core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um = {box.width() * box.height() / 1e6:.0f} um2")
     print(f"devices: {len(d.devices)} ({', '.join(f'{n} {k}' for k, n in sorted(by_kind.items()))}); "
           f"dummies: {', '.join(f'{n} {k}' for k, n in sorted(d.dummies.items()))}")
-    for name, units, rows in (("s1", arrays.s1, 12), ("s2", arrays.s2, 13)):
+    for name, units, rows in (("s1", arrays.s1, arrays.ROWS["s1"]), ("s2", arrays.s2, arrays.ROWS["s2"])):
         groups = collections.defaultdict(list)
         for (r, c), (group, *_) in units.items():
             groups[group].append((arrays.xg(c) + 3.0, r))
@@ -764,7 +779,7 @@ def main():
         d.line(x, y - 0.2, y_c)
     # the arrays over channel C, channel A over them, and the trim logic over channel A
     low = {net for _, net in below}
-    arrays = Arrays(d, 14.5 + 6.29, y_c + channel_height(low, Arrays.DOWN | {"vss", "vdd"}))
+    arrays = Arrays(d, 14.5, y_c + channel_height(low, Arrays.DOWN | {"vss", "vdd"}))
     margin = min(x for x, _ in below + arrays.pins_down) - 0.6
     y_top_c = channel(d, y_c, below, arrays.pins_down, margin,
                       labels=("vdd", "vss", "pg", "na", "nb", "vref", "vrc", "g4"))
