@@ -114,6 +114,11 @@ def main():
 
     window = measure.trim_window(code, WINDOW_REACH, law.CODE_MIN, law.CODE_MAX)
     take(sorted(set(window) | boxed))
+    # a boxed code already read at its ends only (mid code, from the tester readings) gets its
+    # 1 degC sweep from the state that it holds at 0 degC
+    for c in sorted(boxed):
+        if not die.has(c, cold + 1.0):
+            point(f"die_{c}_box", header, netlist, folder, vdd, die, c, cold, die.state(c, cold), [(hot, 1.0)])
     widened = []
     for _ in range(WIDENINGS + 1):
         measured = {c: (die.vref(c, hot) - die.vref(c, cold)) / (hot - cold) for c in ALL_CODES if die.has(c, hot)}
