@@ -72,6 +72,11 @@ XCAP vss sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 ad=1.16 as=1.16 pd=8.58 p
 XINJ vdd sense ctl vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPRE vdd sense vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* weak follower into g4, a tenth of xinj in w/l: it lifts g4 to about 75 mV below cl while the
+* injector works. g4 carries the gates of m3 and the tails, about 7 pF; without it the tails lagged
+* the injected current, p7 charged vref on its own and vref overshot by 12 % at tt and 0 C.
+XPG vdd sense g4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * a copy of the lower clamp diode loads ctl, so that ctl stays below cl and ms carries at most
 * about three times the pull-up current. With ctl 70 mV above its regulated level at ss_cold
 * and 0 C, nb ran to the supply, the miller capacitor lifted ctl to 0.84 V and vref to 1.3 V.

@@ -427,6 +427,21 @@ the first circuit, and the schematic failed the same way. M7C now takes a whole 
 units, g6 is fed by three units and the pairs hold 239 and 247 units. The startup bench on the
 schematic gives 537 and 2586 us at ss_cold (0 and 70 C) and 1341 and 1632 us at typical.
 
+Start-up overshoot from the lagging tail gate line
+--------------------------------------------------
+
+With the start-up branch that lets go on the final core (M3 and M5 of 239 and 247 units), the
+startup bench on the extracted core gave 12.0 % overshoot at tt and 0 C, 12.3 % at ff_hot and
+0 C and 9.2 % at ss_cold and 0 C, with two releases at four of the six points. g4 carries the
+gates of M3 and of the tails, about 7 pF, and P4 charged it 60 to 80 us behind the injected
+current: the tails could not sink the overdriven current of P7, vref ran past its final level
+at 2.6 mV/us, vrc followed it through s2, and the catch-up chased vrc. Bounding ctl lower (two
+and four copies of the clamp diode on ctl) changed the overshoot by less than 2 %. A follower
+of the injector's size from sense into g4 held g4 above the core's own level, and at ff_hot
+and 0 C the die stayed in a 664 mV state. A follower of a tenth of that w/l lifts g4 to about
+75 mV below the clamp while the injector works: the same bench gives at most 0.34 % overshoot
+and one release at every point, and the supply-to-settled time grows to 938 to 1448 us.
+
 Operating point of the power-up at zero supply
 ----------------------------------------------
 
