@@ -70,7 +70,7 @@ coefficients: setup gds
 
 # records outside CI: the record is written first, then signoff's status is passed on
 crossings: setup gds
-	signoff sim records/crossings.toml supply line psrr startup -j $(JOBS) --out build/records/crossings; \
+	signoff sim records/crossings.toml supply line psrr startup trim -j $(JOBS) --out build/records/crossings; \
 	status=$$?; \
 	$(PYTHON) records/record.py crossings build/records/crossings doc/crossings.rst || exit 1; \
 	exit $$status

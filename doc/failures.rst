@@ -452,3 +452,14 @@ ngspice falls to dynamic gmin stepping, which voids the run. An intermediate cut
 series pairs of PMOS units failed so at fs with 1.5 V for every dummy count tried, and at
 ss_cold for one. The schematic now in use needs 32 to 62 iterations at tt, ss_cold, ff_hot and
 at sf and fs with 1.5 V.
+
+A mode's box TC at the mid code
+-------------------------------
+
+In the whole sign-off run, sample 6 of the trim bench at tt ended with "no dc point at code 16,
+1 °C", and the mismatch rows had no figure. One of the codes whose box TC the bench prints
+(the procedure's, the shipped coefficients', the default or the one-temperature code) was 16
+there, the code of the tester readings, which the bench had read at 0, 27 and 70 °C only; a code that it
+already held at 70 °C was not swept again, so its box TC had no 1 °C points. The bench now
+sweeps every code whose box TC it prints from 0 to 70 °C in 1 °C steps where it holds only the
+ends, from the state that the code holds at 0 °C.

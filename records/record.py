@@ -110,12 +110,15 @@ def failure_reason(log_lines):
 
 
 def read_run(run, wanted):
+    # a deck bench logs to run.log, a command bench to command.log
     log = run.folder / "run.log"
+    if not log.is_file():
+        log = run.folder / "command.log"
     if not run.folder.is_dir():
         run.failure = "no run folder: signoff did not run it"
         return
     if not log.is_file():
-        run.failure = "no run.log in its folder"
+        run.failure = "neither run.log nor command.log in its folder"
         return
     lines = log.read_text(errors="replace").splitlines()
     for line in lines:
@@ -157,7 +160,11 @@ def read_table(run_folder):
 
 
 def printed_figures(config, bench):
-    deck = next((item.get("deck") for item in config["bench"] if item["name"] == bench), None)
+    # the figures that a deck prints; None for a command bench, whose printed figures are all kept
+    item = next((item for item in config["bench"] if item["name"] == bench), {})
+    if "command" in item:
+        return None
+    deck = item.get("deck")
     if deck is None or not Path(deck).is_file():
         raise RecordError(f"bench {bench} has no deck file")
     names = []
@@ -293,7 +300,8 @@ def write_crossings(config, config_path, run_folder):
     others = []
     for run in ordered:
         bench = run.bench
-        extra = [name for name in printed_figures(config, bench) if name in run.figures]
+        printed = printed_figures(config, bench)
+        extra = list(run.figures) if printed is None else [name for name in printed if name in run.figures]
         judged = {row["figure"].split(".")[1] for row in rows_by_bench[bench]}
         shown = ", ".join(f"{name} {number(run.figures[name])}" for name in extra if name not in judged)
         if shown:
@@ -310,7 +318,9 @@ def write_crossings(config, config_path, run_folder):
         "The skewed processes sf and fs run at 1.5 V because the low supply leaves the least headroom.",
         "The startup bench runs at 0 and 70 °C at every crossing, so the cold and hot crossings of",
         "a skewed process share its runs. The line bench sweeps the supply itself, so its figure",
-        "does not depend on the supply of the crossing. The macro holds no resistor of the PDK, and",
+        "does not depend on the supply of the crossing. The trim bench runs at sf and fs at 1.5 V",
+        "on the mismatch-free die and sweeps 0 to 70 °C itself, so it runs once for each skewed",
+        "process; its slopes at codes 0, 16 and 31 show the reach of the trim range there. The macro holds no resistor of the PDK, and",
         "the extracted wiring capacitance does not follow the corner, so the passives corner moves",
         "only the Miller MIM capacitor of the OTA and shows in the start-up and AC figures alone.",
         netlist_sentence(config),
