@@ -13,6 +13,7 @@ from die import (
     environment, header_seed, law, levels, measure, mismatch_free_header, node_cards, node_state,
     point, Points, print_figures, read, run, run_ngspice, settle, transient_check, vector, walk,
 )
+from trenva_trim import shipped  # noqa: E402
 
 CURVE_CODES = (law.CODE_MIN, law.CODE_MID, law.CODE_MAX)
 CURVE_STEP = 2.0
@@ -135,13 +136,16 @@ def main():
             sweeps = [(room, room - cold), (hot, hot - cold)]
         point(f"code_{code}", header, netlist, folder, vdd, points, code, cold, ends[code], sweeps)
 
-    # the procedure, as the trim bench runs it
+    # the procedure as the tester runs it, with the coefficients that the package ships; the
+    # corner's own fit is written beside them and gives fit_code
     grid = np.array([[points.vref(code, temp) for temp in (cold, room, hot)] for code in FIT_CODES])
-    coefficients = law.fit(np.array(FIT_CODES, dtype=float), np.array([cold, room, hot]), grid)
-    coefficients = replace(coefficients, corner=corner)
-    (folder / "coefficients.json").write_text(json.dumps(coefficients.to_json(), indent=2) + "\n")
+    own = law.fit(np.array(FIT_CODES, dtype=float), np.array([cold, room, hot]), grid)
+    own = replace(own, corner=corner)
+    (folder / "coefficients.json").write_text(json.dumps(own.to_json(), indent=2) + "\n")
+    coefficients = shipped.load().coefficients
     v27, v70 = points.vref(mid, room), points.vref(mid, hot)
     code = law.solve(coefficients, v27, v70)
+    fit_code = law.solve(own, v27, v70)
     if not points.has(code, cold + BOX_STEP):
         point(f"code_{code}_box", header, netlist, folder, vdd, points, code, cold, ends[code], [(hot, BOX_STEP)])
 
@@ -197,6 +201,7 @@ def main():
     figures = {
         "vref16_mv": v27 * 1e3,
         "code": code,
+        "fit_code": fit_code,
         "best_code": best,
         "vref_trimmed_mv": points.vref(code, room) * 1e3,
         "tc16_ppm": measure.box_tc_ppm(box_temps, [points.vref(mid, t) for t in box_temps]),

@@ -8,12 +8,15 @@
 .include {root}/benches/trim_top.spice
 Xstartup vdd 0 ctl vrc g4 pg vref startup
 
+* the pins ramp with the supply, as pins tied to vdd do, so that the operating point at zero
+* supply is the all-zero state: with the pins already at their levels Newton needed 30 to 130
+* iterations there, and over 100 fell to gmin stepping
 Vdd vdd 0 pwl 0 0 50u {{vdd}}
-Vcode0 code0 0 {level0}
-Vcode1 code1 0 {level1}
-Vcode2 code2 0 {level2}
-Vcode3 code3 0 {level3}
-Vcode4 code4 0 {level4}
+Vcode0 code0 0 pwl 0 0 50u {level0}
+Vcode1 code1 0 pwl 0 0 50u {level1}
+Vcode2 code2 0 pwl 0 0 50u {level2}
+Vcode3 code3 0 pwl 0 0 50u {level3}
+Vcode4 code4 0 pwl 0 0 50u {level4}
 
 .control
 set num_threads=1

@@ -121,15 +121,16 @@ most 10 pF.
 Trim procedure
 --------------
 
-Every die is trimmed once on the tester, at the corner that its process belongs to:
+Every die is trimmed once on the tester by the two-temperature procedure, which is the
+product's trim:
 
 1. Set code 16 on trim0 to trim4.
 2. Read VREF at 27 °C and at 70 °C.
-3. Run the command line with both readings in volts and the coefficients of the corner:
+3. Run the command line with both readings in volts:
 
    ::
 
-       trenva-trim solve --v27 V27 --v70 V70 --coefficients coefficients.json
+       trenva-trim solve --v27 V27 --v70 V70
 
    It prints the code. With `--json` it prints the code, the measured slope, the predicted
    residual slope in ppm/°C and in LSB, the neighbouring code of the residual step, and whether
@@ -155,38 +156,39 @@ code leaves a predicted residual slope of more than half a step. The step is the
 code to its neighbour across the zero of the slope, or towards zero where the slope keeps its
 sign.
 
-The coefficients of a corner are the gain g·η·k/q of the law, its unit step u, and the mean
-offset between the 27 to 70 °C slope and the 0 to 70 °C slope. They are fitted to a code sweep
-of the circuit without mismatch at 0, 27 and 70 °C (a table with the columns code, temp and
-vref, at least eight codes) by
-
-::
-
-    trenva-trim fit --sweep SWEEP --out coefficients.json --corner CORNER
-
-The trim bench of the sign-off fits them at every corner from codes 0, 3, 6 and so on to 30. The
-coefficients of the extracted sign-off run of fb64e87 are:
+The command uses the trim data shipped in the package, the same for every die: a tester cannot
+know a die's corner. They hold the coefficients of tt, that is the gain g·η·k/q of the law, its
+unit step u and the mean offset between the 27 to 70 °C slope and the 0 to 70 °C slope, fitted
+by `trenva-trim fit` to the mismatch-free code sweep of the trim bench at tt (codes 0, 3, 6 and
+so on to 30 at 0, 27 and 70 °C), and the data of the two modes below. `make coefficients`
+generates them from runs of the trim bench at tt, ss_cold and ff_hot on the extracted core:
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 12 18
+   :widths: 30 20
 
-   * - Corner
-     - Gain (µV/°C)
-     - u
-     - Offset (µV/°C)
-   * - tt
-     - 298.3
-     - 0.0857
-     - −6.11
-   * - ss_cold
-     - 304.3
-     - 0.0847
-     - −4.98
-   * - ff_hot
-     - 293.6
-     - 0.0864
-     - −6.94
+   * - Shipped datum
+     - Value
+   * - gain
+     - 309.5 µV/°C
+   * - u
+     - 0.02430
+   * - offset
+     - −4.61 µV/°C
+   * - default code
+     - 12
+   * - one-temperature line: VREF at 27 °C and code 16, slope there
+     - 724.7 mV, −22.9 µV/°C
+
+Two cheaper modes gate nothing, and the tester should run the two-temperature procedure above:
+
+- the untrimmed default code (`trenva-trim default`), the procedure's code at tt, for a part
+  that is not trimmed;
+- the one-temperature procedure (`trenva-trim solve --v27 V27 --one-temperature`), which
+  estimates the slope at code 16 from the level at 27 °C by a line fitted over the
+  mismatch-free dies of tt, ss_cold and ff_hot.
+
+MODES_TABLE
 
 Electrical characteristics
 --------------------------

@@ -450,8 +450,12 @@ already at their levels. Newton needs 30 to 130 iterations there, and the count 
 any detail of the netlist: two dummies more or fewer on g4 moved it from 63 to 128. Above 100
 ngspice falls to dynamic gmin stepping, which voids the run. An intermediate cut with two
 series pairs of PMOS units failed so at fs with 1.5 V for every dummy count tried, and at
-ss_cold for one. The schematic now in use needs 32 to 62 iterations at tt, ss_cold, ff_hot and
-at sf and fs with 1.5 V.
+ss_cold for one. The finer-trim core needed 32 to 62 iterations at tt, ss_cold, ff_hot and at
+sf and fs with 1.5 V, but the weak follower that the start-up branch then gained on g4 pushed
+ff_hot over 100 again, and the whole sign-off run lost the trim, model and yield benches
+there. The trim pins of the power-up now ramp with the supply, as pins tied to vdd do, so the
+operating point at zero supply is the all-zero state; the trim and model benches at tt,
+ss_cold and ff_hot then ran through.
 
 A mode's box TC at the mid code
 -------------------------------
