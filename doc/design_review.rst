@@ -258,3 +258,73 @@ Minor findings of the second review
        made its spec check end in an error.
      - signoff/core.toml also judges VREF at tt from the supply bench on the extracted core.
      - signoff/core.toml, extracted run: 712.04 mV.
+
+Third review: the plan beyond the specification
+-----------------------------------------------
+
+The third review read the plan for the start-up branch that lets go, the finer trim step, the
+trim modes and the drawn macro. Its figures come from the extracted run of 74b7003 (startup and
+trim benches at the three corners, the 30 trim samples at tt), from `make crossings` (five
+crossings at 0 and 70 °C for the startup bench, sf and fs at 1.5 V for the trim bench), from
+`make startup-mismatch` (30 samples at tt, 0 and 70 °C) and from `make startup-supply` (ramps
+of 1 µs and 5 ms and brown-outs to 0 and 0.3 V at the three corners, 0 and 70 °C), all on the
+extracted core with the OTA and the start-up branch as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, with its figure
+   * - B1, serious
+     - The settling budget of 2.5 ms had no means: the first branch settled in 2.55 ms at tt
+       and 0 °C, 3.68 ms at ss_cold and 70 °C and 2.88 ms in the worst mismatch sample, a
+       weaker pull-up alone releases later, and a ramp longer than 2.5 ms fails a time taken
+       from the start of the ramp.
+     - Settling is timed from the supply reaching 1.5 V (startup.settle_supply_us). A latched
+       pull-up of the old strength is switched off by a quarter copy of I_P once the sensor
+       trips, followers from vdd lift ctl, vref and g4, and a catch-up of three I_P copies
+       charges vref while it lags vrc.
+     - startup_settle_supply (at most 2500 µs), extracted run, 0 and 70 °C: tt 938 and
+       1029 µs, ss_cold 1431 and 1420 µs, ff_hot 1067 and 965 µs, one release at every
+       point. Crossings: 973 to 1421 µs. Mismatch: 710 to 1755 µs (sample 21 at 0 °C), one
+       release in every sample. Ramps of 1 µs and 5 ms: 369 to 1451 µs. Brown-outs to 0 and
+       0.3 V: 718 to 1308 µs. Overshoot at most 0.34 % at the corners, 0.40 % at the
+       crossings, 0.48 % after the ramps, 0.31 % after the brown-outs and 3.05 % in the
+       worst mismatch sample (sample 11, 0 °C), against 10 %.
+   * - B2, serious
+     - A passive pull-up of 2 nA does not fit: the 40-unit stack gives 8 to 30 nA, 2 nA at
+       ff_hot needs about 600 units, and a leakage pull-up loses to the sensor's leakage at fs.
+     - The pull-up keeps its strength until the core holds; a switch at the foot of the stack
+       then opens. A dead-core detector (pg near vdd with g4 near vss) arms the latch again.
+     - startup_standing_current (at most 2 nA), read at the settled end of the startup
+       bench, extracted run: 0.050 to 0.390 nA, the most at ff_hot and 70 °C (leakage of the
+       detector's copies). Crossings 0.049 to 0.390 nA, mismatch 0.056 to 0.074 nA, after
+       the ramps and brown-outs at most 0.390 nA. Every brown-out to 0 and 0.3 V restarts
+       the core with one release.
+   * - B3, serious
+     - The plan added CI time to a CI already over its aim of 30 minutes on 8 cores.
+     - Each trim sample takes the codes within three of the procedure's code and codes 0
+       and 31, widening only where the zero of the slope falls outside, and a mode's box TC
+       only where its code is new.
+     - CI_TIME
+   * - B4, serious
+     - Leaf configurations would simulate the other blocks without their wire loads.
+     - Each leaf's own row comes from a bench of that block alone, and the whole circuit stays
+       in the models configuration with all three leaves extracted.
+     - Not covered: the OTA and the start-up branch are not drawn yet, and there are no leaf
+       configurations. The finding belongs to the drawn macro.
+   * - B5, minor
+     - The finer trim moves more than the segments: M7C must grow with the base, or vrc sits
+       about 28 mV above vref; a base of 32 gives exactly 9 ppm/°C.
+     - A base of 36 units under the 31 segments of each of M6 and M7, M3 and M5 of 239 and 247
+       units at a whole I_P, M6 at 3 I_P and M7 at 2 I_P, and M7C of 28 units, which holds
+       vrc 6 mV below vref at the zero slope.
+     - Trim bench, extracted run, step at the zero-slope code (trim.step_ppm, at most
+       9 ppm/°C): tt 7.99, ss_cold 7.58, ff_hot 8.37; slopes at codes 16, 0 and 31: tt
+       −32.5, +102.8, −136.9; ss_cold −9.1, +123.8, −111.7; ff_hot −54.3, +83.8, −161.0
+       ppm/°C. Trimmed TC 4.79, 3.72 and 7.14 ppm/°C. `make crossings`: sf −37.2, +106.1,
+       −148.5 with step 8.45 and TC 7.83; fs −31.2, +97.1, −129.8 with step 7.57 and TC
+       5.04. MISMATCH_SLOPES Core area 20,662 µm² (signoff/core.toml, at most 25,000).
