@@ -309,7 +309,11 @@ extracted core with the OTA and the start-up branch as schematics.
      - Each trim sample takes the codes within three of the procedure's code and codes 0
        and 31, widening only where the zero of the slope falls outside, and a mode's box TC
        only where its code is new.
-     - CI_TIME
+     - The whole `.ci/run` in a fresh clone of 74b7003 on 8 cores: 25 min 50 s wall (1550 s),
+       137.7 min user and 13.8 min system CPU; signoff's spec check of signoff/trenva.toml
+       took 1354 s of it. The trim samples measured 9 to 11 codes each with no widening
+       (windows from codes 6 to 12 up to 10 to 16), 2845 to 3211 transient steps and 147 to
+       289 DC points a sample.
    * - B4, serious
      - Leaf configurations would simulate the other blocks without their wire loads.
      - Each leaf's own row comes from a bench of that block alone, and the whole circuit stays
@@ -327,4 +331,8 @@ extracted core with the OTA and the start-up branch as schematics.
        −32.5, +102.8, −136.9; ss_cold −9.1, +123.8, −111.7; ff_hot −54.3, +83.8, −161.0
        ppm/°C. Trimmed TC 4.79, 3.72 and 7.14 ppm/°C. `make crossings`: sf −37.2, +106.1,
        −148.5 with step 8.45 and TC 7.83; fs −31.2, +97.1, −129.8 with step 7.57 and TC
-       5.04. MISMATCH_SLOPES Core area 20,662 µm² (signoff/core.toml, at most 25,000).
+       5.04. Over the 30 samples the slope at code 16 runs from −67.0 (sample 6) to −29.1 ppm/°C,
+       the step from 7.65 to 8.91 ppm/°C and the trimmed TC from 4.38 to 19.25 ppm/°C
+       (sample 6, above the aim of 12). The zero of the slope uses at most 52 % of the reach
+       from code 16 to code 0 or 31 (sample 6), so 48 % of the range is spare against the
+       30 % asked; at the corners and crossings at least 61 % is spare. Core area 20,662 µm² (signoff/core.toml, at most 25,000).
