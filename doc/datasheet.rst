@@ -6,28 +6,33 @@ sensor channel of an implantable chip. It is a subthreshold threshold-voltage re
 β-multiplier whose resistor is a deep-triode nfet sets a current I_P, and a translinear loop of
 subthreshold nfets adds a proportional term to the gate-source voltage of the diode M4, so that
 
-    VREF = VGS4 + η·VT·ln(2·K3·K5 / (K6·K7))
+    VREF = VGS4 + η·VT·ln(I6·I7·K3·K5 / (I3·I5·K6·K7))
 
-sits near the nfet threshold voltage extrapolated to 0 K. A five-transistor OTA regulates the
-core against the supply, a start-up branch injects current until the core conducts, and a 5-bit
-code on pins sets K6 and K7 and so the temperature slope of VREF. The code is chosen on the
-tester by the trim procedure, which is the Python package `trenva_trim` with its command line
-`trenva-trim`.
+sits near the nfet threshold voltage extrapolated to 0 K. M3 and M5 carry I_P, M6 carries
+3 I_P and M7 2 I_P, so the ratio of the currents is 6. A five-transistor OTA regulates the core
+against the supply, a start-up branch pulls the core up until it conducts and then lets go, and
+a 5-bit code on pins sets K6 and K7 and so the temperature slope of VREF. The code is chosen on
+the tester by the trim procedure, which is the Python package `trenva_trim` with its command
+line `trenva-trim`.
 
 Features
 --------
 
-- VREF of 712 mV at mid code and 733 mV after trim (typical, 1.8 V, 27 °C).
-- Trimmed temperature coefficient of 11.8 ppm/°C at typical and at most 17.6 ppm/°C over 30
+- VREF of 725.0 mV at mid code and 732.6 mV after trim (typical, 1.8 V, 27 °C).
+- Trimmed temperature coefficient of 4.79 ppm/°C at typical and at most 19.2 ppm/°C over 30
   mismatch samples, box method from 0 to 70 °C.
-- Supply current of 162 nA at mid code and 220 nA at code 0 (typical, 1.8 V, 27 °C), that is
-  0.29 to 0.40 µW.
-- Supply from 1.5 to 1.95 V with a line sensitivity of 0.04 %/V or less, and PSRR of 57 dB at
-  100 Hz with 10 pF on the output.
-- Start-up from 0 V within 3.7 ms at every corner, with no overshoot.
-- 5-bit trim of the slope on static pins, two tester readings at one code, one command to
-  compute the code.
-- Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 16,995 µm².
+- Supply current of 149.9 nA at mid code and 173.6 nA at code 0 (typical, 1.8 V, 27 °C), that
+  is 0.27 to 0.31 µW.
+- Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.6 dB
+  at 100 Hz with 10 pF on the output.
+- Start-up from 0 V within 1.48 ms at every corner, or within 1.43 ms of the supply reaching
+  1.5 V, with at most 0.34 % overshoot. Once it has let go, the start-up branch draws at most 0.39 nA.
+- 5-bit trim of the slope on static pins in steps of about 8 ppm/°C, two tester readings at one
+  code, one command to compute the code.
+- Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 20,662 µm².
+
+These figures are taken from the table of electrical characteristics below, which names the
+run of each.
 
 Ports
 -----
@@ -78,7 +83,7 @@ Block diagram
      | ota    +------>+             | trim              |<-- trim0..trim4
      +--------+       |             | M6, M7 segments   |
      +--------+       |             +-------------------+
-     | startup+------>+  (senses the MR1 gate line vrc)
+     | startup+------>+  (also lifts vref and g4, senses vrc, g4 and pg)
      +--------+
                    vss
 
@@ -94,12 +99,14 @@ Block diagram
      - translinear stage, vref at the gate and drain of M7, unloaded copy vrc of the M7 branch,
        cascodes M3C and M5C
    * - trim
-     - 31 unit segments each of M6 and M7 in binary groups, switched at their gates, with
-       inverters from the pins
+     - 31 segments each of M6 and M7 in binary groups over a base of 36 units, switched at
+       their gates, with inverters from the pins
    * - ota
      - PMOS pair, NMOS mirror, tail from pg, Miller MIM with a nulling stack
    * - startup
-     - injector on ctl, sensor of MR1 units on vrc over a guard on the tail line, clamp
+     - latched pull-up that a copy of I_P switches off once the core holds, followers from vdd
+       into ctl, vref and g4, sensor on vrc over a guard on g4, dead-core detector that arms
+       the latch again, catch-up of vref to vrc
 
 bmult, bias and trim form the drawn core. The OTA and the start-up branch are schematics and
 are not laid out yet, so the area below is that of the core alone.
@@ -107,16 +114,26 @@ are not laid out yet, so the area below is that of the core alone.
 Operation
 ---------
 
-When vdd rises, the start-up branch pulls ctl up until a copy of MR1 on vrc conducts, and then
-lets go. The OTA holds the drains of the β-multiplier equal from then on, and VREF charges its
-load to the final value without overshoot. The trim pins must be static. Adding segments to M6
-and M7 lowers the slope of VREF over temperature along a logarithmic law, so code 0 gives the
-most positive slope and code 31 the most negative. The typical die reaches zero slope near
-code 11, and mid code 16 leaves a negative slope of about −74 ppm/°C.
+When vdd rises, a stack of forty long pfets pulls up the node sense, and followers from vdd
+with their gates on sense lift ctl, vref and the tail gate line g4. Once the core conducts, a
+sensor of eight units on the MR1 gate line vrc, over a guard on g4, pulls sense down. A quarter
+copy of I_P then sets a latch that opens a switch at the foot of the stack. While vref lags vrc,
+a comparator switches three copies of I_P into vref. From then on the OTA holds the drains of
+the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
+vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
+74b7003 the branch lets go once at every corner, VREF overshoots its final value by at most
+0.34 %, and the branch then draws 0.050 to 0.390 nA.
 
-The output is the gate and drain of M7 at a few nanoamperes. Its DC output resistance is about
-10 MΩ, so a DC load of 0.1 nA moves VREF by about 1 mV. VREF must drive only MOS gates and at
-most 10 pF.
+The trim pins must be static. Code c adds c segment units to a base of 36 units in M6 and in
+M7, which lowers the slope of VREF over temperature along a logarithmic law, so code 0
+gives the most positive slope and code 31 the most negative. In the trim bench of the extracted
+run of 74b7003 the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
+reaches zero slope near code 12, where the step is 7.99 ppm/°C. Mid code 16 leaves a slope of
+−32.5 ppm/°C.
+
+The output is the gate and drain of M7, which carries 2 I_P. Its DC output resistance is
+8.8 MΩ at tt (curves bench of the characterization run), so a DC load of 0.1 nA moves VREF by
+about 0.9 mV. VREF must drive only MOS gates and at most 10 pF.
 
 Trim procedure
 --------------
@@ -180,7 +197,7 @@ generates them from runs of the trim bench at tt, ss_cold and ff_hot on the extr
    * - one-temperature line: VREF at 27 °C and code 16, slope there
      - 724.7 mV, −22.9 µV/°C
 
-Two cheaper modes gate nothing, and the tester should run the two-temperature procedure above:
+Two cheaper modes come with the package and gate nothing:
 
 - the untrimmed default code (`trenva-trim default`), the procedure's code at tt, for a part
   that is not trimmed;
@@ -188,7 +205,51 @@ Two cheaper modes gate nothing, and the tester should run the two-temperature pr
   estimates the slope at code 16 from the level at 27 °C by a line fitted over the
   mismatch-free dies of tt, ss_cold and ff_hot.
 
-MODES_TABLE
+The box TC from 0 to 70 °C that each mode leaves is given below, with the code in
+parentheses. The corners and the 30 mismatch samples at tt come from the trim bench of the
+extracted run of 74b7003. The skewed processes sf and fs at 1.5 V come from the trim bench in
+`make crossings` (Corner crossings, section Other printed figures), on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 18 22
+
+   * - Die
+     - Two-temperature procedure (ppm/°C)
+     - Default code (ppm/°C)
+     - One-temperature procedure (ppm/°C)
+   * - tt
+     - 4.79 (12)
+     - 4.79 (12)
+     - 4.79 (12)
+   * - ss_cold
+     - 3.72 (15)
+     - 21.3 (12)
+     - 3.72 (15)
+   * - ff_hot
+     - 7.14 (9)
+     - 22.8 (12)
+     - 7.14 (9)
+   * - sf, 1.5 V
+     - 7.83 (11)
+     - 5.02 (12)
+     - 48.2 (6)
+   * - fs, 1.5 V
+     - 5.04 (12)
+     - 5.04 (12)
+     - 45.3 (18)
+   * - 30 samples at tt, worst
+     - 19.2 (sample 6)
+     - 37.9 (sample 6)
+     - 87.8 (sample 6)
+   * - 30 samples at tt, mean
+     - 8.28
+     - 10.1
+     - 19.1
+
+The tester should run the two-temperature procedure, because the one-temperature procedure
+reaches 48.2 ppm/°C at sf and 87.8 ppm/°C in the worst sample, where the two-temperature
+procedure leaves at most 7.83 and 19.2 ppm/°C.
 
 Electrical characteristics
 --------------------------
@@ -232,7 +293,7 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - What was run
      - Netlist
    * - sign-off
-     - the extracted sign-off run of fb64e87, that is `signoff run` on signoff/trenva.toml and
+     - the extracted sign-off run of 74b7003, that is `signoff run` on signoff/trenva.toml and
        signoff/core.toml as `.ci/run` makes it in a clean clone
      - extracted core (capacitance only), OTA and start-up branch as schematics
    * - characterization
@@ -243,17 +304,20 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - the sign-off of signoff/core.toml in the same run
      - layout of the core
    * - model bench
-     - `signoff sim signoff/trenva.toml model --corner CORNER` at the three corners
+     - the model bench of the sign-off run at the three corners
      - Verilog-A model against the extracted core
    * - yield bench
-     - `signoff sim signoff/trenva.toml yield --corner CORNER` at the three corners
+     - the yield bench of the sign-off run at the three corners
      - ten seeded dies on the extracted core, 200 Verilog-A model dies
 
 The Run column names the run and then its bench. The curves bench reads VREF from DC points at
 fixed codes, each started from the end of a transient hold that the trim pins reached, as the
-trim bench does, on the core and the OTA without the start-up branch. It takes the supply
-current from held transients of the whole macro, start-up branch included, and VREF in those
-transients agrees with the DC points to 0.23 µV or better.
+trim bench does, on the core and the OTA without the start-up branch. At the procedure's code
+these points agree with a settled transient at 0 and 70 °C to 0.175 µV or better. The bench
+takes the supply current from held transients of the whole macro, start-up branch included.
+VREF in those transients lies 16.0 to 17.1 µV from the DC points over the three corners
+(startup_shift_uv), so VREF of the whole macro can differ by that much from the figures that
+come from DC points.
 
 .. list-table::
    :header-rows: 1
@@ -282,94 +346,102 @@ transients agrees with the DC points to 0.23 µV or better.
      -
    * - VREF at mid code
      - code 16, each corner at its own supply and temperature
-     - 690.8 (ff_hot)
-     - 712.0
-     - 731.2 (ss_cold)
+     - 705.0 (ff_hot)
+     - 725.0
+     - 743.2 (ss_cold)
      - mV
      - sign-off, supply
    * - VREF at mid code, 27 °C
      - code 16, each corner's process and supply at 27 °C
-     - 693.5 (ff_hot)
-     - 712.0
-     - 730.0 (ss_cold)
+     - 706.4 (ff_hot)
+     - 724.9
+     - 742.8 (ss_cold)
      - mV
      - sign-off, trim
    * - VREF after trim, 27 °C
      - procedure's code, each corner's process and supply at 27 °C
-     - 718.6 (ff_hot)
-     - 732.5
-     - 741.7 (ss_cold)
+     - 720.2 (ff_hot)
+     - 732.6
+     - 744.6 (ss_cold)
      - mV
      - sign-off, trim
    * - VREF at mid code, mismatch spread
-     - code 16, tt, 27 °C, 30 samples (typ is the mean, σ 11.4 mV)
-     - 694.9
-     - 714.9
-     - 737.5
+     - code 16, tt, 27 °C, 30 samples (typ is the mean, σ 18.6 mV)
+     - 688.3
+     - 723.4
+     - 772.0
      - mV
      - sign-off, trim
    * - VREF after trim, mismatch spread
-     - procedure's code, tt, 27 °C, 30 samples (typ is the mean, σ 10.3 mV)
-     - 715.7
-     - 733.4
-     - 756.5
+     - procedure's code, tt, 27 °C, 30 samples (typ is the mean, σ 17.7 mV)
+     - 702.9
+     - 733.2
+     - 784.7
      - mV
      - sign-off, trim
    * - TC before trim
      - code 16, box method over 0 to 70 °C in 1 °C steps, each corner's process and supply
-     - 49.1 (ss_cold)
-     - 73.9
-     - 97.3 (ff_hot)
+     - 9.14 (ss_cold)
+     - 32.5
+     - 54.4 (ff_hot)
      - ppm/°C
      - characterization, curves
    * - Slope at mid code, mismatch spread
-     - code 16, from 0 to 70 °C, tt, 30 samples (typ is the mean, σ 4.8 ppm/°C)
-     - −87.6
-     - −75.7
-     - −69.2
+     - code 16, from 0 to 70 °C, tt, 30 samples (typ is the mean, σ 7.6 ppm/°C)
+     - −67.0
+     - −39.7
+     - −29.1
      - ppm/°C
      - sign-off, trim
    * - TC after trim
      - procedure's code, box method over 0 to 70 °C in 1 °C steps, each corner's process and
        supply
-     - 4.97 (ss_cold)
-     - 11.78
-     - 11.78 (tt)
+     - 3.72 (ss_cold)
+     - 4.79
+     - 7.14 (ff_hot)
      - ppm/°C
      - sign-off, trim
    * - TC after trim, mismatch spread
-     - as above, tt, 30 samples (typ is the mean)
-     - 3.31
-     - 9.95
-     - 17.62
+     - as above, tt, 30 samples (typ is the mean, σ 3.65 ppm/°C)
+     - 4.38
+     - 8.28
+     - 19.2
      - ppm/°C
      - sign-off, trim
    * - Procedure's code
-     - the three corners, then the 30 samples at tt
-     - 10, 10
-     - 11
-     - 13, 12
+     - shipped coefficients, the three corners, then the 30 samples at tt
+     - 9, 9
+     - 12
+     - 15, 13
      -
+     - sign-off, trim
+   * - Trim step at the zero-slope code
+     - slope between the best code and its neighbour across zero, the three corners, then the
+       30 samples at tt
+     - 7.59 (ss_cold), 7.65
+     - 7.99
+     - 8.37 (ff_hot), 8.91
+     - ppm/°C
      - sign-off, trim
    * - Residual slope at the best code
      - the three corners, then the worst of the 30 samples
-     - 0.104
-     - 0.493
-     - 0.493, 0.4995
+     - 0.200 (tt)
+     - 0.200
+     - 0.246 (ff_hot), 0.479
      - LSB
      - sign-off, trim
    * - Supply current
      - code 0 (the highest), each corner at its own supply and temperature
-     - 174.9 (ss_cold)
-     - 220.4
-     - 270.1 (ff_hot)
+     - 144.9 (ss_cold)
+     - 173.6
+     - 209.9 (ff_hot)
      - nA
      - sign-off, supply
    * - Supply current at mid code
      - code 16, each corner's process and supply at 27 °C
      - 134.5 (ss_cold)
-     - 161.5
-     - 185.7 (ff_hot)
+     - 149.9
+     - 165.1 (ff_hot)
      - nA
      - characterization, curves
    * - Supply current, whole range
@@ -377,106 +449,134 @@ transients agrees with the DC points to 0.23 µV or better.
        27 °C
      -
      -
-     - 270.1 (ff, 1.95 V, 70 °C)
+     - 209.9 (ff, 1.95 V, 70 °C)
      - nA
      - characterization, curves
    * - Line sensitivity
      - code 16, 1.5 to 1.95 V, each corner's process and temperature
-     - 0.030 (ss_cold)
-     - 0.032
-     - 0.037 (ff_hot)
+     - 0.035 (ss_cold)
+     - 0.038
+     - 0.044 (ff_hot)
      - %/V
      - sign-off, line
    * - PSRR at 100 Hz
      - code 16, 10 pF, each corner
-     - 56.8 (ff_hot)
-     - 57.4
-     - 58.9 (ss_cold)
+     - 64.5 (ss_cold)
+     - 66.6
+     - 66.6 (tt)
      - dB
      - sign-off, psrr
    * - PSRR at 1 kHz
      - code 16, 10 pF, each corner
-     - 39.2 (ff_hot)
-     - 40.0
-     - 42.2 (ss_cold)
+     - 47.4 (ss_cold)
+     - 48.5
+     - 48.5 (tt)
      - dB
      - characterization, psrr_sweep
    * - PSRR at 10 kHz
      - code 16, 10 pF, each corner
-     - 43.2 (ss_cold)
-     - 47.1
-     - 47.8 (ff_hot)
+     - 37.2 (ss_cold)
+     - 37.9
+     - 38.0 (ff_hot)
      - dB
      - characterization, psrr_sweep
    * - Start-up time to 1 %
      - 0 V to vdd in 50 µs, code 16, 10 pF, each corner's process and supply at 0 and 70 °C
-       (typ at 27 °C)
-     - 747 (ss_cold, 0 °C)
-     - 2436
-     - 3680 (ss_cold, 70 °C)
+       (typ at 27 °C), timed from the start of the ramp
+     - 979 (tt, 0 °C)
+     - 953
+     - 1481 (ss_cold, 0 °C)
      - µs
      - sign-off, startup; typ characterization, startup_wave
-   * - Peak VREF at start-up
-     - as above, every corner at 0 and 70 °C
-     - 690.8 (ff_hot, 70 °C)
-     - 713.7 (0 °C), 710.0 (70 °C)
-     - 731.2 (ss_cold, 0 °C)
-     - mV
+   * - Start-up time to 1 % from 1.5 V
+     - as above, timed from the supply reaching 1.5 V
+     - 938 (tt, 0 °C)
+     - 938 (0 °C), 1029 (70 °C)
+     - 1431 (ss_cold, 0 °C)
+     - µs
      - sign-off, startup
+   * - Peak VREF at start-up
+     - as above, every corner at 0 and 70 °C (typ at 27 °C)
+     - 706.0 (ff_hot, 70 °C)
+     - 726.7
+     - 745.7 (ss_cold, 0 °C)
+     - mV
+     - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up
      - peak less final VREF, as above
-     -
-     - 0
-     - below 0.001
+     - 0.345 (ff_hot, 0 °C)
+     - 1.69
+     - 2.51 (ss_cold, 0 °C)
      - mV
+     - sign-off, startup; typ characterization, startup_wave
+   * - Overshoot at start-up, relative
+     - peak less final VREF over final VREF, every corner at 0 and 70 °C
+     - 0.049 (ff_hot, 0 °C)
+     - 0.203 (0 °C), 0.257 (70 °C)
+     - 0.338 (ss_cold, 0 °C)
+     - %
+     - sign-off, startup
+   * - Releases of the start-up branch
+     - as above
+     - 1
+     - 1
+     - 1
+     -
+     - sign-off, startup
+   * - Start-up branch current after release
+     - from vdd, at the settled end of the power-up, every corner at 0 and 70 °C
+     - 0.050 (ss_cold, 0 °C)
+     - 0.058 (0 °C), 0.071 (70 °C)
+     - 0.390 (ff_hot, 70 °C)
+     - nA
      - sign-off, startup
    * - Loop phase margin
      - worst of codes 0, 16 and 31, 10 pF, each corner
-     - 94.1 (ss_cold)
-     - 97.3
-     - 97.9 (ff_hot)
+     - 97.4 (ss_cold)
+     - 99.0
+     - 100.7 (ff_hot)
      - °
      - sign-off, loop
    * - Output noise density at 10 Hz
-     - procedure's code 11, tt, 1.8 V, 27 °C, estimate from .noise
+     - procedure's code 12, tt, 1.8 V, 27 °C, estimate from .noise
      -
-     - 14.7
+     - 21.4
      -
      - µV/√Hz
      - characterization, curves
    * - Output noise density at 1 kHz
      - as above
      -
-     - 2.2
+     - 3.58
      -
      - µV/√Hz
      - characterization, curves
    * - Output noise from 0.1 to 10 Hz
      - as above, integrated, rms
      -
-     - 91
+     - 131
      -
      - µV
      - characterization, curves
    * - Output resistance
-     - DC, 0 to 0.5 nA drawn from vref, procedure's code 11, tt, 1.8 V, 27 °C
+     - DC, 0 to 0.5 nA drawn from vref, procedure's code 12, tt, 1.8 V, 27 °C
      -
-     - 10.5
+     - 8.8
      -
      - MΩ
      - characterization, curves
    * - Core area
-     - bmult, bias and trim, 157.2 × 108.1 µm
+     - bmult, bias and trim, 152.9 × 135.1 µm
      -
-     - 16,995
+     - 20,662
      -
      - µm²
      - layout
    * - Model against transistors
      - procedure's code, 0 to 70 °C in 1 °C steps, each corner
-     - 93 (tt)
-     - 93
-     - 170 (ss_cold)
+     - 125 (ff_hot)
+     - 156
+     - 156 (tt)
      - µV
      - model bench
    * - Model dies within 100 ppm/°C after trim
@@ -488,8 +588,19 @@ transients agrees with the DC points to 0.23 µV or better.
      - yield bench
 
 The supply current is that of the whole macro, start-up branch included. VREF after trim is
-higher than at mid code because the procedure's code lies below 16. The spread of VREF over
-mismatch is left for the second trim for absolute level, which is not part of this macro.
+higher than at mid code because the procedure's code lies below 16 at every corner. The spread
+of VREF over mismatch is left for the second trim for absolute level, which is not part of this
+macro.
+
+The start-up was also run beyond the corners, on the same netlists and outside CI. Over the 30
+mismatch samples at tt, at 0 and 70 °C (`make startup-mismatch`, Start-up under mismatch), VREF
+settles within 1796 µs of the start of the ramp and 1755 µs of the supply reaching 1.5 V, the
+branch lets go once in every sample and draws at most 0.074 nA after release, and the overshoot
+reaches 3.05 % (sample 11 at 0 °C). At the seven crossings of `make crossings` (Corner
+crossings) VREF settles within 1471 µs with at most 0.40 % overshoot. With supply ramps of 1 µs
+and 5 ms and after brown-outs to 0 and 0.3 V (`make startup-supply`, Start-up with other supply
+ramps and after a brown-out), VREF settles within 1451 µs of the supply reaching 1.5 V, with
+one release and at most 0.48 % overshoot.
 
 The noise figures are an estimate. They come from the small-signal .noise analysis of ngspice
 at the settled operating point, and the flicker noise of the kit's models dominates them up to
@@ -500,11 +611,13 @@ Behavioural model
 
 veriloga/trenva.va models the macro with the same ports, for simulation of the chip around it.
 It gives VREF(T, VDD, code) from the law of the trim, a source behind the output resistance,
-and the supply current, over 0 to 70 °C and 1.5 to 1.95 V. It has no start-up behaviour, no
-noise and no mismatch. `make model` compiles it with OpenVAF for ngspice. The parameters of
-each corner are fitted by the model bench to its own runs of the whole circuit and are listed
-in the README with the model's equations. The model follows the transistors at the procedure's
-code within 93, 170 and 104 µV at tt, ss_cold and ff_hot.
+and the supply current with the start-up branch after release, over 0 to 70 °C and 1.5 to
+1.95 V. It has no start-up behaviour, no noise and no mismatch. `make model` compiles it with
+OpenVAF for ngspice. The parameters of each corner are fitted by the model bench to its own
+runs of the whole circuit and are listed in the README with the model's equations. In the
+model bench of the extracted run of 74b7003 the model follows the transistors at the
+procedure's codes 12, 15 and 9 within 156, 125 and 125 µV at tt, ss_cold and ff_hot
+(model_agreement).
 
 Typical characteristics
 -----------------------
@@ -525,7 +638,8 @@ Typical characteristics
 .. figure:: datasheet/slope_code.png
 
    Slope of VREF from 0 to 70 °C at every code, with the law that the procedure solves from the
-   two readings at code 16 (characterization run, curves bench, extracted core).
+   two readings at code 16 with the shipped coefficients (characterization run, curves bench,
+   extracted core).
 
 .. figure:: datasheet/supply_temperature.png
 
@@ -554,13 +668,13 @@ Typical characteristics
 
 .. figure:: datasheet/mismatch_tc.png
 
-   Trimmed TC of the 30 mismatch samples at tt (extracted sign-off run of fb64e87, trim bench,
+   Trimmed TC of the 30 mismatch samples at tt (extracted run of 74b7003, trim bench,
    extracted core).
 
 .. figure:: datasheet/mismatch_vref.png
 
    VREF at 27 °C of the 30 mismatch samples at code 16 and at the procedure's code (extracted
-   sign-off run of fb64e87, trim bench, extracted core).
+   run of 74b7003, trim bench, extracted core).
 
 records/plots.py draws these figures from the runs and writes every number that it read to
 doc/datasheet/figures.csv.
@@ -570,7 +684,7 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 157.2 × 108.1 µm (layout/core.py).
+   The drawn core, 152.9 × 135.1 µm (layout/core.py).
 
-The core holds 601 MOS, 531 units and 70 dummies. Its DRC is clean in the kit's KLayout deck
+The core holds 821 MOS, 729 units and 92 dummies. Its DRC is clean in the kit's KLayout deck
 and in Magic, and LVS matches cells/core.spice, both in the layout run.
