@@ -2,13 +2,20 @@ Design review
 =============
 
 The architecture was reviewed before design work by reading the kit's model cards and by hand
-calculation. A second reading of the plan added one case about the nulling device. The table
-keeps each finding with its severity, the fix, and the test or run that covers it, with the
-figure that run gave. Runs named `signoff sim` were made with `signoff sim signoff/trenva.toml BENCH --corner
-CORNER`. The run named "the extracted run" is the whole sign-off of signoff/trenva.toml and
-signoff/core.toml made by `.ci/run` in a fresh clone, in which every bench simulates the core
-extracted from its layout (capacitance only) with the OTA and the start-up branch as
-schematics. pytest cases are in tests/.
+calculation. A second reading of the plan added one case about the nulling device. The second
+review read the first circuit and the revised plan, and a third review, the last section, read
+the plan beyond the specification. The tables keep each finding with its severity, the fix,
+and the test or run that covers it, with the figure that run gave.
+
+A figure comes from the extracted run of 74b7003 unless its row names another run. That run is
+the whole sign-off of signoff/trenva.toml and signoff/core.toml made by `.ci/run` in a fresh
+clone of commit 74b7003, in which every bench simulates the core extracted from its layout
+(capacitance only) with the OTA and the start-up branch as schematics. The first circuit is the
+circuit before the finer trim step and the start-up branch that lets go. A few rows keep a
+figure of a one-off run on the first circuit, which was not repeated on the present one, and
+say so. Runs named `signoff sim` were made with `signoff sim signoff/trenva.toml BENCH --corner
+CORNER`. pytest cases are in tests/, and all 346 of them passed in the extracted run of
+74b7003.
 
 Serious findings
 ----------------
@@ -24,12 +31,14 @@ Serious findings
    * - R1, serious
      - The logarithmic law makes the range lopsided about code 16, so a die at +190 ppm/°C at
        code 16 could end at code 31 with 3.9 steps left.
-     - The typical zero slope is designed near code 10 (M6 and M7 base sizes), and the
-       procedure still measures at code 16.
-     - Trim bench at every corner, slopes at codes 16, 0 and 31 (ppm/°C), extracted run:
-       tt −73.9, +255.4, −274.3; ss_cold −49.0, +274.1, −245.8; ff_hot −97.2, +239.3,
-       −302.3, best codes 12, 13 and 10. Over the 30 mismatch samples the slope at code 16
-       runs from −87.6 to −69.2 ppm/°C and every best code is 11 or 12.
+     - The base of 36 units under the 31 segments of each of M6 and M7 places the typical zero
+       slope below code 16 (near code 12 at tt), and the procedure still measures at code 16.
+     - Trim bench at every corner, slopes at codes 16, 0 and 31 in ppm/°C, extracted run of
+       74b7003: tt −32.5, +102.8 and −136.9, ss_cold −9.1, +123.8 and −111.7, ff_hot −54.3,
+       +83.8 and −161.0, with best codes 12, 15 and 9. Over the 30 mismatch samples at tt the
+       slope at code 16 runs from −67.0 to −29.1 ppm/°C, at code 0 from +60.8 to +105.8 and at
+       code 31 from −164.4 to −132.0. The best codes of the samples are 10 to 12, except code 7
+       in sample 6.
    * - R2, serious
      - A residual in the mean of both neighbouring steps reads above 0.5 on a die at its
        best code, because steps shrink with code.
@@ -38,30 +47,38 @@ Serious findings
      - pytest `test_residual_around_carry` (zero at 0.49 and 0.51 of a step at codes 14, 15
        and 16, across the 15/16 carry) and `test_mean_step_would_overstate_residual` (the
        mean-step figure exceeds 0.5 where the defined one does not), both passing. Residual
-       at the corners, extracted run: tt 0.493, ss_cold 0.104, ff_hot 0.319 LSB; worst of
-       the 30 samples 0.4995 LSB (sample 22).
+       at the corners in the extracted run of 74b7003 is 0.200 LSB at tt, 0.229 at ss_cold
+       and 0.246 at ff_hot. Over the 30 samples it runs from 0.013 to 0.479 LSB, the worst in
+       sample 7.
    * - R3, serious
      - ctl and nb are both near 1 GOhm and the Miller zero gm/Cc sits near crossover with a
        tail of one I_P, which leaves 33 to 42°.
      - OTA tail of four I_P, a 2.45 pF MIM from ctl to nb in series with a nulling stack of
        six MR1 units on the gate line gn.
-     - Loop bench, worst of codes 0, 16 and 31 with 10 pF, extracted run: tt 97.3°,
-       ss_cold 94.1°, ff_hot 97.9°, the worst at code 31 at every corner.
+     - Loop bench, worst of codes 0, 16 and 31 with 10 pF, extracted run of 74b7003: tt
+       99.0°, ss_cold 97.4°, ff_hot 100.7°, the worst at code 31 at every corner.
    * - R4, serious
      - After release the 10 pF charges with I_eq(VREF), and an inverter sensor releasing at
        0.45 V takes 4.4 to 8.9 ms.
-     - The sensor is a stack of MR1 units on the unloaded copy vrc of the M7 branch, over a
-       guard on the tail line; the injector is clamped.
-     - Startup bench at every corner at 0 and 70 °C, release voltage printed, extracted
-       run: settling 2552 and 2376 us at tt, 747 and 3680 us at ss_cold, 2043 and 1940 us
-       at ff_hot (0 and 70 °C); last release at 373, 304, 648, 222, 673 and 464 mV in the
-       same order.
+     - The sensor is a stack of eight 2/15 um units with their gates on vrc, the unloaded copy
+       of the M7 branch, over a guard on the tail line g4, so it trips only once the core
+       carries current. Until then followers from vdd with their gates on sense lift ctl, vref
+       and g4. A latched pull-up of forty 0.75/20 um units holds sense high, and a switch at
+       the foot of its stack opens once a quarter copy of I_P has latched the release. A
+       dead-core detector arms the latch again, and a catch-up of three I_P copies charges
+       vref while a comparator finds it below vrc.
+     - Startup bench at every corner at 0 and 70 °C after a 50 us supply ramp, with VREF at
+       the release printed, extracted run of 74b7003. Settling to 1 % from the start of the
+       ramp takes 979 and 1070 us at tt, 1481 and 1470 us at ss_cold and 1105 and 1003 us at
+       ff_hot (0 and 70 °C), and from the supply reaching 1.5 V 938 and 1029, 1431 and 1420,
+       and 1067 and 965 us. The last release is at 702, 674, 667, 630, 703 and 681 mV in the
+       same order, with one release at every point.
    * - R5, serious
      - A command bench running inside a mismatch sample would fit the law to the die itself.
      - The coefficient runs use a copy of the header followed by `.param MC_MM_SWITCH=0`.
      - The trim bench repeats the mismatch-free code-16 points with the seed raised by 7919
-       and fails above 1 uV: seed_difference_uv is 0 at tt, ss_cold and ff_hot and in all 30
-       samples (extracted run).
+       and fails above 1 uV. In the extracted run of 74b7003 seed_difference_uv is 0.0000 at
+       tt, ss_cold and ff_hot and in all 30 samples.
    * - Second review, case 1
      - The nulling nfet between ctl and nb, both near 0.46 V, with its gate on vref is 0.2 V
        below threshold, so the MIM is disconnected at crossover.
@@ -70,7 +87,7 @@ Serious findings
        temperature.
      - DC run at typical on the schematic of the first circuit: the six-unit stack is 4e11
        Ohm with its gate on vref and 1.05e7 Ohm on gn. Loop bench margins as for R3
-       (extracted run).
+       (extracted run of 74b7003).
 
 Minor findings
 --------------
@@ -86,43 +103,52 @@ Minor findings
    * - m1
      - η is about 1.45, not 1.3, so steps are larger than first planned.
      - The procedure fits g·η and u to a mismatch-free sweep at the corner.
-     - Trim bench, extracted run: fitted gain 298, 304 and 294 uV/°C per unit of ln K at
-       tt, ss_cold and ff_hot, u 0.086, 0.085 and 0.086.
+     - Trim bench, extracted run of 74b7003: fitted gain 309.5, 316.8 and 303.9 uV/°C per unit
+       of ln K at tt, ss_cold and ff_hot, u 0.0243, 0.0240 and 0.0245.
    * - m2
      - I_P rises at low codes, so the supply current is highest at code 0.
      - The supply bench measures the current at code 0.
-     - Supply bench, extracted run: 220.4 nA at code 0 against 161.5 nA at code 16 at tt.
+     - Supply bench, extracted run of 74b7003: 173.6 nA at code 0 against 149.8 nA at code 16
+       at tt, 144.9 against 124.5 nA at ss_cold and 209.9 against 182.0 nA at ff_hot.
    * - m3
      - MR1 is in moderate inversion, so the closed form for I_P reads high.
      - MR1 is sized from simulation: eight 0.5/15 um units in series (L/W 240).
-     - Supply and trim benches of the extracted run (I_P enters VREF and the supply
+     - Supply and trim benches of the extracted run of 74b7003 (I_P enters VREF and the supply
        current).
    * - m4
      - Devices of a pair in different model bins differ in kt1 by up to 25 mV.
-     - Pairs, segments, M4 and MR1 are built from one unit device each; in the schematic an
+     - Pairs, segments, M4 and MR1 are built from one unit device each. In the schematic an
        array is one instance with m=N mult=N, and in the layout every unit is drawn.
-     - the cell netlists and the LVS of signoff/core.toml (extracted run).
+     - The cell netlists, and the LVS of signoff/core.toml in the extracted run of 74b7003,
+       where 78 devices and 15 ports match after parallel units merge, with 729 units and 92
+       dummies drawn.
    * - m5
      - The OTA pair's source-gate voltage leaves little headroom for the tail at ss_cold.
-     - The pair's well is at its common source, and each side is eight 5/1 um units; the
+     - The pair's well is at its common source, and each side is eight 5/1 um units. The
        4/3 um pair had left the tail 33 mV.
      - Power-up transient at ss_cold, code 0, on the schematic of the first circuit: common
-       source 1.300 V, 200 mV across the tail. The OTA is unchanged since.
+       source 1.300 V, 200 mV across the tail. The OTA is unchanged since. In the extracted
+       run of 74b7003 the trim bench's DC point at ss_cold, code 0 and 0 °C has the common
+       source at 1.284 V, 216 mV below the 1.5 V supply.
    * - m6
      - The code term needs K(c) = K6(c)·K7(c).
      - The law is written with K(c) = K6(c)·K7(c).
-     - pytest `test_fit_recovers_coefficients` and `test_solve_tester_readings`.
+     - pytest `test_fit_recovers_coefficients` and `test_solve_tester_readings`, both passing.
    * - m7
      - CI time on two cores.
-     - Both mismatch rows read the same 30 trim runs; the sweeps start from one settled state.
-     - Extracted run in a fresh clone on 8 cores: 1334 s for the spec group of
-       signoff/trenva.toml; the whole `.ci/run` time is under P5 below.
+     - The four mismatch rows read the same 30 trim runs, and the sweeps start from one
+       settled state.
+     - Extracted run of 74b7003 in a fresh clone on 8 cores: 1354 s for the spec group of
+       signoff/trenva.toml. The time of the whole `.ci/run` is under P5 below.
    * - m8
      - The pair source s1 binds its 150 mV floor at 0 °C and code 31.
-     - M3 is 175 units of 1.5/6 um against M4 of three 0.5/15 um units (K3/K4 about 440).
+     - M3 is a large array of 1.5/6 um units against a small M4 of 0.5/15 um units, 175 units
+       against three in the first circuit (K3/K4 about 440) and 239 against two now.
      - DC sweep of codes 0 to 31 at ss_cold and 0 °C from the trim bench's settled state
        (schematic of the first circuit, core and OTA): s1 is 214 mV at code 0 and 208 mV at
-       code 31, s2 313 and 266 mV. Not repeated on the extracted core.
+       code 31, s2 313 and 266 mV. In the extracted run of 74b7003 the trim bench's DC points
+       at ss_cold and 0 °C give s1 220.7 mV at code 0 and 218.0 mV at code 31, s2 303.0 and
+       282.7 mV.
 
 Second review: the first circuit and the revised plan
 -----------------------------------------------------
@@ -143,17 +169,18 @@ Second review: the first circuit and the revised plan
        through 10 kOhm in transients of the die (Gray order, one pin a change), and the
        values come from DC points at a fixed code started from the end of each hold.
        Any stepping still voids a run.
-     - tc_trimmed_mismatch and trim_residual_mismatch over all 30 samples, extracted run:
-       trimmed TC 3.3 to 17.6 ppm/°C (worst sample 21), residual 0.003 to 0.4995 LSB
-       (worst sample 22), no run voided. About 3,400 to 3,700 transient steps and 191 to
-       193 DC points a sample.
+     - tc_trimmed_mismatch and trim_residual_mismatch over all 30 samples, extracted run of
+       74b7003: trimmed TC 4.38 to 19.2 ppm/°C (worst sample 6), residual 0.013 to 0.479 LSB
+       (worst sample 7), no run voided. A sample took 2845 to 3211 transient steps and 147
+       to 289 DC points.
    * - C2, serious
      - The netlists were typed out by a script, with arrays as hundreds of identical lines.
      - Hand-written cells, each array one instance with m=N mult=N.
-     - Trim bench at tt on the schematic, written-out cells against hand-written cells:
-       procedure's code 11 and best code 11 in both. A DC operating point at reltol 1e-7
-       after a 6 ms transient, run outside the sign-off on both netlists, gives the same
-       VREF to 0.1 uV at codes 11 and 16 at 0, 27 and 70 °C.
+     - Trim bench at tt on the schematic of the first circuit, written-out cells against
+       hand-written cells: procedure's code 11 and best code 11 in both. A DC operating point
+       at reltol 1e-7 after a 6 ms transient, run outside the sign-off on both netlists of the
+       first circuit, gives the same VREF to 0.1 uV at codes 11 and 16 at 0, 27 and 70 °C.
+       The comparison was not repeated on the present circuit.
    * - C3, serious
      - `trenva-trim solve --v27 0.70 --v70 0.75` printed 31 and exited 0 with 1,490 ppm/°C
        left.
@@ -166,66 +193,74 @@ Second review: the first circuit and the revised plan
    * - C4, serious
      - At ss_cold and 0 °C the injector kicked twice and VREF rose to about 1.05 V before it
        settled to 0.731 V.
-     - The injector is two 1/15 um nfets in series, which bound the charge that the pull-up
-       stack dumps into ctl. The startup bench prints the peak VREF and the number of
-       injector releases.
-     - Startup bench, extracted run: peak VREF equals the final value within 0.01 mV at
-       every corner and both ends (713.7 and 710.0 mV at tt, 731.2 and 728.7 mV at ss_cold,
-       695.6 and 690.8 mV at ff_hot). One release everywhere but ss_cold at 0 °C, where the
-       injector lets go twice without overshoot and settles in 747 us. The schematic before
-       the change peaked at 1102 mV (design failures, start-up overshoot).
+     - The injector is a follower from vdd into ctl with its gate on sense. XLIM, a copy of
+       the lower diode of the two-diode clamp on sense, loads ctl so that ctl stays below
+       the clamp's middle node and MS carries at most about three times the pull-up current.
+       A weak follower lifts g4 with it, so that the tails keep up with the injected
+       current. The startup bench prints the peak VREF and the number of injector releases.
+     - Startup bench, extracted run of 74b7003, peak against final VREF at 0 and 70 °C:
+       727.3 against 725.8 mV and 726.0 against 724.1 mV at tt, 745.7 against 743.2 mV and
+       744.8 against 742.7 mV at ss_cold, 708.1 against 707.7 mV and 706.0 against 705.0 mV
+       at ff_hot. The overshoot is at most 0.34 % (ss_cold, 0 °C), with one release at every
+       point. With a 1/1 um injector the schematic of the first circuit peaked at 1102 mV
+       (Design failures, section Start-up overshoot at ss_cold and 0 C).
    * - P1, serious
      - MS, M3C and M5C were in no layout group, so LVS would fail.
-     - Both are drawn beside their arrays, and the layout script checks its devices and nets
-       against cells/core.spice before it writes the GDS.
-     - LVS of signoff/core.toml, extracted run: 78 devices and 15 ports match after
-       parallel units merge. DRC zero in the kit's KLayout deck and in Magic.
+     - All three are drawn beside their arrays, and the layout script checks its devices and
+       nets against cells/core.spice before it writes the GDS.
+     - LVS of signoff/core.toml, extracted run of 74b7003: 78 devices and 15 ports match
+       after parallel units merge. DRC finds no violation in the kit's KLayout deck and no
+       error in Magic. In the faults check of the same run, one M2 unit strapped to the na
+       track (tests/faults/layout_strap.patch) fails LVS with 62 nfets in the layout against
+       61 in the schematic.
    * - P2, serious
      - A purely proportional code term in the model is 2.6 mV off at tt.
      - The model's code term is ln(K(c)/K(16))·(a + b·T), fitted with the code-16 curve
        and u to the 0, 27 and 70 °C levels of the fit codes, leaving out the procedure's code.
-     - model_agreement, `signoff sim` of the model bench on the extracted core: 93, 170 and
-       104 uV at tt, ss_cold and ff_hot, at the procedure's codes 11, 13 and 10. The same
-       bench also fits a purely proportional term (a = 0) and prints its error,
-       161, 158 and 258 uV. On this circuit the proportional term is therefore not 2.6 mV
-       off, because the joint fit of the code-16 curve and u absorbs most of the constant
-       part; the plan's 2.6 mV came from a proportional term with g taken from the slopes
-       alone. The term a + b·T is kept: it lowers the error at tt and ff_hot and leaves it
-       about the same at ss_cold.
+     - model_agreement, model bench on the extracted core in the extracted run of 74b7003:
+       156, 125 and 125 uV at tt, ss_cold and ff_hot, at the procedure's codes 12, 15 and 9,
+       with a fit rms of 36 to 40 uV. The same bench also fits a purely proportional term
+       (a = 0) and prints its error, 116, 136 and 185 uV. The proportional term is therefore
+       not 2.6 mV off on this circuit, because the joint fit of the code-16 curve and u
+       absorbs most of the constant part. The plan's 2.6 mV came from a proportional term
+       with g taken from the slopes alone. The term a + b·T is kept because it lowers the
+       worst of the three corners from 185 to 156 uV, although at tt the proportional term
+       is 40 uV closer.
    * - P3, serious
      - A yield of model dies that differ only in level and slope would be circular.
      - The yield bench fits its own seeded dies and draws from their joint spread.
-     - trim_yield_stretch, `signoff sim` of the yield bench on the extracted core: ten dies
-       of their own seeds (501 to 510) at each corner, each with its own law (code-16 level,
-       slope and curvature, a, b and u, fit rms 112 to 351 uV), and 200 model dies drawn
-       from their mean and covariance. The drawn spread at tt is σ 12.1 mV in level and
-       3.1 uV/K (4.4 ppm/°C) in the code-16 slope, the same as the 30 samples of the trim
-       bench (11.2 mV and 4.7 ppm/°C); the curvature spreads with σ 121 nV/K². Yield 100 %
-       at tt, ss_cold and ff_hot, with the worst model die at 23.6, 24.6 and 29.8 ppm/°C.
-       The model dies carry no error of single trim segments, which the fit rms shows.
+     - trim_yield_stretch, yield bench on the extracted core in the extracted run of 74b7003:
+       ten dies of their own seeds (501 to 510) at each corner, each with its own law
+       (code-16 level, slope and curvature, a, b and u, fit rms 37 to 179 uV), and 200 model
+       dies drawn from their mean and covariance. At tt the seeded dies spread with σ 19.1 mV
+       in level, 6.1 uV/K in the code-16 slope and 146 nV/K² in curvature. The 30 samples of
+       the trim bench at tt spread with σ 18.6 mV in the mid-code VREF at 27 °C and 5.8 uV/K
+       in the code-16 slope from 0 to 70 °C (computed from their trim bench figures). Yield
+       is 100 % at tt, ss_cold and ff_hot, with the worst model die at 25.3, 24.2 and 27.6
+       ppm/°C. The model dies carry no error of single trim segments, which the fit rms shows.
    * - P4, serious
      - A DC branch 1.3 mV off its solution passed the current and regulation checks.
      - The 0 and 70 °C points of the procedure's code and of the best code are checked
        against a 3 ms settled transient of the same die, to 10 uV.
-     - transient_check_uv per sample, extracted run: at most 0.34 uV (sample 23) over the
-       30 samples, 0.07 to 0.10 uV at the three corners.
+     - transient_check_uv per sample, extracted run of 74b7003: at most 0.45 uV (sample 14)
+       over the 30 samples, 0.05 to 0.14 uV at the three corners.
    * - P5, serious
      - The trim runs on the extracted core would take most of CI's time.
-     - The trim bench's cost is held by count (about 3,500 transient steps and 191 DC
-       points a sample).
-     - A trim sample takes about 105 CPU seconds on the extracted core (`signoff sim
-       signoff/trenva.toml trim --corner tt --samples 2`, outside the sign-off). The whole `.ci/run`
-       in a fresh clone on 8 cores took 1651 s and 131 CPU minutes (the spec group of
-       signoff/trenva.toml 1334 s, its fault 63 s, signoff/core.toml about 4 minutes), so
-       the 30-minute aim is met on 8 cores and the aim of 120 CPU minutes is missed by
-       about a tenth. The loop bench (7.4 CPU minutes at ss_cold on the extracted core)
-       and the trim samples take most of it. With the model bench (about 2 CPU minutes a
-       corner), the yield bench (about 6.5 a corner) and the model fault, the whole `.ci/run`
-       of 61efd9a in a fresh clone took 3252 s and 238 CPU minutes (spec group 2874 s, faults
-       133 s) while other characterization runs shared the 8 cores. Alone on the machine, the
-       run of 868c2e8 took 1950 s and 191 CPU minutes (spec group 1576 s, faults 116 s,
-       signoff/core.toml about 4 minutes): the 30-minute aim is missed by about 2.5 minutes
-       and the 120 CPU minutes by about 70.
+     - The trim bench's cost is held by count of transient steps and DC points, and each
+       sample measures a window of codes about the procedure's code (third review, B3).
+     - Extracted run of 74b7003: 2845 to 3211 transient steps and 147 to 289 DC points a
+       sample, with 9 to 11 codes measured and no widening. The whole `.ci/run` in a fresh
+       clone on 8 cores took 1550 s and 151 CPU minutes (137.7 of user and 13.8 of system
+       time). The spec group of signoff/trenva.toml took 1354 s and its faults 138 s, while
+       signoff/core.toml ran beside them with a spec group of 476 s. The 30-minute aim is
+       met, and the aim of 120 CPU minutes is missed by about 31 minutes. In the faults
+       check, the cascode gate line vc on vdd (tests/faults/cascode_gate_on_vdd.patch) fails
+       line_sensitivity with 1.98, 1.92 and 2.08 %/V at tt, ss_cold and ff_hot. The time of
+       single benches was not recorded in this run. On the extracted core of the first
+       circuit a trim sample took about 105 CPU seconds (`signoff sim signoff/trenva.toml
+       trim --corner tt --samples 2`, outside the sign-off) and the loop bench 7.4 CPU
+       minutes at ss_cold. Before the trim window, the whole `.ci/run` of 868c2e8 took
+       1950 s and 191 CPU minutes alone on the machine.
 
 Minor findings of the second review
 -----------------------------------
@@ -241,23 +276,26 @@ Minor findings of the second review
        would only crash.
      - The model fault exchanges the pins of bit cells 1 and 2, in the schematic and in the
        drawing alike, so LVS still matches (tests/faults/trim_bits_exchanged.patch).
-     - model_agreement under the fault, faults check of the clean-clone CI run of 949a702 on
-       the extracted core: 9,527 to 10,300 uV at the three corners. At tt, `signoff sim` of the
-       model bench on a patched copy with its GDS remade shows the procedure's fit still
-       succeeding (code 11) and the model 9,997 uV off (fit rms 5.5 mV), against 93 uV on the
-       clean copy.
+     - model_agreement under the fault, faults check of the extracted run of 74b7003: 5147 uV
+       at tt, which fails the limit of 1000 uV, but 590 uV at ss_cold and 209 uV at ff_hot,
+       which pass it. The procedure's codes stay at 12, 15 and 9, and the law fit leaves 2.1
+       to 2.5 mV rms against 36 to 40 uV on the clean core. At tt on the first circuit,
+       `signoff sim` of the model bench on a patched copy with its GDS remade showed the
+       procedure's fit still succeeding (code 11) and the model 9,997 uV off (fit rms
+       5.5 mV), against 93 uV on the clean copy.
    * - Magic's latch-up rules want a tap within 15 um of every device.
      - Substrate tap strips run between the rows of every array.
-     - Magic's full DRC of signoff/core.toml, zero errors.
+     - Magic's full DRC of signoff/core.toml in the extracted run of 74b7003, no errors.
    * - The wire loads between the blocks were written three times, and the trim bench kept
        the index source of a withdrawn sweep.
-     - cells/wires.spice holds them once; trenva.spice, the loop bench and the trim bench
+     - cells/wires.spice holds them once, and trenva.spice, the loop bench and the trim bench
        instantiate it. benches/trim_top.spice has no index source or code level.
-     - The loop and trim benches in the extracted run.
-   * - A configuration of kind analog needs a row measured by a bench; an area row alone
+     - The loop and trim benches in the extracted run of 74b7003.
+   * - A configuration of kind analog needs a row measured by a bench, and an area row alone
        made its spec check end in an error.
      - signoff/core.toml also judges VREF at tt from the supply bench on the extracted core.
-     - signoff/core.toml, extracted run: 712.04 mV.
+     - signoff/core.toml, extracted run of 74b7003: 724.96 mV at tt (at least 550, at most
+       900).
 
 Third review: the plan beyond the specification
 -----------------------------------------------
