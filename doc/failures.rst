@@ -467,3 +467,20 @@ there, the code of the tester readings, which the bench had read at 0, 27 and 70
 already held at 70 °C was not swept again, so its box TC had no 1 °C points. The bench now
 sweeps every code whose box TC it prints from 0 to 70 °C in 1 °C steps where it holds only the
 ends, from the state that the code holds at 0 °C.
+
+Core left half alive by a dip to 0.45 V
+---------------------------------------
+
+`make startup-supply` dips the supply for 1 ms to 0.45 V as well as to 0 and 0.3 V. At
+ss_cold and 0 °C the core does not die in the dip: vref, vrc and g4 sink to about 0.43, 0.49
+and 0.41 V while pg rises with the supply. When the supply returns, the quarter copy of I_P
+that sets the latch still conducts, so the latch stays released and the pull-up off, pg - g4
+stays near 0.37 V, below the threshold of the dead-core detector, and the OTA, biased from the
+same weak pg, pulls the core up only slowly. The record's run still drew 5.4 nA with vref at
+518 mV 4 ms after the supply came back, and failed the bench. The same deck rerun with more
+vectors saved recovered: the detector's eight copies overcame the falling latch current about
+1.5 ms after the return and the injector restarted the core, which settled about 2.5 ms after
+the return. The outcome thus hangs on a race of leakage-level currents. Every other corner and
+temperature recovers within 1137 us of the supply reaching 1.5 V after the same dip. Not
+fixed: the detector must see a core that holds a few nanoamperes in the wrong state, which
+the present pg - g4 test cannot do without firing in regulation at ff_hot.

@@ -45,6 +45,7 @@ class Run:
     params: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     failure: str | None = None
+    rows: set = field(default_factory=set)
 
 
 def read_toml(path):
@@ -91,11 +92,13 @@ def planned_runs(config, run_folder):
                 for sample in samples:
                     key = (bench, where_name(corner_name, at, sample))
                     if key in runs:
+                        runs[key].rows.add(row["name"])
                         continue
                     folder = run_folder / "spec" / bench / run_name(corner_name, at, sample)
                     corner = corners[corner_name]
                     params = {name: value for name, value in at.items() if name != "temp"}
-                    runs[key] = Run(bench, corner, at.get("temp", corner["temp"]), sample, folder, params=params)
+                    runs[key] = Run(bench, corner, at.get("temp", corner["temp"]), sample, folder, params=params,
+                                    rows={row["name"]})
     return runs
 
 
@@ -196,20 +199,31 @@ def collect(config, run_folder):
     for row in config["spec"]:
         rows_by_bench.setdefault(row["figure"].split(".")[0], []).append(row)
 
+    # signoff writes no value of a row that a failed run left unjudged
+    unjudged = {cells[0] for cells in statuses if cells[7].startswith("not measured")}
+
     for (bench, where), run in runs.items():
         wanted = [row["figure"].split(".")[1] for row in rows_by_bench[bench]]
         read_run(run, wanted)
         for row in rows_by_bench[bench]:
+            if row["name"] not in run.rows:
+                continue
             name = row["figure"].split(".")[1]
             recorded = values.get((row["name"], where))
             logged = run.figures.get(name)
             if logged is None and recorded is not None:
                 raise RecordError(f"{where}: values.csv holds {row['name']} but run.log has no {name}")
-            if recorded is None and logged is not None and run.failure is None:
+            if recorded is None and logged is not None and run.failure is None and row.get("about") not in unjudged:
                 run.failure = f"signoff recorded no value of {row['name']} ({name} = {logged:g} in run.log)"
             if recorded is not None and abs(recorded - logged) > 1e-4 * max(abs(logged), 1e-12) + 1e-9:
                 raise RecordError(f"{where}: {row['name']} is {recorded:g} in values.csv and {logged:g} in run.log")
     return runs, rows_by_bench, statuses
+
+
+def miss_line(cells):
+    if not cells[2]:
+        return f"- {cells[0]}: {cells[7]}, because a run gave no value (below)."
+    return f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}."
 
 
 def verdict_lines(statuses):
@@ -351,7 +365,7 @@ def write_crossings(config, config_path, run_folder):
     else:
         if misses:
             lines += ["signoff found these rows not met:", ""]
-            lines += [f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}." for cells in misses] + [""]
+            lines += [miss_line(cells) for cells in misses] + [""]
         if failures:
             lines += ["These runs failed, with the reason from their logs:", ""]
             lines += [f"- {text}" for text in failures] + [""]
@@ -463,7 +477,9 @@ def write_startup_supply(config, config_path, run_folder):
         "at 0 and 70 °C, with the trim pins at mid code and 10 pF on vref. The ramp bench ramps vdd from",
         "0 V to the corner's supply in 1 µs or 5 ms. The brownout bench powers up with a 50 µs ramp,",
         "lets the macro settle for 3 ms, drops vdd in 20 µs to 0 V or 0.3 V, where the core stops at",
-        "every corner, holds it there for 1 ms and brings it back in 20 µs. Each settling time is",
+        "every corner, or to 0.45 V, where it can stay half alive, holds it there for 1 ms and brings",
+        "it back in 20 µs. The releases and the standing current are judged only after the dips to",
+        "0 and 0.3 V, because a core that survives a dip needs no release. Each settling time is",
         "counted from the supply reaching 1.5 V on its way up, and each limit is that of the",
         "project's own start-up rows in signoff/trenva.toml.",
         netlist_sentence(config),
@@ -482,7 +498,7 @@ def write_startup_supply(config, config_path, run_folder):
     else:
         if misses:
             lines += ["signoff found these rows not met:", ""]
-            lines += [f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}." for cells in misses] + [""]
+            lines += [miss_line(cells) for cells in misses] + [""]
         if failures:
             lines += ["These runs failed, with the reason from their logs:", ""]
             lines += [f"- {text}" for text in failures] + [""]

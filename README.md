@@ -6,9 +6,10 @@ sensor channel of an implantable chip. It is a subthreshold threshold-voltage re
 β-multiplier whose resistor is a deep-triode nfet sets a current I_P, and a translinear loop of
 subthreshold nfets adds a proportional term to the gate-source voltage of the diode M4, so that
 
-    VREF = VGS4 + η·VT·ln(2·K3·K5 / (K6·K7))
+    VREF = VGS4 + η·VT·ln(I6·I7·K3·K5 / (I3·I5·K6·K7))
 
-sits near the threshold voltage extrapolated to 0 K, about 0.71 V. A five-transistor OTA holds
+sits near the threshold voltage extrapolated to 0 K, about 0.72 V. M3 and M5 carry I_P, M6
+3 I_P and M7 2 I_P. A five-transistor OTA holds
 the β-multiplier's drains equal, a start-up branch injects current until the core conducts, and
 a 5-bit code on pins sets K6 and K7 and so the temperature slope. The trim procedure that the
 tester runs is the Python package `trenva_trim`.
@@ -87,7 +88,7 @@ group has its centroid within 0.01 µm of it (printed by layout/core.py). The la
 152.9 × 135.1 µm (20,662 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
 and LVS-matched to cells/core.spice, all in the run of `signoff run signoff/core.toml` that
 `.ci/run` makes (Magic and Netgen). The capacitance-only extraction holds 821 MOS (729 units and
-92 dummies) and about WIRECAP pF of
+92 dummies) and about 4.8 pF of
 wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 
 ![core layout](doc/core_layout.png)
@@ -95,54 +96,64 @@ wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 949a702 (`signoff
-run` on signoff/trenva.toml), which gave the same figures as the run of 868c2e8. They were taken
-with the SKY130 models, 10 pF on vref and the trim pins driven through 10 kOhm. Every figure comes from the core extracted from its layout (capacitance only), with the
-OTA and the start-up branch as schematics. The corners are tt (1.8 V, 27 °C), ss_cold (1.5 V,
-0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are at tt, each unit of the drawn core
-with its own draw.
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 74b7003 (`signoff
+run` on signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven
+through 10 kOhm. Every figure comes from the core extracted from its layout (capacitance only),
+with the OTA and the start-up branch as schematics. The corners are tt (1.8 V, 27 °C), ss_cold
+(1.5 V, 0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are at tt, each unit of the
+drawn core with its own draw.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 712.0 mV | 731.2 mV | 690.8 mV | supply |
-| Supply current, code 0 | at most 250 nA at tt | 220.4 nA | 174.9 nA | 270.1 nA | supply |
-| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 11.78 | 4.97 | 10.62 | trim |
-| Procedure code, best code | | 11, 12 | 13, 13 | 10, 10 | trim |
-| VREF before and after trim | | 712.0, 732.5 mV | 730.0, 741.7 mV | 693.5, 718.6 mV | trim |
-| Residual at the best code | at most 0.5 LSB | 0.493 | 0.104 | 0.319 | trim |
-| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 17.62 (sample 21) | | | trim |
-| Residual, worst of 30 samples | at most 0.5 LSB | 0.4995 (sample 22) | | | trim |
-| Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.032 | 0.030 | 0.037 | line |
-| PSRR at 100 Hz | at least 30 dB | 57.4 dB | 58.9 dB | 56.8 dB | psrr |
-| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 2552 / 2376 | 747 / 3680 | 2043 / 1940 | startup |
-| Peak VREF at start-up, 0 / 70 °C | | 713.7 / 710.0 mV | 731.2 / 728.7 mV | 695.6 / 690.8 mV | startup |
-| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 97.3° | 94.1° | 97.9° | loop |
-| Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 93 µV | 170 µV | 104 µV | model |
+| VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 725.0 mV | 743.2 mV | 705.0 mV | supply |
+| Supply current, code 0 | at most 250 nA at tt | 173.6 nA | 144.9 nA | 209.9 nA | supply |
+| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 4.79 | 3.72 | 7.14 | trim |
+| Procedure's code, best code | | 12, 12 | 15, 15 | 9, 9 | trim |
+| Step at the zero-slope code | | 7.99 ppm/°C | 7.59 ppm/°C | 8.37 ppm/°C | trim |
+| Slope at codes 16, 0 and 31 | | −32.5, +102.8, −136.9 | −9.1, +123.8, −111.7 | −54.3, +83.8, −161.0 | trim |
+| VREF before and after trim | | 724.9, 732.6 mV | 742.8, 744.6 mV | 706.4, 720.2 mV | trim |
+| Residual at the best code | at most 0.5 LSB | 0.200 | 0.229 | 0.246 | trim |
+| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 19.25 (sample 6) | | | trim |
+| Residual, worst of 30 samples | at most 0.5 LSB | 0.479 (sample 7) | | | trim |
+| Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.038 | 0.035 | 0.044 | line |
+| PSRR at 100 Hz | at least 30 dB | 66.6 dB | 64.5 dB | 66.2 dB | psrr |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 979 / 1070 | 1481 / 1470 | 1105 / 1003 | startup |
+| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 938 / 1029 | 1431 / 1420 | 1067 / 965 | startup |
+| Overshoot at start-up, 0 / 70 °C | at most 10 % (own row) | 0.20 / 0.26 % | 0.34 / 0.28 % | 0.05 / 0.14 % | startup |
+| Start-up branch after release, 0 / 70 °C | at most 2 nA (own row) | 0.058 / 0.071 nA | 0.050 / 0.061 nA | 0.064 / 0.390 nA | startup |
+| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 99.0° | 97.4° | 100.7° | loop |
+| Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 156 µV | 125 µV | 125 µV | model |
 | Model dies within 100 ppm/°C after trim, of 200 | at least 95 % (stretch) | 100 % | 100 % | 100 % | yield |
 
 The supply current at ss_cold and ff_hot is printed for information; the specification bounds
 it at tt only. VREF before and after trim is the die at 27 °C at code 16 and at the
-procedure's code. Over the 30 samples VREF at code 16 spreads from 694.9 to 737.5 mV (σ 11.4 mV)
-and after trim from 715.7 to 756.5 mV, and the trim bench's DC points agree with a settled
-transient of the same die to 0.34 µV or better.
+procedure's code. Over the 30 samples VREF at code 16 spreads from 688.3 to 772.0 mV and after
+trim from 702.9 to 784.7 mV, the slope at code 16 from −67.0 to −29.1 ppm/°C, and the trimmed
+TC has a mean of 8.28 ppm/°C. The worst sample, 19.25 ppm/°C, is above the project's aim of
+12 ppm/°C; the specification's limit is 150. The start-up rows marked "own row" are the
+project's own, in signoff/trenva.toml beside the locked limits; every start-up point released
+once.
 
 The trim bench changes the code as a tester does, by pin edges in a transient of the die, and
 reads each value from a DC point at a fixed code started at the end of the hold, so no point
 comes from a state that the solver leaves behind. It prints the largest difference between
 those points and a settled transient of the procedure's code and of the best code at 0 and
-70 °C (transient_check_uv, at most 10 µV).
+70 °C (transient_check_uv, at most 10 µV; 0.05 to 0.14 µV at the corners). In each sample it
+measures the codes within three of the procedure's code and codes 0 and 31, and widens that
+window only where the zero of the slope falls outside it; no sample needed a widening.
 
 The model and yield rows come from the same run. The model is fitted at each corner to the
 bench's own runs and compared with the transistors at the procedure's code, a code that the
 fit leaves out (Verilog-A model, below).
 
-The last line of that run is `SIGNOFF PASS trenva`: all 12 rows are met and both planted
+The last line of that run is `SIGNOFF PASS trenva`: all 15 rows are met and both planted
 faults are caught, and the drawn core's own configuration ends `SIGNOFF PASS core`. The list
-signoff/pending is empty. CI prints it at the end of every run. signoff notes that the
-operating points of the psrr and loop benches converge only through ngspice's transient
-fallback. The likely cause is the middle node of the start-up injector, which floats once the
-injector lets go (design failures), and the AC figures of both benches are read at that
-operating point.
+signoff/pending was empty in that run. It now holds one row of the project's own, the dip to
+0.45 V of the supply record below, and nothing that signoff judges. CI prints it at the end of
+every run. The psrr and loop benches find
+their operating points by a plain `op` with node sets and with gmin and source stepping turned
+off, and their logs in that run hold no stepping and no transient fallback. The whole `.ci/run`
+took 25 min 50 s on 8 cores (151.5 min of CPU).
 
 Trim procedure
 --------------
@@ -171,7 +182,19 @@ Two cheaper modes come with it and gate nothing:
 The trim bench prints, for its corner and for each mismatch sample, the code and box TC that
 the shipped coefficients give (shipped_code, shipped_tc_ppm), the default code's box TC
 (default_tc_ppm) and the one-temperature code and box TC (onetemp_code, onetemp_tc_ppm), beside
-the code of its own fit. MODES_FIGURES
+the code of its own fit. In the extracted run of 74b7003 and the crossings record:
+
+| Mode | tt | ss_cold | ff_hot | sf, 1.5 V | fs, 1.5 V | 30 samples at tt, worst (mean) |
+|---|---|---|---|---|---|---|
+| two-temperature, shipped coefficients | 4.79 | 3.72 | 7.14 | 7.83 | 5.04 | 19.25 (8.28) |
+| default code 12 | 4.79 | 21.31 | 22.77 | 5.02 | 5.04 | 37.93 (10.06) |
+| one-temperature | 4.79 | 3.72 | 7.14 | 48.24 | 45.33 | 87.77 (19.12) |
+
+The figures are box TCs in ppm/°C from 0 to 70 °C. The shipped coefficients give the same code
+as each corner's own fit at all five points and in every sample. The level of a die says
+little about its slope once the two transistor types move apart or mismatch enters, so the
+one-temperature mode is far off at sf, fs and in sample 6; the tester should run the
+two-temperature procedure.
 
 | Exit status | Meaning |
 |---|---|
@@ -208,30 +231,30 @@ trenva_model.spice into its run folder. The bench fits on its own runs of the wh
 supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the start-up
 branch alone for its share of the supply current. It trims the die by the procedure, leaves
 the procedure's code out of the fit, and compares the model with the transistors at that code
-from 0 to 70 °C in 1 °C steps. The figures below come from `signoff sim signoff/trenva.toml
-model --corner CORNER`.
+from 0 to 70 °C in 1 °C steps. The figures below come from the model bench of the extracted
+run of 74b7003.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| v27 (at 1.8 V) | 711.9 mV | 729.9 mV | 693.3 mV |
-| s16 | −57.0 µV/K | −39.6 µV/K | −72.3 µV/K |
-| c16 | 225 nV/K² | 183 nV/K² | 256 nV/K² |
-| a | 7.00 mV | 6.47 mV | 7.46 mV |
-| b | 145.3 µV/K | 147.8 µV/K | 143.4 µV/K |
-| u | 0.0902 | 0.0896 | 0.0906 |
-| s_line | 0.227 mV/V | 0.233 mV/V | 0.221 mV/V |
-| rout | 11.5 MΩ | 12.9 MΩ | 10.5 MΩ |
-| procedure's code | 11 | 13 | 10 |
-| largest error, 0 to 70 °C | 93 µV at 14 °C | 170 µV at 57 °C | 104 µV at 15 °C |
+| v27 (at 1.8 V) | 724.9 mV | 742.9 mV | 706.4 mV |
+| s16 | −26.5 µV/K | −8.9 µV/K | −41.8 µV/K |
+| c16 | 169 nV/K² | 123 nV/K² | 204 nV/K² |
+| a | 6.32 mV | 5.78 mV | 6.80 mV |
+| b | 150.6 µV/K | 153.9 µV/K | 148.4 µV/K |
+| u | 0.0252 | 0.0250 | 0.0253 |
+| s_line | 0.264 mV/V | 0.271 mV/V | 0.258 mV/V |
+| rout | 9.2 MΩ | 10.2 MΩ | 8.3 MΩ |
+| procedure's code | 12 | 15 | 9 |
+| largest error, 0 to 70 °C | 156 µV at 56 °C | 125 µV at 56 °C | 125 µV at 57 °C |
 
 The yield bench makes ten seeded dies of its own at its corner on transistors (seeds 501 to
 510), fits each die's own law, draws 200 model dies from the mean and covariance of those
 laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
 coefficients from its model readings at code 16. It prints the share of model dies within
-100 ppm/°C by the box method, every die's law and the spread drawn from. With the
-`signoff sim` runs at the three corners all 200 model dies trim within 100 ppm/°C, the worst at
-23.6, 24.6 and 29.8 ppm/°C. The model dies carry the spread of each die's law but not the
-error of single trim segments, which shows in each die's fit rms (112 to 351 µV).
+100 ppm/°C by the box method, every die's law and the spread drawn from. In the extracted run
+of 74b7003 all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 25.3,
+24.2 and 27.6 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
+but not the error of single trim segments, which shows in each die's fit rms (37 to 179 µV).
 
 The model and yield benches write the decks of their Verilog-A instances (one to 200, each with
 its fitted card) at run time from benches/model_vref.sp; these decks are not committed, and no
@@ -248,7 +271,8 @@ with the klayout module in $PYTHON_EXE, the SKY130 kit under $PDK_ROOT and `sign
     make test       # the tests, as CI runs them
 
 `make typical` runs the supply bench and the trim bench on the typical die without the mismatch
-samples; in a fresh clone it took TYPICAL_TIME. `make test` runs pytest, then `signoff run`
+samples; in a fresh clone of 2d51e48 it took 8 min 12 s, with
+six simulations of a record running beside it on the 8 cores. `make test` runs pytest, then `signoff run`
 on signoff/trenva.toml and signoff/core.toml, and prints the pending list.
 
 Records that take too long for CI are make targets, each written by a committed script from
@@ -263,7 +287,24 @@ its own `signoff sim` runs on the same netlists as CI:
 They take `JOBS=N` for the simulations to run at once (2 by default). The crossings run each
 block's shortest bench (supply, line and psrr, startup) at ff with 1.5 V and 70 °C, at sf and
 fs at 1.5 V and 0 and 70 °C, and with the passives against the transistors (ss with passives
-low, ff with passives high), and the trim bench at sf and fs at 1.5 V. RECORDS_FIGURES
+low, ff with passives high), and the trim bench at sf and fs at 1.5 V. In the committed records, made on the extracted core with the OTA and the
+start-up branch as schematics as in CI, every row is met at every crossing: the start-up
+settles within 1471 µs (1421 µs from the supply at 1.5 V) with at most 0.40 % overshoot, and
+the trim bench gives 7.83 and 5.04 ppm/°C at sf and fs. The start-up record runs the startup
+bench on the 30 mismatch samples at 0 and 70 °C: every sample settles within 1796 µs (1755 µs
+from 1.5 V) with one release and at most 3.05 % overshoot. The supply record repeats the
+start-up with ramps of 1 µs and 5 ms and after brown-outs to 0 and 0.3 V at the three corners:
+every run settles within 1451 µs of the supply reaching 1.5 V, with one release and at most
+0.48 % overshoot.
+
+The supply record also dips the supply to 0.45 V for 1 ms, where the core can survive in a
+half-alive state. At five of the six points VREF settles within 1137 µs of the supply's
+return, but at ss_cold and 0 °C the core still drew 5.4 nA with VREF at 518 mV 4 ms after the
+supply came back; the dead-core detector does not see that state (design failures). The miss
+is listed in signoff/pending. A dip to 0.7 V for 300 µs at tt, which the core survives, lets
+the OTA drive ctl up during the dip, and VREF then peaks at 1.20 V, 66 % above its final
+value, on the return at 70 °C (0.02 % at 0 °C); no row bounds it (`signoff sim
+records/startup_supply.toml brownout --corner tt --at low=0.7 --at dip=300u --at temp=0,70`).
 
 The sign-off tool `signoff` is needed by the project and is not part of it. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
@@ -278,11 +319,13 @@ a checked item past its limit.
 | Fault | Patch | Caught by |
 |---|---|---|
 | one M2 unit of the M1/M2 block strapped to the na track | tests/faults/layout_strap.patch | lvs of signoff/core.toml (62 nfets in the layout against 61 in the schematic) |
-| cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.94 to 2.10 %/V on the extracted core |
-| the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at every corner, 9,527 to 10,300 µV |
+| cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.92 to 2.08 %/V on the extracted core |
+| the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at tt, 5,147 µV on the extracted core |
 
-The figures come from the faults check of the clean-clone run of `.ci/run` at 949a702, on the
-extracted core.
+The figures come from the faults check of the clean-clone run of `.ci/run` at 74b7003. With
+the finer trim, bits 1 and 2 are two and four units against a base of 36, so the exchanged
+bits move the model less than before: under the fault the model is 591 µV off at ss_cold and
+209 µV off at ff_hot, within the limit, and tt alone catches it.
 
 Documents
 ---------
@@ -291,4 +334,5 @@ Documents
   covers it.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
 - doc/datasheet.rst: the datasheet of the macro, with its curves in doc/datasheet/.
-- doc/crossings.rst and doc/startup_mismatch.rst: the records made outside CI.
+- doc/crossings.rst, doc/startup_mismatch.rst and doc/startup_supply.rst: the records made
+  outside CI, each written by records/record.py from its make target's runs.
