@@ -226,6 +226,22 @@ def miss_line(cells):
     return f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}."
 
 
+def verdict_section(verdicts, misses, failures, over, where):
+    lines = title("Verdicts", "-")
+    lines += [f"signoff judged each row {over} as follows.", ""]
+    lines += verdicts
+    lines += title("Misses and failed runs", "-")
+    if not misses and not failures:
+        return lines + [f"signoff found every row met {where}, and every run finished.", ""]
+    if misses:
+        lines += ["signoff found these rows not met:", ""]
+        lines += [miss_line(cells) for cells in misses] + [""]
+    if failures:
+        lines += ["These runs failed, with the reason from their logs:", ""]
+        lines += [f"- {text}" for text in failures] + [""]
+    return lines
+
+
 def verdict_lines(statuses):
     # the rows as signoff judged them, in its own words
     lines = list_table(["Row", "Limit", "Worst", "Unit", "Where", "Status"],
@@ -356,19 +372,7 @@ def write_crossings(config, config_path, run_folder):
     )
     lines += list_table(["Crossing", "Bench", "Figure", "Value", "Limit"], results,
                         widths=[30, 10, 18, 10, 22])
-    lines += title("Verdicts", "-")
-    lines += ["signoff judged each row over all the crossings as follows.", ""]
-    lines += verdicts
-    lines += title("Misses and failed runs", "-")
-    if not misses and not failures:
-        lines += ["signoff found every row met at every crossing, and every run finished.", ""]
-    else:
-        if misses:
-            lines += ["signoff found these rows not met:", ""]
-            lines += [miss_line(cells) for cells in misses] + [""]
-        if failures:
-            lines += ["These runs failed, with the reason from their logs:", ""]
-            lines += [f"- {text}" for text in failures] + [""]
+    lines += verdict_section(verdicts, misses, failures, "over all the crossings", "at every crossing")
 
     if others:
         lines += title("Other printed figures", "-")
@@ -489,19 +493,7 @@ def write_startup_supply(config, config_path, run_folder):
         lines += title(f"{bench.capitalize()} bench", "-")
         limits = {row["figure"].split(".")[1]: bound_text(row) for row in rows_by_bench[bench]}
         lines += list_table(["Run"] + [f"{name} ({limits[name]})" for name in judged], rows)
-    lines += title("Verdicts", "-")
-    lines += ["signoff judged each row over all the runs as follows.", ""]
-    lines += verdicts
-    lines += title("Misses and failed runs", "-")
-    if not misses and not failures:
-        lines += ["signoff found every row met in every run, and every run finished.", ""]
-    else:
-        if misses:
-            lines += ["signoff found these rows not met:", ""]
-            lines += [miss_line(cells) for cells in misses] + [""]
-        if failures:
-            lines += ["These runs failed, with the reason from their logs:", ""]
-            lines += [f"- {text}" for text in failures] + [""]
+    lines += verdict_section(verdicts, misses, failures, "over all the runs", "in every run")
     return lines
 
 
