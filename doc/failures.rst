@@ -481,6 +481,12 @@ same weak pg, pulls the core up only slowly. The record's run still drew 5.4 nA 
 vectors saved recovered: the detector's eight copies overcame the falling latch current about
 1.5 ms after the return and the injector restarted the core, which settled about 2.5 ms after
 the return. The outcome thus hangs on a race of leakage-level currents. Every other corner and
-temperature recovers within 1137 us of the supply reaching 1.5 V after the same dip. Not
-fixed: the detector must see a core that holds a few nanoamperes in the wrong state, which
-the present pg - g4 test cannot do without firing in regulation at ff_hot.
+temperature recovers within 1137 us of the supply reaching 1.5 V after the same dip. Two changes were tried on this dip alone (schematic of the branch, the same deck) and
+dropped. With the guard's gate on a copy of I_P into one M4 unit, switched off by the latch,
+and a long nfet that holds sense low once released, the three corners still started within
+1459 us, but after the dip the copy's node kept 0.3 V from before and the OTA's first kick of
+the core gave it current, so the sensor held sense below 30 mV against the pull-up and the
+core stayed low. Adding 1 to 2 pF of gate capacitance on the latch node kept the latch armed
+near 0.55 V for 4 ms, yet sense stayed below 30 mV and vref had not settled 4 ms after the
+return. Not fixed: the branch needs a measure of the core current against a reference of its
+own, which the pg - g4 test of the detector is not, and the dip stays listed as unmet.
