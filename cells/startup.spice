@@ -87,6 +87,11 @@ XLIM ctl cl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58
 XHOLD released sense vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XREL released pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* 1 pF holds released where a supply dip left it. After 1 ms at 0.45 V at ss_cold and 0 C the
+* core came back half alive, the quarter copy set the latch again within 160 us, before the
+* pull-up could lift sense, and the core stayed at 5 nA with vref at 518 mV.
+XRC released vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * dead core: pg near vdd and g4 near vss turn on xdet, which draws its current from pg and arms
 * the latch again through eight copies. In regulation pg - g4 is at most 0.63 V (ff_hot) and
 * the n-well on vdd raises the threshold of xdet, so it leaks about 20 pA there, and the eight

@@ -473,20 +473,23 @@ Core left half alive by a dip to 0.45 V
 
 `make startup-supply` dips the supply for 1 ms to 0.45 V as well as to 0 and 0.3 V. At
 ss_cold and 0 °C the core does not die in the dip: vref, vrc and g4 sink to about 0.43, 0.49
-and 0.41 V while pg rises with the supply. When the supply returns, the quarter copy of I_P
-that sets the latch still conducts, so the latch stays released and the pull-up off, pg - g4
-stays near 0.37 V, below the threshold of the dead-core detector, and the OTA, biased from the
-same weak pg, pulls the core up only slowly. The record's run still drew 5.4 nA with vref at
-518 mV 4 ms after the supply came back, and failed the bench. The same deck rerun with more
-vectors saved recovered: the detector's eight copies overcame the falling latch current about
-1.5 ms after the return and the injector restarted the core, which settled about 2.5 ms after
-the return. The outcome thus hangs on a race of leakage-level currents. Every other corner and
-temperature recovers within 1137 us of the supply reaching 1.5 V after the same dip. Two changes were tried on this dip alone (schematic of the branch, the same deck) and
-dropped. With the guard's gate on a copy of I_P into one M4 unit, switched off by the latch,
-and a long nfet that holds sense low once released, the three corners still started within
-1459 us, but after the dip the copy's node kept 0.3 V from before and the OTA's first kick of
-the core gave it current, so the sensor held sense below 30 mV against the pull-up and the
-core stayed low. Adding 1 to 2 pF of gate capacitance on the latch node kept the latch armed
-near 0.55 V for 4 ms, yet sense stayed below 30 mV and vref had not settled 4 ms after the
-return. Not fixed: the branch needs a measure of the core current against a reference of its
-own, which the pg - g4 test of the detector is not, and the dip stays listed as unmet.
+and 0.41 V while pg follows the supply. When the supply came back, the latch node, which had
+fallen with the supply, was pulled up again by the quarter copy of I_P within 160 us. The
+pull-up stack needs about 80 us more than that to lift sense at ss_cold and 0 °C, so the
+injector never fired. pg - g4 stayed near 0.37 V, below the threshold of the dead-core
+detector, and the core stayed at 5.4 nA with vref at 518 mV 4 ms after the return (the
+record's run; a rerun of the same deck with more vectors saved came back after about 2.5 ms,
+so the outcome hung on a race of leakage-level currents). Every other corner and temperature
+recovered within 1137 us of the supply reaching 1.5 V after the same dip.
+
+Two changes, tried on this dip with the schematic of the branch, were dropped. A guard line
+from a copy of I_P into one M4 unit, switched off by the latch, with a long nfet that holds
+sense low once released, still left sense below 30 mV: the copy's node kept 0.3 V from before
+the dip, and the OTA's first kick of the core gave it current. Adding 1 to 2 pF of nfet gate
+capacitance on the latch node did little, because the gate capacitance of an nfet near 0.5 V
+is that of depletion. A 1 pF MIM capacitor from the latch node to vss holds the node where the
+dip left it for as long as the weak copy of a half-alive core needs to charge it, so the
+pull-up lifts sense and the injector restarts the core: the same deck then settles 1241 us
+after the return with one release and 0.56 % overshoot, and the startup bench at the three
+corners settles within 1399 us of the supply reaching 1.5 V. In a normal power-up the
+capacitor only keeps the pull-up on for up to a millisecond longer.
