@@ -25,6 +25,15 @@ class TrimError(ValueError):
     pass
 
 
+def require_fields(data, keys, what, verb):
+    # a JSON object that holds every key, or a TrimError that names the missing ones
+    if not isinstance(data, dict):
+        raise TrimError(f"{what} must be a JSON object")
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise TrimError(f"{what} {verb} {', '.join(missing)}")
+
+
 @dataclass(frozen=True)
 class Coefficients:
     gain: float
@@ -62,11 +71,7 @@ class Coefficients:
 
     @classmethod
     def from_json(cls, data):
-        if not isinstance(data, dict):
-            raise TrimError("coefficients must be a JSON object")
-        missing = [key for key in ("gain_v_per_c", "u", "offset_v_per_c") if key not in data]
-        if missing:
-            raise TrimError(f"coefficients lack {', '.join(missing)}")
+        require_fields(data, ("gain_v_per_c", "u", "offset_v_per_c"), "coefficients", "lack")
         return cls(
             gain=data["gain_v_per_c"],
             u=data["u"],

@@ -54,11 +54,7 @@ class SlopeLine:
 
     @classmethod
     def from_json(cls, data):
-        if not isinstance(data, dict):
-            raise TrimError("the one-temperature line must be a JSON object")
-        missing = [key for key in ("v27_v", "slope_v_per_c", "gradient_per_c") if key not in data]
-        if missing:
-            raise TrimError(f"the one-temperature line lacks {', '.join(missing)}")
+        law.require_fields(data, ("v27_v", "slope_v_per_c", "gradient_per_c"), "the one-temperature line", "lacks")
         return cls(
             v27=data["v27_v"],
             slope=data["slope_v_per_c"],

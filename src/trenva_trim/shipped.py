@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass
 from importlib import resources
 
-from .law import CODE_MAX, CODE_MIN, Coefficients, TrimError
+from .law import CODE_MAX, CODE_MIN, Coefficients, TrimError, require_fields
 from .modes import SlopeLine
 
 PACKAGE_FILE = "coefficients.json"
@@ -33,11 +33,7 @@ class Shipped:
 
     @classmethod
     def from_json(cls, data):
-        if not isinstance(data, dict):
-            raise TrimError("the trim data must be a JSON object")
-        missing = [key for key in ("generated_by", "default_code", "one_temperature") if key not in data]
-        if missing:
-            raise TrimError(f"the trim data lack {', '.join(missing)}")
+        require_fields(data, ("generated_by", "default_code", "one_temperature"), "the trim data", "lack")
         return cls(
             coefficients=Coefficients.from_json(data),
             default_code=data["default_code"],
