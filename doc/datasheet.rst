@@ -594,17 +594,16 @@ macro.
 
 The start-up was also run beyond the corners, on the same netlists and outside CI. Over the 30
 mismatch samples at tt, at 0 and 70 °C (`make startup-mismatch`, Start-up under mismatch), VREF
-settles within 1796 µs of the start of the ramp and 1755 µs of the supply reaching 1.5 V, the
-branch lets go once in every sample and draws at most 0.074 nA after release, and the overshoot
-reaches 3.05 % (sample 11 at 0 °C). At the five crossings where `make crossings` (Corner
-crossings) runs the startup bench, at 0 and 70 °C, VREF settles within 1471 µs with at most 0.40 % overshoot. With supply ramps of 1 µs
-and 5 ms and after brown-outs to 0 and 0.3 V (`make startup-supply`, Start-up with other supply
-ramps and after a brown-out), VREF settles within 1451 µs of the supply reaching 1.5 V, with
-one release and at most 0.48 % overshoot. A dip to 0.45 V for 1 ms can leave the core half
-alive: at ss_cold and 0 °C it still drew 5.4 nA with VREF at 518 mV 4 ms after the supply
-returned, while the other five points recovered within 1137 µs. A dip to 0.7 V for 300 µs,
-which the core survives, makes VREF peak 66 % above its final value on the return at tt and
-70 °C. The supply of the macro should not sag into that range while VREF is in use.
+settles within 1626 µs of the start of the ramp and 1584 µs of the supply reaching 1.5 V, the
+branch lets go once in every sample and draws at most 0.077 nA after release, and the overshoot
+reaches 4.32 % (sample 15 at 0 °C). At the five crossings where `make crossings` (Corner
+crossings) runs the startup bench, at 0 and 70 °C, VREF settles within 1424 µs with at most
+0.80 % overshoot. With supply ramps of 1 µs and 5 ms, and after dips of 1 ms to 0, 0.3 and
+0.45 V (`make startup-supply`, Start-up with other supply ramps and after a brown-out), VREF
+settles within 1395 µs of the supply reaching 1.5 V, with one release and at most 0.90 %
+overshoot. A dip to 0.7 V for 300 µs, which the core survives without the start-up branch,
+makes VREF peak 66 % above its final value on the return at tt and 70 °C (3.4 % at 0 °C),
+because the OTA drives ctl up during the dip.
 
 The noise figures are an estimate. They come from the small-signal .noise analysis of ngspice
 at the settled operating point, and the flicker noise of the kit's models dominates them up to

@@ -42,7 +42,7 @@ Block diagram
 | bias | cells/bias.spice | translinear stage, vref at gate and drain of M7, unloaded copy vrc of the M7 branch, cascodes M3C and M5C on vc |
 | trim | cells/trim.spice | 31 unit segments each of M6 and M7 in binary groups, gate-switched, with inverters from the pins |
 | ota | cells/ota.spice | PMOS pair with its well at its source, NMOS mirror, tail from pg, Miller MIM with a nulling stack on gn |
-| startup | cells/startup.spice | latched pull-up that a copy of I_P switches off once the core holds, followers from vdd into ctl, vref and g4, sensor on vrc over a guard on g4, dead-core detector that arms the latch again, catch-up of vref to vrc |
+| startup | cells/startup.spice | latched pull-up that a copy of I_P switches off once the core holds, followers from vdd into ctl, vref and g4, sensor on vrc over a guard on g4, dead-core detector that arms the latch again, catch-up of vref to vrc, 1 pF MIM that holds the latch across a supply dip |
 | core | cells/core.spice | bmult, bias and trim, the drawn part |
 | wires | cells/wires.spice | estimated wire loads of the nets between the blocks |
 | trenva | cells/trenva.spice | core, ota, startup and the wire loads |
@@ -96,7 +96,7 @@ wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 74b7003 (`signoff
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of b73479d (`signoff
 run` on signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven
 through 10 kOhm. Every figure comes from the core extracted from its layout (capacitance only),
 with the OTA and the start-up branch as schematics. The corners are tt (1.8 V, 27 °C), ss_cold
@@ -107,21 +107,21 @@ drawn core with its own draw.
 |---|---|---|---|---|---|
 | VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 725.0 mV | 743.2 mV | 705.0 mV | supply |
 | Supply current, code 0 | at most 250 nA at tt | 173.6 nA | 144.9 nA | 209.9 nA | supply |
-| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 4.79 | 3.72 | 7.14 | trim |
+| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 4.79 | 3.71 | 7.15 | trim |
 | Procedure's code, best code | | 12, 12 | 15, 15 | 9, 9 | trim |
 | Step at the zero-slope code | | 7.99 ppm/°C | 7.59 ppm/°C | 8.37 ppm/°C | trim |
 | Slope at codes 16, 0 and 31 | | −32.5, +102.8, −136.9 | −9.1, +123.8, −111.7 | −54.3, +83.8, −161.0 | trim |
 | VREF before and after trim | | 724.9, 732.6 mV | 742.8, 744.6 mV | 706.4, 720.2 mV | trim |
 | Residual at the best code | at most 0.5 LSB | 0.200 | 0.229 | 0.246 | trim |
-| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 19.25 (sample 6) | | | trim |
+| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 19.24 (sample 6) | | | trim |
 | Residual, worst of 30 samples | at most 0.5 LSB | 0.479 (sample 7) | | | trim |
 | Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.038 | 0.035 | 0.044 | line |
 | PSRR at 100 Hz | at least 30 dB | 66.6 dB | 64.5 dB | 66.2 dB | psrr |
-| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 979 / 1070 | 1481 / 1470 | 1105 / 1003 | startup |
-| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 938 / 1029 | 1431 / 1420 | 1067 / 965 | startup |
-| Overshoot at start-up, 0 / 70 °C | at most 10 % (own row) | 0.20 / 0.26 % | 0.34 / 0.28 % | 0.05 / 0.14 % | startup |
-| Start-up branch after release, 0 / 70 °C | at most 2 nA (own row) | 0.058 / 0.071 nA | 0.050 / 0.061 nA | 0.064 / 0.390 nA | startup |
-| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 99.0° | 97.4° | 100.7° | loop |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 953 / 1052 | 1442 / 1396 | 1008 / 960 | startup |
+| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 911 / 1010 | 1392 / 1346 | 970 / 922 | startup |
+| Overshoot at start-up, 0 / 70 °C | at most 10 % (own row) | 0.11 / 0.19 % | 0.76 / 0.84 % | 0.04 / 0.05 % | startup |
+| Start-up branch after release, 0 / 70 °C | at most 2 nA (own row) | 0.060 / 0.072 nA | 0.052 / 0.062 nA | 0.065 / 0.390 nA | startup |
+| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 99.0° | 97.4° | 100.8° | loop |
 | Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 156 µV | 125 µV | 125 µV | model |
 | Model dies within 100 ppm/°C after trim, of 200 | at least 95 % (stretch) | 100 % | 100 % | 100 % | yield |
 
@@ -129,7 +129,7 @@ The supply current at ss_cold and ff_hot is printed for information; the specifi
 it at tt only. VREF before and after trim is the die at 27 °C at code 16 and at the
 procedure's code. Over the 30 samples VREF at code 16 spreads from 688.3 to 772.0 mV and after
 trim from 702.9 to 784.7 mV, the slope at code 16 from −67.0 to −29.1 ppm/°C, and the trimmed
-TC has a mean of 8.28 ppm/°C. The worst sample, 19.25 ppm/°C, is above the project's aim of
+TC has a mean of 8.28 ppm/°C. The worst sample, 19.24 ppm/°C, is above the project's aim of
 12 ppm/°C; the specification's limit is 150. The start-up rows marked "own row" are the
 project's own, in signoff/trenva.toml beside the locked limits; every start-up point released
 once.
@@ -138,7 +138,8 @@ The trim bench changes the code as a tester does, by pin edges in a transient of
 reads each value from a DC point at a fixed code started at the end of the hold, so no point
 comes from a state that the solver leaves behind. It prints the largest difference between
 those points and a settled transient of the procedure's code and of the best code at 0 and
-70 °C (transient_check_uv, at most 10 µV; 0.05 to 0.14 µV at the corners). In each sample it
+70 °C (transient_check_uv, at most 10 µV; 0.07 to 0.28 µV at the corners and at most 0.46 µV
+in the samples). In each sample it
 measures the codes within three of the procedure's code and codes 0 and 31, and widens that
 window only where the zero of the slope falls outside it; no sample needed a widening.
 
@@ -148,12 +149,10 @@ fit leaves out (Verilog-A model, below).
 
 The last line of that run is `SIGNOFF PASS trenva`: all 15 rows are met and both planted
 faults are caught, and the drawn core's own configuration ends `SIGNOFF PASS core`. The list
-signoff/pending was empty in that run. It now holds one row of the project's own, the dip to
-0.45 V of the supply record below, and nothing that signoff judges. CI prints it at the end of
-every run. The psrr and loop benches find
+signoff/pending is empty; CI prints it at the end of every run. The psrr and loop benches find
 their operating points by a plain `op` with node sets and with gmin and source stepping turned
 off, and their logs in that run hold no stepping and no transient fallback. The whole `.ci/run`
-took 25 min 50 s on 8 cores (151.5 min of CPU).
+took 26 min 0 s on 8 cores (152.2 min of CPU).
 
 Trim procedure
 --------------
@@ -182,13 +181,13 @@ Two cheaper modes come with it and gate nothing:
 The trim bench prints, for its corner and for each mismatch sample, the code and box TC that
 the shipped coefficients give (shipped_code, shipped_tc_ppm), the default code's box TC
 (default_tc_ppm) and the one-temperature code and box TC (onetemp_code, onetemp_tc_ppm), beside
-the code of its own fit. In the extracted run of 74b7003 and the crossings record:
+the code of its own fit. In the extracted run of b73479d and the crossings record:
 
 | Mode | tt | ss_cold | ff_hot | sf, 1.5 V | fs, 1.5 V | 30 samples at tt, worst (mean) |
 |---|---|---|---|---|---|---|
-| two-temperature, shipped coefficients | 4.79 | 3.72 | 7.14 | 7.83 | 5.04 | 19.25 (8.28) |
+| two-temperature, shipped coefficients | 4.79 | 3.71 | 7.15 | 7.83 | 5.04 | 19.24 (8.28) |
 | default code 12 | 4.79 | 21.31 | 22.77 | 5.02 | 5.04 | 37.93 (10.06) |
-| one-temperature | 4.79 | 3.72 | 7.14 | 48.24 | 45.33 | 87.77 (19.12) |
+| one-temperature | 4.79 | 3.71 | 7.15 | 48.24 | 45.33 | 87.77 (19.12) |
 
 The figures are box TCs in ppm/°C from 0 to 70 °C. The shipped coefficients give the same code
 as each corner's own fit at all five points and in every sample. The level of a die says
@@ -232,7 +231,7 @@ supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the s
 branch alone for its share of the supply current. It trims the die by the procedure, leaves
 the procedure's code out of the fit, and compares the model with the transistors at that code
 from 0 to 70 °C in 1 °C steps. The figures below come from the model bench of the extracted
-run of 74b7003.
+run of b73479d.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -245,14 +244,14 @@ run of 74b7003.
 | s_line | 0.264 mV/V | 0.271 mV/V | 0.258 mV/V |
 | rout | 9.2 MΩ | 10.2 MΩ | 8.3 MΩ |
 | procedure's code | 12 | 15 | 9 |
-| largest error, 0 to 70 °C | 156 µV at 56 °C | 125 µV at 56 °C | 125 µV at 57 °C |
+| largest error, 0 to 70 °C | 156 µV at 57 °C | 125 µV at 56 °C | 125 µV at 57 °C |
 
 The yield bench makes ten seeded dies of its own at its corner on transistors (seeds 501 to
 510), fits each die's own law, draws 200 model dies from the mean and covariance of those
 laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
 coefficients from its model readings at code 16. It prints the share of model dies within
 100 ppm/°C by the box method, every die's law and the spread drawn from. In the extracted run
-of 74b7003 all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 25.3,
+of b73479d all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 25.3,
 24.2 and 27.6 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
 but not the error of single trim segments, which shows in each die's fit rms (37 to 179 µV).
 
@@ -289,22 +288,19 @@ block's shortest bench (supply, line and psrr, startup) at ff with 1.5 V and 70 
 fs at 1.5 V and 0 and 70 °C, and with the passives against the transistors (ss with passives
 low, ff with passives high), and the trim bench at sf and fs at 1.5 V. In the committed records, made on the extracted core with the OTA and the
 start-up branch as schematics as in CI, every row is met at every crossing: the start-up
-settles within 1471 µs (1421 µs from the supply at 1.5 V) with at most 0.40 % overshoot, and
+settles within 1424 µs (1374 µs from the supply at 1.5 V) with at most 0.80 % overshoot, and
 the trim bench gives 7.83 and 5.04 ppm/°C at sf and fs. The start-up record runs the startup
-bench on the 30 mismatch samples at 0 and 70 °C: every sample settles within 1796 µs (1755 µs
-from 1.5 V) with one release and at most 3.05 % overshoot. The supply record repeats the
-start-up with ramps of 1 µs and 5 ms and after brown-outs to 0 and 0.3 V at the three corners:
-every run settles within 1451 µs of the supply reaching 1.5 V, with one release and at most
-0.48 % overshoot.
+bench on the 30 mismatch samples at 0 and 70 °C: every sample settles within 1626 µs (1584 µs
+from 1.5 V) with one release and at most 4.32 % overshoot. The supply record repeats the
+start-up with ramps of 1 µs and 5 ms, and after dips of 1 ms to 0, 0.3 and 0.45 V, at the three
+corners: every run settles within 1395 µs of the supply reaching 1.5 V, with one release and at
+most 0.90 % overshoot. The dip to 0.45 V can leave the core half alive; the 1 pF on the
+latch node lets the branch start it again (design failures).
 
-The supply record also dips the supply to 0.45 V for 1 ms, where the core can survive in a
-half-alive state. At five of the six points VREF settles within 1137 µs of the supply's
-return, but at ss_cold and 0 °C the core still drew 5.4 nA with VREF at 518 mV 4 ms after the
-supply came back; the dead-core detector does not see that state (design failures). The miss
-is listed in signoff/pending. A dip to 0.7 V for 300 µs at tt, which the core survives, lets
-the OTA drive ctl up during the dip, and VREF then peaks at 1.20 V, 66 % above its final
-value, on the return at 70 °C (0.02 % at 0 °C); no row bounds it (`signoff sim
-records/startup_supply.toml brownout --corner tt --at low=0.7 --at dip=300u --at temp=0,70`).
+A dip to 0.7 V for 300 µs at tt, which the core survives without the branch, lets the OTA
+drive ctl up during the dip, and VREF then peaks at 1.20 V, 66 % above its final value, on the
+return at 70 °C (3.4 % at 0 °C). No row bounds it (`signoff sim records/startup_supply.toml
+brownout --corner tt --at low=0.7 --at dip=300u --at temp=0,70`).
 
 The sign-off tool `signoff` is needed by the project and is not part of it. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
@@ -322,7 +318,7 @@ a checked item past its limit.
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.92 to 2.08 %/V on the extracted core |
 | the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at tt, 5,147 µV on the extracted core |
 
-The figures come from the faults check of the clean-clone run of `.ci/run` at 74b7003. With
+The figures come from the faults check of the clean-clone run of `.ci/run` at b73479d. With
 the finer trim, bits 1 and 2 are two and four units against a base of 36, so the exchanged
 bits move the model less than before: under the fault the model is 591 µV off at ss_cold and
 209 µV off at ff_hot, within the limit, and tt alone catches it.
