@@ -490,6 +490,6 @@ capacitance on the latch node did little, because the gate capacitance of an nfe
 is that of depletion. A 1 pF MIM capacitor from the latch node to vss holds the node where the
 dip left it for as long as the weak copy of a half-alive core needs to charge it, so the
 pull-up lifts sense and the injector restarts the core: the same deck then settles 1241 us
-after the return with one release and 0.56 % overshoot, and the startup bench at the three
-corners settles within 1399 us of the supply reaching 1.5 V. In a normal power-up the
+after the return with one release and 0.56 % overshoot, and in the extracted run of b73479d
+the startup bench at the three corners settles within 1392 us of the supply reaching 1.5 V. In a normal power-up the
 capacitor only keeps the pull-up on for up to a millisecond longer.
