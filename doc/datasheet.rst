@@ -25,8 +25,9 @@ Features
   is 0.27 to 0.31 µW.
 - Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.6 dB
   at 100 Hz with 10 pF on the output.
-- Start-up from 0 V within 1.48 ms at every corner, or within 1.43 ms of the supply reaching
-  1.5 V, with at most 0.34 % overshoot. Once it has let go, the start-up branch draws at most 0.39 nA.
+- Start-up from 0 V within 1.44 ms at every corner, or within 1.39 ms of the supply reaching
+  1.5 V, with at most 0.84 % overshoot. Once it has let go, the start-up branch draws at most
+  0.39 nA.
 - 5-bit trim of the slope on static pins in steps of about 8 ppm/°C, two tester readings at one
   code, one command to compute the code.
 - Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 20,662 µm².
@@ -104,9 +105,9 @@ Block diagram
    * - ota
      - PMOS pair, NMOS mirror, tail from pg, Miller MIM with a nulling stack
    * - startup
-     - latched pull-up that a copy of I_P switches off once the core holds, followers from vdd
-       into ctl, vref and g4, sensor on vrc over a guard on g4, dead-core detector that arms
-       the latch again, catch-up of vref to vrc
+     - latched pull-up that a copy of I_P switches off once the core holds, 1 pF MIM on
+       the latch node, followers from vdd into ctl, vref and g4, sensor on vrc over a
+       guard on g4, dead-core detector that arms the latch again, catch-up of vref to vrc
 
 bmult, bias and trim form the drawn core. The OTA and the start-up branch are schematics and
 are not laid out yet, so the area below is that of the core alone.
@@ -121,13 +122,22 @@ copy of I_P then sets a latch that opens a switch at the foot of the stack. Whil
 a comparator switches three copies of I_P into vref. From then on the OTA holds the drains of
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
-74b7003 the branch lets go once at every corner, VREF overshoots its final value by at most
-0.34 %, and the branch then draws 0.050 to 0.390 nA.
+b73479d the branch lets go once at every corner, VREF overshoots its final value by at most
+0.84 %, and the branch then draws 0.052 to 0.390 nA.
+
+A 1 pF MIM capacitor from the latch node (released) to vss slows the quarter copy in setting the
+latch. It is needed after a supply dip that leaves the core half alive, as a dip to 0.45 V does
+at ss_cold and 0 °C. Without it the weak copy of such a core set the latch again before the
+pull-up had lifted sense, and the core stayed half alive (Design failures, section Core left
+half alive by a dip to 0.45 V). With it the pull-up lifts sense and the core is started again,
+which the dips to 0, 0.3 and 0.45 V of Start-up with other supply ramps and after a brown-out
+show with one release at every corner. In a normal power-up the capacitor only keeps the pull-up
+on a little longer.
 
 The trim pins must be static. Code c adds c segment units to a base of 36 units in M6 and in
 M7, which lowers the slope of VREF over temperature along a logarithmic law, so code 0
 gives the most positive slope and code 31 the most negative. In the trim bench of the extracted
-run of 74b7003 the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
+run of b73479d the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
 reaches zero slope near code 12, where the step is 7.99 ppm/°C. Mid code 16 leaves a slope of
 −32.5 ppm/°C.
 
@@ -197,6 +207,9 @@ generates them from runs of the trim bench at tt, ss_cold and ff_hot on the extr
    * - one-temperature line: VREF at 27 °C and code 16, slope there
      - 724.7 mV, −22.9 µV/°C
 
+The trim bench at tt in the extracted run of b73479d fits the same gain, u and offset to the
+precision of the table.
+
 Two cheaper modes come with the package and gate nothing:
 
 - the untrimmed default code (`trenva-trim default`), the procedure's code at tt, for a part
@@ -207,7 +220,7 @@ Two cheaper modes come with the package and gate nothing:
 
 The box TC from 0 to 70 °C that each mode leaves is given below, with the code in
 parentheses. The corners and the 30 mismatch samples at tt come from the trim bench of the
-extracted run of 74b7003. The skewed processes sf and fs at 1.5 V come from the trim bench in
+extracted run of b73479d. The skewed processes sf and fs at 1.5 V come from the trim bench in
 `make crossings` (Corner crossings, section Other printed figures), on the same netlists.
 
 .. list-table::
@@ -223,13 +236,13 @@ extracted run of 74b7003. The skewed processes sf and fs at 1.5 V come from the 
      - 4.79 (12)
      - 4.79 (12)
    * - ss_cold
-     - 3.72 (15)
+     - 3.71 (15)
      - 21.3 (12)
-     - 3.72 (15)
+     - 3.71 (15)
    * - ff_hot
-     - 7.14 (9)
+     - 7.15 (9)
      - 22.8 (12)
-     - 7.14 (9)
+     - 7.15 (9)
    * - sf, 1.5 V
      - 7.83 (11)
      - 5.02 (12)
@@ -293,7 +306,7 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - What was run
      - Netlist
    * - sign-off
-     - the extracted sign-off run of 74b7003, that is `signoff run` on signoff/trenva.toml and
+     - the extracted sign-off run of b73479d, that is `signoff run` on signoff/trenva.toml and
        signoff/core.toml as `.ci/run` makes it in a clean clone
      - extracted core (capacitance only), OTA and start-up branch as schematics
    * - characterization
@@ -313,9 +326,9 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
 The Run column names the run and then its bench. The curves bench reads VREF from DC points at
 fixed codes, each started from the end of a transient hold that the trim pins reached, as the
 trim bench does, on the core and the OTA without the start-up branch. At the procedure's code
-these points agree with a settled transient at 0 and 70 °C to 0.175 µV or better. The bench
+these points agree with a settled transient at 0 and 70 °C to 0.199 µV or better. The bench
 takes the supply current from held transients of the whole macro, start-up branch included.
-VREF in those transients lies 16.0 to 17.1 µV from the DC points over the three corners
+VREF in those transients lies 15.9 to 17.0 µV from the DC points over the three corners
 (startup_shift_uv), so VREF of the whole macro can differ by that much from the figures that
 come from DC points.
 
@@ -381,7 +394,7 @@ come from DC points.
      - sign-off, trim
    * - TC before trim
      - code 16, box method over 0 to 70 °C in 1 °C steps, each corner's process and supply
-     - 9.14 (ss_cold)
+     - 9.13 (ss_cold)
      - 32.5
      - 54.4 (ff_hot)
      - ppm/°C
@@ -396,9 +409,9 @@ come from DC points.
    * - TC after trim
      - procedure's code, box method over 0 to 70 °C in 1 °C steps, each corner's process and
        supply
-     - 3.72 (ss_cold)
+     - 3.71 (ss_cold)
      - 4.79
-     - 7.14 (ff_hot)
+     - 7.15 (ff_hot)
      - ppm/°C
      - sign-off, trim
    * - TC after trim, mismatch spread
@@ -468,52 +481,52 @@ come from DC points.
      - sign-off, psrr
    * - PSRR at 1 kHz
      - code 16, 10 pF, each corner
-     - 47.4 (ss_cold)
-     - 48.5
-     - 48.5 (tt)
+     - 47.6 (ss_cold)
+     - 48.7
+     - 48.7 (tt)
      - dB
      - characterization, psrr_sweep
    * - PSRR at 10 kHz
      - code 16, 10 pF, each corner
-     - 37.2 (ss_cold)
-     - 37.9
-     - 38.0 (ff_hot)
+     - 34.0 (ss_cold)
+     - 35.3
+     - 36.5 (ff_hot)
      - dB
      - characterization, psrr_sweep
    * - Start-up time to 1 %
      - 0 V to vdd in 50 µs, code 16, 10 pF, each corner's process and supply at 0 and 70 °C
        (typ at 27 °C), timed from the start of the ramp
-     - 979 (tt, 0 °C)
-     - 953
-     - 1481 (ss_cold, 0 °C)
+     - 953 (tt, 0 °C)
+     - 934
+     - 1442 (ss_cold, 0 °C)
      - µs
      - sign-off, startup; typ characterization, startup_wave
    * - Start-up time to 1 % from 1.5 V
      - as above, timed from the supply reaching 1.5 V
-     - 938 (tt, 0 °C)
-     - 938 (0 °C), 1029 (70 °C)
-     - 1431 (ss_cold, 0 °C)
+     - 911 (tt, 0 °C)
+     - 911 (0 °C), 1010 (70 °C)
+     - 1392 (ss_cold, 0 °C)
      - µs
      - sign-off, startup
    * - Peak VREF at start-up
      - as above, every corner at 0 and 70 °C (typ at 27 °C)
-     - 706.0 (ff_hot, 70 °C)
-     - 726.7
-     - 745.7 (ss_cold, 0 °C)
+     - 705.4 (ff_hot, 70 °C)
+     - 726.0
+     - 748.9 (ss_cold, 70 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up
      - peak less final VREF, as above
-     - 0.345 (ff_hot, 0 °C)
-     - 1.69
-     - 2.51 (ss_cold, 0 °C)
+     - 0.274 (ff_hot, 0 °C)
+     - 0.994
+     - 6.24 (ss_cold, 70 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up, relative
      - peak less final VREF over final VREF, every corner at 0 and 70 °C
-     - 0.049 (ff_hot, 0 °C)
-     - 0.203 (0 °C), 0.257 (70 °C)
-     - 0.338 (ss_cold, 0 °C)
+     - 0.039 (ff_hot, 0 °C)
+     - 0.114 (0 °C), 0.188 (70 °C)
+     - 0.840 (ss_cold, 70 °C)
      - %
      - sign-off, startup
    * - Releases of the start-up branch
@@ -525,8 +538,8 @@ come from DC points.
      - sign-off, startup
    * - Start-up branch current after release
      - from vdd, at the settled end of the power-up, every corner at 0 and 70 °C
-     - 0.050 (ss_cold, 0 °C)
-     - 0.058 (0 °C), 0.071 (70 °C)
+     - 0.052 (ss_cold, 0 °C)
+     - 0.060 (0 °C), 0.072 (70 °C)
      - 0.390 (ff_hot, 70 °C)
      - nA
      - sign-off, startup
@@ -534,7 +547,7 @@ come from DC points.
      - worst of codes 0, 16 and 31, 10 pF, each corner
      - 97.4 (ss_cold)
      - 99.0
-     - 100.7 (ff_hot)
+     - 100.8 (ff_hot)
      - °
      - sign-off, loop
    * - Output noise density at 10 Hz
@@ -619,7 +632,7 @@ and the supply current with the start-up branch after release, over 0 to 70 °C 
 1.95 V. It has no start-up behaviour, no noise and no mismatch. `make model` compiles it with
 OpenVAF for ngspice. The parameters of each corner are fitted by the model bench to its own
 runs of the whole circuit and are listed in the README with the model's equations. In the
-model bench of the extracted run of 74b7003 the model follows the transistors at the
+model bench of the extracted run of b73479d the model follows the transistors at the
 procedure's codes 12, 15 and 9 within 156, 125 and 125 µV at tt, ss_cold and ff_hot
 (model_agreement).
 
@@ -672,13 +685,13 @@ Typical characteristics
 
 .. figure:: datasheet/mismatch_tc.png
 
-   Trimmed TC of the 30 mismatch samples at tt (extracted run of 74b7003, trim bench,
+   Trimmed TC of the 30 mismatch samples at tt (extracted run of b73479d, trim bench,
    extracted core).
 
 .. figure:: datasheet/mismatch_vref.png
 
    VREF at 27 °C of the 30 mismatch samples at code 16 and at the procedure's code (extracted
-   run of 74b7003, trim bench, extracted core).
+   run of b73479d, trim bench, extracted core).
 
 records/plots.py draws these figures from the runs and writes every number that it read to
 doc/datasheet/figures.csv.
