@@ -7,15 +7,16 @@ review read the first circuit and the revised plan, and a third review, the last
 the plan beyond the specification. The tables keep each finding with its severity, the fix,
 and the test or run that covers it, with the figure that run gave.
 
-A figure comes from the extracted run of 74b7003 unless its row names another run. That run is
+A figure comes from the extracted run of b73479d unless its row names another run. That run is
 the whole sign-off of signoff/trenva.toml and signoff/core.toml made by `.ci/run` in a fresh
-clone of commit 74b7003, in which every bench simulates the core extracted from its layout
-(capacitance only) with the OTA and the start-up branch as schematics. The first circuit is the
+clone of commit b73479d, in which every bench simulates the core extracted from its layout
+(capacitance only) with the OTA and the start-up branch as schematics. The start-up branch of
+that commit holds the 1 pF capacitor on its latch node (B2). The first circuit is the
 circuit before the finer trim step and the start-up branch that lets go. A few rows keep a
 figure of a one-off run on the first circuit, which was not repeated on the present one, and
 say so. Runs named `signoff sim` were made with `signoff sim signoff/trenva.toml BENCH --corner
 CORNER`. pytest cases are in tests/, and all 346 of them passed in the extracted run of
-74b7003.
+b73479d.
 
 Serious findings
 ----------------
@@ -34,7 +35,7 @@ Serious findings
      - The base of 36 units under the 31 segments of each of M6 and M7 places the typical zero
        slope below code 16 (near code 12 at tt), and the procedure still measures at code 16.
      - Trim bench at every corner, slopes at codes 16, 0 and 31 in ppm/°C, extracted run of
-       74b7003: tt −32.5, +102.8 and −136.9, ss_cold −9.1, +123.8 and −111.7, ff_hot −54.3,
+       b73479d: tt −32.5, +102.8 and −136.9, ss_cold −9.1, +123.8 and −111.7, ff_hot −54.4,
        +83.8 and −161.0, with best codes 12, 15 and 9. Over the 30 mismatch samples at tt the
        slope at code 16 runs from −67.0 to −29.1 ppm/°C, at code 0 from +60.8 to +105.8 and at
        code 31 from −164.4 to −132.0. The best codes of the samples are 10 to 12, except code 7
@@ -47,7 +48,7 @@ Serious findings
      - pytest `test_residual_around_carry` (zero at 0.49 and 0.51 of a step at codes 14, 15
        and 16, across the 15/16 carry) and `test_mean_step_would_overstate_residual` (the
        mean-step figure exceeds 0.5 where the defined one does not), both passing. Residual
-       at the corners in the extracted run of 74b7003 is 0.200 LSB at tt, 0.229 at ss_cold
+       at the corners in the extracted run of b73479d is 0.200 LSB at tt, 0.229 at ss_cold
        and 0.246 at ff_hot. Over the 30 samples it runs from 0.013 to 0.479 LSB, the worst in
        sample 7.
    * - R3, serious
@@ -55,8 +56,8 @@ Serious findings
        tail of one I_P, which leaves 33 to 42°.
      - OTA tail of four I_P, a 2.45 pF MIM from ctl to nb in series with a nulling stack of
        six MR1 units on the gate line gn.
-     - Loop bench, worst of codes 0, 16 and 31 with 10 pF, extracted run of 74b7003: tt
-       99.0°, ss_cold 97.4°, ff_hot 100.7°, the worst at code 31 at every corner.
+     - Loop bench, worst of codes 0, 16 and 31 with 10 pF, extracted run of b73479d: tt
+       99.0°, ss_cold 97.4°, ff_hot 100.8°, the worst at code 31 at every corner.
    * - R4, serious
      - After release the 10 pF charges with I_eq(VREF), and an inverter sensor releasing at
        0.45 V takes 4.4 to 8.9 ms.
@@ -68,16 +69,16 @@ Serious findings
        dead-core detector arms the latch again, and a catch-up of three I_P copies charges
        vref while a comparator finds it below vrc.
      - Startup bench at every corner at 0 and 70 °C after a 50 us supply ramp, with VREF at
-       the release printed, extracted run of 74b7003. Settling to 1 % from the start of the
-       ramp takes 979 and 1070 us at tt, 1481 and 1470 us at ss_cold and 1105 and 1003 us at
-       ff_hot (0 and 70 °C), and from the supply reaching 1.5 V 938 and 1029, 1431 and 1420,
-       and 1067 and 965 us. The last release is at 702, 674, 667, 630, 703 and 681 mV in the
+       the release printed, extracted run of b73479d. Settling to 1 % from the start of the
+       ramp takes 953 and 1052 us at tt, 1442 and 1396 us at ss_cold and 1008 and 960 us at
+       ff_hot (0 and 70 °C), and from the supply reaching 1.5 V 911 and 1010, 1392 and 1346,
+       and 970 and 922 us. The last release is at 702, 674, 667, 630, 703 and 681 mV in the
        same order, with one release at every point.
    * - R5, serious
      - A command bench running inside a mismatch sample would fit the law to the die itself.
      - The coefficient runs use a copy of the header followed by `.param MC_MM_SWITCH=0`.
      - The trim bench repeats the mismatch-free code-16 points with the seed raised by 7919
-       and fails above 1 uV. In the extracted run of 74b7003 seed_difference_uv is 0.0000 at
+       and fails above 1 uV. In the extracted run of b73479d seed_difference_uv is 0.0000 at
        tt, ss_cold and ff_hot and in all 30 samples.
    * - Second review, case 1
      - The nulling nfet between ctl and nb, both near 0.46 V, with its gate on vref is 0.2 V
@@ -87,7 +88,7 @@ Serious findings
        temperature.
      - DC run at typical on the schematic of the first circuit: the six-unit stack is 4e11
        Ohm with its gate on vref and 1.05e7 Ohm on gn. Loop bench margins as for R3
-       (extracted run of 74b7003).
+       (extracted run of b73479d).
 
 Minor findings
 --------------
@@ -103,23 +104,25 @@ Minor findings
    * - m1
      - η is about 1.45, not 1.3, so steps are larger than first planned.
      - The procedure fits g·η and u to a mismatch-free sweep at the corner.
-     - Trim bench, extracted run of 74b7003: fitted gain 309.5, 316.8 and 303.9 uV/°C per unit
+     - Trim bench, extracted run of b73479d: fitted gain 309.5, 316.7 and 304.0 uV/°C per unit
        of ln K at tt, ss_cold and ff_hot, u 0.0243, 0.0240 and 0.0245.
    * - m2
      - I_P rises at low codes, so the supply current is highest at code 0.
      - The supply bench measures the current at code 0.
-     - Supply bench, extracted run of 74b7003: 173.6 nA at code 0 against 149.8 nA at code 16
-       at tt, 144.9 against 124.5 nA at ss_cold and 209.9 against 182.0 nA at ff_hot.
+     - Supply bench at code 0, extracted run of b73479d: 173.6 nA at tt, 144.9 nA at ss_cold
+       and 209.9 nA at ff_hot. At code 16 the same run gives 149.8 nA at tt (trim bench,
+       27 °C), 124.5 nA at ss_cold (startup bench, 0 °C) and 182.0 nA at ff_hot (startup
+       bench, 70 °C).
    * - m3
      - MR1 is in moderate inversion, so the closed form for I_P reads high.
      - MR1 is sized from simulation: eight 0.5/15 um units in series (L/W 240).
-     - Supply and trim benches of the extracted run of 74b7003 (I_P enters VREF and the supply
+     - Supply and trim benches of the extracted run of b73479d (I_P enters VREF and the supply
        current).
    * - m4
      - Devices of a pair in different model bins differ in kt1 by up to 25 mV.
      - Pairs, segments, M4 and MR1 are built from one unit device each. In the schematic an
        array is one instance with m=N mult=N, and in the layout every unit is drawn.
-     - The cell netlists, and the LVS of signoff/core.toml in the extracted run of 74b7003,
+     - The cell netlists, and the LVS of signoff/core.toml in the extracted run of b73479d,
        where 78 devices and 15 ports match after parallel units merge, with 729 units and 92
        dummies drawn.
    * - m5
@@ -128,7 +131,7 @@ Minor findings
        4/3 um pair had left the tail 33 mV.
      - Power-up transient at ss_cold, code 0, on the schematic of the first circuit: common
        source 1.300 V, 200 mV across the tail. The OTA is unchanged since. In the extracted
-       run of 74b7003 the trim bench's DC point at ss_cold, code 0 and 0 °C has the common
+       run of b73479d the trim bench's DC point at ss_cold, code 0 and 0 °C has the common
        source at 1.284 V, 216 mV below the 1.5 V supply.
    * - m6
      - The code term needs K(c) = K6(c)·K7(c).
@@ -138,7 +141,7 @@ Minor findings
      - CI time on two cores.
      - The four mismatch rows read the same 30 trim runs, and the sweeps start from one
        settled state.
-     - Extracted run of 74b7003 in a fresh clone on 8 cores: 1354 s for the spec group of
+     - Extracted run of b73479d in a fresh clone on 8 cores: 1236 s for the spec group of
        signoff/trenva.toml. The time of the whole `.ci/run` is under P5 below.
    * - m8
      - The pair source s1 binds its 150 mV floor at 0 °C and code 31.
@@ -146,7 +149,7 @@ Minor findings
        against three in the first circuit (K3/K4 about 440) and 239 against two now.
      - DC sweep of codes 0 to 31 at ss_cold and 0 °C from the trim bench's settled state
        (schematic of the first circuit, core and OTA): s1 is 214 mV at code 0 and 208 mV at
-       code 31, s2 313 and 266 mV. In the extracted run of 74b7003 the trim bench's DC points
+       code 31, s2 313 and 266 mV. In the extracted run of b73479d the trim bench's DC points
        at ss_cold and 0 °C give s1 220.7 mV at code 0 and 218.0 mV at code 31, s2 303.0 and
        282.7 mV.
 
@@ -170,8 +173,8 @@ Second review: the first circuit and the revised plan
        values come from DC points at a fixed code started from the end of each hold.
        Any stepping still voids a run.
      - tc_trimmed_mismatch and trim_residual_mismatch over all 30 samples, extracted run of
-       74b7003: trimmed TC 4.38 to 19.2 ppm/°C (worst sample 6), residual 0.013 to 0.479 LSB
-       (worst sample 7), no run voided. A sample took 2845 to 3211 transient steps and 147
+       b73479d: trimmed TC 4.38 to 19.24 ppm/°C (worst sample 6), residual 0.013 to 0.479 LSB
+       (worst sample 7), no run voided. A sample took 2880 to 3246 transient steps and 147
        to 289 DC points.
    * - C2, serious
      - The netlists were typed out by a script, with arrays as hundreds of identical lines.
@@ -198,17 +201,18 @@ Second review: the first circuit and the revised plan
        the clamp's middle node and MS carries at most about three times the pull-up current.
        A weak follower lifts g4 with it, so that the tails keep up with the injected
        current. The startup bench prints the peak VREF and the number of injector releases.
-     - Startup bench, extracted run of 74b7003, peak against final VREF at 0 and 70 °C:
-       727.3 against 725.8 mV and 726.0 against 724.1 mV at tt, 745.7 against 743.2 mV and
-       744.8 against 742.7 mV at ss_cold, 708.1 against 707.7 mV and 706.0 against 705.0 mV
-       at ff_hot. The overshoot is at most 0.34 % (ss_cold, 0 °C), with one release at every
-       point. With a 1/1 um injector the schematic of the first circuit peaked at 1102 mV
-       (Design failures, section Start-up overshoot at ss_cold and 0 C).
+     - Startup bench, extracted run of b73479d, peak against final VREF at 0 and 70 °C (the
+       final value from the printed peak and overshoot): 726.6 against 725.8 mV and 725.5
+       against 724.1 mV at tt, 748.8 against 743.2 mV and 748.9 against 742.7 mV at ss_cold,
+       708.0 against 707.7 mV and 705.4 against 705.0 mV at ff_hot. The overshoot is at most
+       0.84 % (ss_cold, 70 °C), with one release at every point. With a 1/1 um injector the
+       schematic of the first circuit peaked at 1102 mV (Design failures, section Start-up
+       overshoot at ss_cold and 0 C).
    * - P1, serious
      - MS, M3C and M5C were in no layout group, so LVS would fail.
      - All three are drawn beside their arrays, and the layout script checks its devices and
        nets against cells/core.spice before it writes the GDS.
-     - LVS of signoff/core.toml, extracted run of 74b7003: 78 devices and 15 ports match
+     - LVS of signoff/core.toml, extracted run of b73479d: 78 devices and 15 ports match
        after parallel units merge. DRC finds no violation in the kit's KLayout deck and no
        error in Magic. In the faults check of the same run, one M2 unit strapped to the na
        track (tests/faults/layout_strap.patch) fails LVS with 62 nfets in the layout against
@@ -217,7 +221,7 @@ Second review: the first circuit and the revised plan
      - A purely proportional code term in the model is 2.6 mV off at tt.
      - The model's code term is ln(K(c)/K(16))·(a + b·T), fitted with the code-16 curve
        and u to the 0, 27 and 70 °C levels of the fit codes, leaving out the procedure's code.
-     - model_agreement, model bench on the extracted core in the extracted run of 74b7003:
+     - model_agreement, model bench on the extracted core in the extracted run of b73479d:
        156, 125 and 125 uV at tt, ss_cold and ff_hot, at the procedure's codes 12, 15 and 9,
        with a fit rms of 36 to 40 uV. The same bench also fits a purely proportional term
        (a = 0) and prints its error, 116, 136 and 185 uV. The proportional term is therefore
@@ -229,7 +233,7 @@ Second review: the first circuit and the revised plan
    * - P3, serious
      - A yield of model dies that differ only in level and slope would be circular.
      - The yield bench fits its own seeded dies and draws from their joint spread.
-     - trim_yield_stretch, yield bench on the extracted core in the extracted run of 74b7003:
+     - trim_yield_stretch, yield bench on the extracted core in the extracted run of b73479d:
        ten dies of their own seeds (501 to 510) at each corner, each with its own law
        (code-16 level, slope and curvature, a, b and u, fit rms 37 to 179 uV), and 200 model
        dies drawn from their mean and covariance. At tt the seeded dies spread with σ 19.1 mV
@@ -242,18 +246,18 @@ Second review: the first circuit and the revised plan
      - A DC branch 1.3 mV off its solution passed the current and regulation checks.
      - The 0 and 70 °C points of the procedure's code and of the best code are checked
        against a 3 ms settled transient of the same die, to 10 uV.
-     - transient_check_uv per sample, extracted run of 74b7003: at most 0.45 uV (sample 14)
-       over the 30 samples, 0.05 to 0.14 uV at the three corners.
+     - transient_check_uv per sample, extracted run of b73479d: at most 0.46 uV (sample 14)
+       over the 30 samples, 0.07 to 0.28 uV at the three corners.
    * - P5, serious
      - The trim runs on the extracted core would take most of CI's time.
      - The trim bench's cost is held by count of transient steps and DC points, and each
        sample measures a window of codes about the procedure's code (third review, B3).
-     - Extracted run of 74b7003: 2845 to 3211 transient steps and 147 to 289 DC points a
+     - Extracted run of b73479d: 2880 to 3246 transient steps and 147 to 289 DC points a
        sample, with 9 to 11 codes measured and no widening. The whole `.ci/run` in a fresh
-       clone on 8 cores took 1550 s and 151 CPU minutes (137.7 of user and 13.8 of system
-       time). The spec group of signoff/trenva.toml took 1354 s and its faults 138 s, while
-       signoff/core.toml ran beside them with a spec group of 476 s. The 30-minute aim is
-       met, and the aim of 120 CPU minutes is missed by about 31 minutes. In the faults
+       clone on 8 cores took 1560 s and 152 CPU minutes (138.3 of user and 13.9 of system
+       time). The spec group of signoff/trenva.toml took 1236 s and its faults 263 s, while
+       signoff/core.toml ran beside them with a spec group of 284 s. The 30-minute aim is
+       met, and the aim of 120 CPU minutes is missed by about 32 minutes. In the faults
        check, the cascode gate line vc on vdd (tests/faults/cascode_gate_on_vdd.patch) fails
        line_sensitivity with 1.98, 1.92 and 2.08 %/V at tt, ss_cold and ff_hot. The time of
        single benches was not recorded in this run. On the extracted core of the first
@@ -276,7 +280,7 @@ Minor findings of the second review
        would only crash.
      - The model fault exchanges the pins of bit cells 1 and 2, in the schematic and in the
        drawing alike, so LVS still matches (tests/faults/trim_bits_exchanged.patch).
-     - model_agreement under the fault, faults check of the extracted run of 74b7003: 5147 uV
+     - model_agreement under the fault, faults check of the extracted run of b73479d: 5147 uV
        at tt, which fails the limit of 1000 uV, but 590 uV at ss_cold and 209 uV at ff_hot,
        which pass it. The procedure's codes stay at 12, 15 and 9, and the law fit leaves 2.1
        to 2.5 mV rms against 36 to 40 uV on the clean core. At tt on the first circuit,
@@ -285,27 +289,29 @@ Minor findings of the second review
        5.5 mV), against 93 uV on the clean copy.
    * - Magic's latch-up rules want a tap within 15 um of every device.
      - Substrate tap strips run between the rows of every array.
-     - Magic's full DRC of signoff/core.toml in the extracted run of 74b7003, no errors.
+     - Magic's full DRC of signoff/core.toml in the extracted run of b73479d, no errors.
    * - The wire loads between the blocks were written three times, and the trim bench kept
        the index source of a withdrawn sweep.
      - cells/wires.spice holds them once, and trenva.spice, the loop bench and the trim bench
        instantiate it. benches/trim_top.spice has no index source or code level.
-     - The loop and trim benches in the extracted run of 74b7003.
+     - The loop and trim benches in the extracted run of b73479d.
    * - A configuration of kind analog needs a row measured by a bench, and an area row alone
        made its spec check end in an error.
      - signoff/core.toml also judges VREF at tt from the supply bench on the extracted core.
-     - signoff/core.toml, extracted run of 74b7003: 724.96 mV at tt (at least 550, at most
+     - signoff/core.toml, extracted run of b73479d: 724.96 mV at tt (at least 550, at most
        900).
 
 Third review: the plan beyond the specification
 -----------------------------------------------
 
 The third review read the plan for the start-up branch that lets go, the finer trim step, the
-trim modes and the drawn macro. Its figures come from the extracted run of 74b7003 (startup and
-trim benches at the three corners, the 30 trim samples at tt), from `make crossings` (five
-crossings at 0 and 70 °C for the startup bench, sf and fs at 1.5 V for the trim bench), from
-`make startup-mismatch` (30 samples at tt, 0 and 70 °C) and from `make startup-supply` (ramps
-of 1 µs and 5 ms and brown-outs to 0 and 0.3 V at the three corners, 0 and 70 °C), all on the
+trim modes and the drawn macro. Its figures come from the extracted run of b73479d (startup and
+trim benches at the three corners, the 30 trim samples at tt) and from three records made with
+the 1 pF capacitor on the latch node: Corner crossings (`make crossings`, five crossings at 0
+and 70 °C for the startup bench, sf and fs at 1.5 V for the trim bench), Start-up under
+mismatch (`make startup-mismatch`, 30 samples at tt, 0 and 70 °C) and Start-up with other
+supply ramps and after a brown-out (`make startup-supply`, ramps of 1 µs and 5 ms and 1 ms
+dips to 0, 0.3 and 0.45 V at the three corners, 0 and 70 °C). All of them simulate the
 extracted core with the OTA and the start-up branch as schematics.
 
 .. list-table::
@@ -317,60 +323,72 @@ extracted core with the OTA and the start-up branch as schematics.
      - Fix
      - Covered by, with its figure
    * - B1, serious
-     - The settling budget of 2.5 ms had no means: the first branch settled in 2.55 ms at tt
-       and 0 °C, 3.68 ms at ss_cold and 70 °C and 2.88 ms in the worst mismatch sample, a
-       weaker pull-up alone releases later, and a ramp longer than 2.5 ms fails a time taken
-       from the start of the ramp.
+     - The settling budget of 2.5 ms had no means. On the extracted core the first branch
+       (before commit ee87518) settled in 2.55 ms at tt and 0 °C, 3.68 ms at ss_cold and
+       70 °C and 2.88 ms in the worst mismatch sample. A weaker pull-up alone releases later,
+       and a ramp longer than 2.5 ms fails a time taken from the start of the ramp.
      - Settling is timed from the supply reaching 1.5 V (startup.settle_supply_us). A latched
        pull-up of the old strength is switched off by a quarter copy of I_P once the sensor
        trips, followers from vdd lift ctl, vref and g4, and a catch-up of three I_P copies
        charges vref while it lags vrc.
-     - startup_settle_supply (at most 2500 µs), extracted run, 0 and 70 °C: tt 938 and
-       1029 µs, ss_cold 1431 and 1420 µs, ff_hot 1067 and 965 µs, one release at every
-       point. Crossings: 973 to 1421 µs. Mismatch: 710 to 1755 µs (sample 21 at 0 °C), one
-       release in every sample. Ramps of 1 µs and 5 ms: 369 to 1451 µs. Brown-outs to 0 and
-       0.3 V: 718 to 1308 µs. Overshoot at most 0.34 % at the corners, 0.40 % at the
-       crossings, 0.48 % after the ramps, 0.31 % after the brown-outs and 3.05 % in the
-       worst mismatch sample (sample 11, 0 °C), against 10 %.
+     - startup_settle_supply (at most 2500 µs), extracted run of b73479d at 0 and 70 °C: tt
+       911 and 1010 µs, ss_cold 1392 and 1346 µs, ff_hot 970 and 922 µs, with one release at
+       every point. The crossings give 930.7 to 1373.6 µs and the mismatch samples 701.5
+       (sample 4) to 1583.9 µs (sample 21), both at 0 °C, with one release in every sample.
+       After the ramps of 1 µs and 5 ms it is 333.7 to 1395.4 µs, after the dips to 0 and
+       0.3 V 679.2 to 1248.4 µs and after the dips to 0.45 V 436.5 to 1233.1 µs. The
+       overshoot is at most 0.84 % at the corners, 0.80 % at the crossings, 0.90 % after the
+       ramps, 0.79 % after the dips and 4.32 % in the worst mismatch sample (sample 15, 0 °C),
+       against 10 %.
    * - B2, serious
-     - A passive pull-up of 2 nA does not fit: the 40-unit stack gives 8 to 30 nA, 2 nA at
-       ff_hot needs about 600 units, and a leakage pull-up loses to the sensor's leakage at fs.
-     - The pull-up keeps its strength until the core holds; a switch at the foot of the stack
-       then opens. A dead-core detector (pg near vdd with g4 near vss) arms the latch again.
+     - A passive pull-up of 2 nA does not fit. The 40-unit stack of the first branch drew 8 to
+       30 nA on the extracted core, 2 nA at ff_hot needs about 600 units, and a leakage
+       pull-up loses to the sensor's leakage at fs.
+     - The pull-up keeps its strength until the core holds, and a switch at the foot of the
+       stack then opens. A dead-core detector (pg near vdd with g4 near vss) arms the latch
+       again. A 1 pF MIM capacitor (XRC, 22 x 22 µm) from the latch node `released` to vss
+       holds that node where a supply dip left it, so the pull-up lifts sense and the
+       injector restarts a core that a dip to 0.45 V left half alive (Design failures,
+       section Core left half alive by a dip to 0.45 V).
      - startup_standing_current (at most 2 nA), read at the settled end of the startup
-       bench, extracted run: 0.050 to 0.390 nA, the most at ff_hot and 70 °C (leakage of the
-       detector's copies). Crossings 0.049 to 0.390 nA, mismatch 0.056 to 0.074 nA, after
-       the ramps and brown-outs at most 0.390 nA. Every brown-out to 0 and 0.3 V restarts
-       the core with one release.
+       bench, extracted run of b73479d: 0.052 to 0.390 nA, the most at ff_hot and 70 °C
+       (leakage of the detector's copies). The crossings give 0.051 to 0.390 nA and the
+       mismatch samples 0.058 to 0.077 nA, and after the ramps and the dips it is at most
+       0.390 nA. Every dip to 0, 0.3 and 0.45 V restarts the core with one release. At
+       ss_cold and 0 °C the dip to 0.45 V settles 1233.1 µs after the supply comes back
+       through 1.5 V.
    * - B3, serious
      - The plan added CI time to a CI already over its aim of 30 minutes on 8 cores.
      - Each trim sample takes the codes within three of the procedure's code and codes 0
        and 31, widening only where the zero of the slope falls outside, and a mode's box TC
        only where its code is new.
-     - The whole `.ci/run` in a fresh clone of 74b7003 on 8 cores: 25 min 50 s wall (1550 s),
-       137.7 min user and 13.8 min system CPU; signoff's spec check of signoff/trenva.toml
-       took 1354 s of it. The trim samples measured 9 to 11 codes each with no widening
-       (windows from codes 6 to 12 up to 10 to 16), 2845 to 3211 transient steps and 147 to
-       289 DC points a sample.
+     - The whole `.ci/run` in a fresh clone of b73479d on 8 cores took 1560 s wall (26 min
+       0 s), with 138.3 min of user and 13.9 min of system CPU time. The spec check of
+       signoff/trenva.toml took 1236 s of it. The trim samples measured 9 to 11 codes each
+       with no widening (windows from codes 6 to 12 up to 10 to 16), with 2880 to 3246
+       transient steps and 147 to 289 DC points a sample.
    * - B4, serious
      - Leaf configurations would simulate the other blocks without their wire loads.
      - Each leaf's own row comes from a bench of that block alone, and the whole circuit stays
        in the models configuration with all three leaves extracted.
-     - Not covered: the OTA and the start-up branch are not drawn yet, and there are no leaf
+     - Not covered. The OTA and the start-up branch are not drawn yet, and there are no leaf
        configurations. The finding belongs to the drawn macro.
    * - B5, minor
-     - The finer trim moves more than the segments: M7C must grow with the base, or vrc sits
-       about 28 mV above vref; a base of 32 gives exactly 9 ppm/°C.
+     - The finer trim moves more than the segments. M7C must grow with the base, or vrc sits
+       about 28 mV above vref, and a base of 32 gives exactly 9 ppm/°C.
      - A base of 36 units under the 31 segments of each of M6 and M7, M3 and M5 of 239 and 247
        units at a whole I_P, M6 at 3 I_P and M7 at 2 I_P, and M7C of 28 units, which holds
        vrc 6 mV below vref at the zero slope.
-     - Trim bench, extracted run, step at the zero-slope code (trim.step_ppm, at most
-       9 ppm/°C): tt 7.99, ss_cold 7.58, ff_hot 8.37; slopes at codes 16, 0 and 31: tt
-       −32.5, +102.8, −136.9; ss_cold −9.1, +123.8, −111.7; ff_hot −54.3, +83.8, −161.0
-       ppm/°C. Trimmed TC 4.79, 3.72 and 7.14 ppm/°C. `make crossings`: sf −37.2, +106.1,
-       −148.5 with step 8.45 and TC 7.83; fs −31.2, +97.1, −129.8 with step 7.57 and TC
-       5.04. Over the 30 samples the slope at code 16 runs from −67.0 (sample 6) to −29.1 ppm/°C,
-       the step from 7.65 to 8.91 ppm/°C and the trimmed TC from 4.38 to 19.25 ppm/°C
-       (sample 6, above the aim of 12). The zero of the slope uses at most 52 % of the reach
-       from code 16 to code 0 or 31 (sample 6), so 48 % of the range is spare against the
-       30 % asked; at the corners and crossings at least 61 % is spare. Core area 20,662 µm² (signoff/core.toml, at most 25,000).
+     - Trim bench, extracted run of b73479d, step at the zero-slope code (trim.step_ppm, at
+       most 9 ppm/°C): 7.99 at tt, 7.59 at ss_cold and 8.37 at ff_hot. The slopes at codes
+       16, 0 and 31 are −32.5, +102.8 and −136.9 ppm/°C at tt, −9.1, +123.8 and −111.7 at
+       ss_cold and −54.4, +83.8 and −161.0 at ff_hot, and the trimmed TC is 4.79, 3.71 and
+       7.15 ppm/°C. The crossings give −37.25, +106.1 and −148.5 at sf with step 8.45 and TC
+       7.83, and −31.2, +97.1 and −129.8 at fs with step 7.57 and TC 5.04. Over the 30
+       samples the slope at code 16 runs from −67.0 (sample 6) to −29.1 ppm/°C, the step
+       from 7.65 to 8.91 ppm/°C and the trimmed TC from 4.38 to 19.24 ppm/°C (sample 6,
+       above the aim of 12). The slope at code 16 is negative in every run, so the zero of
+       the slope lies towards code 0, and it uses at most 52 % of the reach from code 16 to
+       code 0 (sample 6, slope16/(slope16 − slope0)). That leaves 48 % of the range spare
+       against the 30 % asked, and at least 61 % at the corners and crossings (ff_hot).
+       Core area 20,662 µm² (signoff/core.toml, at most 25,000).
