@@ -110,7 +110,7 @@ drawn core with its own draw.
 | Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 4.79 | 3.71 | 7.15 | trim |
 | Procedure's code, best code | | 12, 12 | 15, 15 | 9, 9 | trim |
 | Step at the zero-slope code | | 7.99 ppm/°C | 7.59 ppm/°C | 8.37 ppm/°C | trim |
-| Slope at codes 16, 0 and 31 | | −32.5, +102.8, −136.9 | −9.1, +123.8, −111.7 | −54.3, +83.8, −161.0 | trim |
+| Slope at codes 16, 0 and 31 | | −32.5, +102.8, −136.9 | −9.1, +123.8, −111.7 | −54.4, +83.8, −161.0 | trim |
 | VREF before and after trim | | 724.9, 732.6 mV | 742.8, 744.6 mV | 706.4, 720.2 mV | trim |
 | Residual at the best code | at most 0.5 LSB | 0.200 | 0.229 | 0.246 | trim |
 | Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 19.24 (sample 6) | | | trim |
