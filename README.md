@@ -152,7 +152,8 @@ faults are caught, and the drawn core's own configuration ends `SIGNOFF PASS cor
 signoff/pending is empty; CI prints it at the end of every run. The psrr and loop benches find
 their operating points by a plain `op` with node sets and with gmin and source stepping turned
 off, and their logs in that run hold no stepping and no transient fallback. The whole `.ci/run`
-took 26 min 0 s on 8 cores (152.2 min of CPU).
+took 26 min 0 s on 8 cores (152.2 min of CPU); a second run in a fresh clone of c2bdbac gave the
+same figures in 30 min 41 s (191.0 min of CPU).
 
 Trim procedure
 --------------
