@@ -81,9 +81,9 @@ startup-mismatch: setup gds
 	$(PYTHON) records/record.py startup-mismatch build/records/startup_mismatch doc/startup_mismatch.rst || exit 1; \
 	exit $$status
 
-# start-up with supply ramps of 1 us and 5 ms and after brownouts, outside CI
+# start-up with supply ramps of 1 us and 5 ms, after brownouts and through supply dips, outside CI
 startup-supply: setup gds
-	signoff sim records/startup_supply.toml ramp brownout -j $(JOBS) --out build/records/startup_supply; \
+	signoff sim records/startup_supply.toml ramp brownout dip -j $(JOBS) --out build/records/startup_supply; \
 	status=$$?; \
 	$(PYTHON) records/record.py startup-supply build/records/startup_supply doc/startup_supply.rst || exit 1; \
 	exit $$status

@@ -25,8 +25,9 @@ CONFIGS = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 PRINT_LINE = re.compile(r"^\s*print\s+(.+)$", re.IGNORECASE)
+NGSPICE_END = re.compile(r"^ngspice-\S+ done$")
 FAILURE_HINT = re.compile(
-    r"error|does not|has not|not in regulation|too small|singular|converge|abort|fail|killed|time-?out",
+    r"error|does not|has not|not in regulation|outside|too small|singular|converge|abort|fail|killed|time-?out",
     re.IGNORECASE,
 )
 
@@ -106,7 +107,7 @@ def failure_reason(log_lines):
     hints = [line.strip() for line in log_lines if FAILURE_HINT.search(line) and line.strip()]
     if hints:
         return "; ".join(dict.fromkeys(hints[-3:]))
-    tail = [line.strip() for line in log_lines if line.strip()]
+    tail = [line.strip() for line in log_lines if line.strip() and not NGSPICE_END.match(line.strip())]
     if tail:
         return f"no figure printed, the log ends with: {tail[-1]}"
     return "run.log is empty"
@@ -205,6 +206,7 @@ def collect(config, run_folder):
     for (bench, where), run in runs.items():
         wanted = [row["figure"].split(".")[1] for row in rows_by_bench[bench]]
         read_run(run, wanted)
+        lost = []
         for row in rows_by_bench[bench]:
             if row["name"] not in run.rows:
                 continue
@@ -212,30 +214,44 @@ def collect(config, run_folder):
             recorded = values.get((row["name"], where))
             logged = run.figures.get(name)
             if logged is None and recorded is not None:
-                raise RecordError(f"{where}: values.csv holds {row['name']} but run.log has no {name}")
+                lost.append(f"{row['name']} ({name})")
+                continue
             if recorded is None and logged is not None and run.failure is None and row.get("about") not in unjudged:
                 run.failure = f"signoff recorded no value of {row['name']} ({name} = {logged:g} in run.log)"
             if recorded is not None and abs(recorded - logged) > 1e-4 * max(abs(logged), 1e-12) + 1e-9:
-                raise RecordError(f"{where}: {row['name']} is {recorded:g} in values.csv and {logged:g} in run.log")
+                run.failure = f"{row['name']} is {recorded:g} in values.csv and {logged:g} in the log"
+
+        # a log that lost its figures fails the run even where signoff recorded them
+        if lost:
+            run.failure = f"values.csv holds {', '.join(lost)}, which the log lacks; {run.failure}"
     return runs, rows_by_bench, statuses
 
 
-def miss_line(cells):
+def miss_line(cells, logged=None):
     if not cells[2]:
-        return f"- {cells[0]}: {cells[7]}, because a run gave no value (below)."
+        return f"- {cells[0]}: {cells[7]}, because a run gave no value (below)" + (f"; {logged}." if logged else ".")
     return f"- {cells[0]}: {cells[2]} {cells[3]} at {cells[4]}, {cells[7]}."
 
 
-def verdict_section(verdicts, misses, failures, over, where):
+def absent_rows(config, statuses):
+    # signoff's table names a row by its about words, or else by its name
+    listed = {cells[0] for cells in statuses}
+    return [row for row in config["spec"] if row.get("about", row["name"]) not in listed]
+
+
+def verdict_section(verdicts, misses, failures, over, where, absent=(), logged=None):
     lines = title("Verdicts", "-")
     lines += [f"signoff judged each row {over} as follows.", ""]
     lines += verdicts
     lines += title("Misses and failed runs", "-")
-    if not misses and not failures:
+    if not misses and not failures and not absent:
         return lines + [f"signoff found every row met {where}, and every run finished.", ""]
     if misses:
         lines += ["signoff found these rows not met:", ""]
-        lines += [miss_line(cells) for cells in misses] + [""]
+        lines += [miss_line(cells, (logged or {}).get(cells[0])) for cells in misses] + [""]
+    if absent:
+        lines += ["signoff's table holds no verdict of these rows, so they are not judged:", ""]
+        lines += [f"- {row.get('about', row['name'])} ({row['name']})." for row in absent] + [""]
     if failures:
         lines += ["These runs failed, with the reason from their logs:", ""]
         lines += [f"- {text}" for text in failures] + [""]
@@ -281,15 +297,29 @@ def corner_label(corner, temp):
     return f"{corner['process']}, {corner['vdd']:g} V, {temp:g} °C, {passives}"
 
 
-def netlist_sentence(config):
-    extracted = [cell["name"] for cell in config["cell"] if cell.get("layout")]
-    schematic = [cell["name"] for cell in config["cell"] if not cell.get("layout")]
+def names_text(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def netlist_sentence(config, run_folder):
+    # signoff writes NAME.spice for an extracted cell and NAME.schematic.spice for a schematic
+    folder = run_folder / "netlists"
+    extracted, schematic = [], []
+    for cell in config["cell"]:
+        if (folder / f"{cell['name']}.spice").is_file():
+            extracted.append(cell["name"])
+        elif (folder / f"{cell['name']}.schematic.spice").is_file():
+            schematic.append(cell["name"])
+        else:
+            raise RecordError(f"{folder} holds no netlist of {cell['name']}")
     parts = []
     if extracted:
-        parts.append(f"{' and '.join(extracted)} extracted from its layout (capacitance only)")
+        parts.append(f"{names_text(extracted)} extracted from its layout (capacitance only)")
     if schematic:
-        parts.append(f"the {' and '.join(schematic)} cells as schematics")
-    return "Every figure comes from the " + ", with ".join(parts) + ", as in CI."
+        parts.append(f"{'the ' if extracted else ''}{names_text(schematic)} cells as schematics")
+    as_in_ci = set(extracted) == {cell["name"] for cell in config["cell"] if cell.get("layout")}
+    ending = ", as in CI." if as_in_ci else ", not as in CI, where the drawn cells are extracted."
+    return "Every figure comes from the " + ", with ".join(parts) + ending
 
 
 def provenance(target, config_path, benches):
@@ -354,7 +384,7 @@ def write_crossings(config, config_path, run_folder):
         "The macro holds no resistor of the PDK, and",
         "the extracted wiring capacitance does not follow the corner, so the passives corner moves",
         "only the Miller MIM capacitor of the OTA and shows in the start-up and AC figures alone.",
-        netlist_sentence(config),
+        netlist_sentence(config, run_folder),
         "These runs are made by ``make crossings`` and are not part of CI.",
     )
     lines += list_table(
@@ -426,7 +456,7 @@ def write_startup_mismatch(config, config_path, run_folder):
         f"Here it runs at {corner_name} ({corner['vdd']:g} V) at {temps} °C on each of {samples}",
         f"mismatch samples with the fixed seeds 1 to {samples}, the seeds of the trim bench's",
         "mismatch rows. Every unit of the drawn core has its own draw.",
-        netlist_sentence(config),
+        netlist_sentence(config, run_folder),
         "These runs are made by ``make startup-mismatch`` and are not part of CI.",
     )
     lines += title("Summary", "-")
@@ -451,50 +481,136 @@ def write_startup_mismatch(config, config_path, run_folder):
     return lines
 
 
+def length_text(value):
+    # a SPICE time such as 300u or 1m as words of the table
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)([munp]?)", param_text(value))
+    if not match:
+        raise RecordError(f"unreadable dip length {value!r}")
+    return f"{match.group(1)} {dict(m='ms', u='µs', n='ns', p='ps').get(match.group(2), 's')}"
+
+
+def dip_cell(run, peak, settle):
+    if run is None:
+        return "not planned"
+    if run.failure or peak not in run.figures or settle not in run.figures:
+        return "no value"
+    return f"{run.figures[peak]:.2f} %, {run.figures[settle]:.0f} µs"
+
+
+def dip_tables(config, runs, rows_by_bench):
+    # one table for each corner and temperature, depths down and lengths across
+    rows = rows_by_bench["dip"]
+    figures = [row["figure"].split(".")[1] for row in rows]
+    if sorted(figures) != ["overshoot_pct", "settle_supply_us"]:
+        raise RecordError("the dip rows must judge overshoot_pct and settle_supply_us")
+    at = rows[0].get("at", {})
+    if any(row.get("at", {}) != at for row in rows):
+        raise RecordError("the dip rows must share their at lists")
+    depths, lengths, temps = at.get("low"), at.get("dip"), at.get("temp")
+    if not all(isinstance(values, list) for values in (depths, lengths, temps)):
+        raise RecordError("the dip rows must list low, dip and temp in their at")
+    found = {(run.corner["name"], run.temp, run.params["low"], run.params["dip"]): run
+             for run in runs.values() if run.bench == "dip"}
+    limits = {row["figure"].split(".")[1]: bound_text(row) for row in rows}
+
+    lines = []
+    for corner in config["corner"]:
+        for temp in temps:
+            lines += title(f"Dips at {corner['name']}, {corner['vdd']:g} V, {temp:g} °C", "~")
+            cells = [[f"{param_text(depth)} V"]
+                     + [dip_cell(found.get((corner["name"], temp, depth, length)), "overshoot_pct", "settle_supply_us")
+                        for length in lengths]
+                     for depth in depths]
+            lines += list_table(["Depth"] + [length_text(length) for length in lengths], cells)
+    return limits, lines
+
+
+def logged_ranges(config, runs, label):
+    # the spread of what the finished runs logged, for a row that signoff left unjudged
+    ranges = {}
+    for row in config["spec"]:
+        name = row["figure"].split(".")[1]
+        finished = sorted(((run.figures[name], label(run)) for run in runs.values()
+                           if row["name"] in run.rows and not run.failure and name in run.figures),
+                          key=lambda entry: entry[0])
+        if not finished:
+            continue
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        (least, first), (greatest, last) = finished[0], finished[-1]
+        ranges[row.get("about", row["name"])] = (
+            f"the {len(finished)} runs that finished logged {name} from {number(least)}{unit} ({first})"
+            f" to {number(greatest)}{unit} ({last})")
+    return ranges
+
+
 def write_startup_supply(config, config_path, run_folder):
     runs, rows_by_bench, statuses = collect(config, run_folder)
-    if sorted(rows_by_bench) != ["brownout", "ramp"]:
-        raise RecordError(f"{config_path} must hold ramp and brownout rows only")
+    benches = [bench["name"] for bench in config["bench"]]
+    if sorted(rows_by_bench) != sorted(benches) or sorted(benches) != ["brownout", "dip", "ramp"]:
+        raise RecordError(f"{config_path} must hold ramp, brownout and dip rows, and no other bench")
     corners = [corner["name"] for corner in config["corner"]]
 
     def label(run):
         params = ", ".join(f"{name} {param_text(value)}" for name, value in sorted(run.params.items()))
         return f"{run.corner['name']}, {params}, {run.temp:g} °C"
 
-    benches = [bench["name"] for bench in config["bench"]]
     ordered = sorted(runs.values(), key=lambda run: (
         benches.index(run.bench), corners.index(run.corner["name"]),
         sorted((name, str(value)) for name, value in run.params.items()), run.temp))
-    tables, failures = {}, []
+    tables, failures, missing = {}, [], {}
     for run in ordered:
+        if run.failure and not (run_folder / "spec" / run.bench).is_dir():
+            missing[run.bench] = missing.get(run.bench, 0) + 1
+            continue
+        if run.failure:
+            failures.append(f"{label(run)}, {run.bench} bench: {run.failure}.")
+        if run.bench == "dip":
+            continue
         judged = [row["figure"].split(".")[1] for row in rows_by_bench[run.bench]]
         shown = ["no value" if run.failure or name not in run.figures else number(run.figures[name]) for name in judged]
         tables.setdefault(run.bench, (judged, []))[1].append([label(run)] + shown)
-        if run.failure:
-            failures.append(f"{label(run)}, {run.bench} bench: {run.failure}.")
+    failures = [f"{bench} bench: signoff did not run it (no folder spec/{bench}), so its {count} runs are missing."
+                for bench, count in missing.items()] + failures
     verdicts, misses = verdict_lines(statuses)
 
-    lines = provenance("startup-supply", config_path, ["ramp", "brownout"])
-    lines += title("Start-up with other supply ramps and after a brown-out", "=")
+    lines = provenance("startup-supply", config_path, benches)
+    lines += title("Start-up with other supply ramps, after a brown-out and through supply dips", "=")
     lines += paragraph(
         "The specification times the start-up from a supply ramp of 50 µs. These runs repeat it with",
-        "ramps far faster and far slower than that, and after a brown-out, at the three corners of CI",
-        "at 0 and 70 °C, with the trim pins at mid code and 10 pF on vref. The ramp bench ramps vdd from",
+        "ramps far faster and far slower than that, after a brown-out, and through dips of the supply",
+        "from the regulated state, at the three corners of CI at 0 and 70 °C, with the trim pins at",
+        "mid code and 10 pF on vref. The ramp bench ramps vdd from",
         "0 V to the corner's supply in 1 µs or 5 ms. The brownout bench powers up with a 50 µs ramp,",
         "lets the macro settle for 3 ms, drops vdd in 20 µs to 0 V or 0.3 V, where the core stops at",
         "every corner, or to 0.45 V, where it can stay half alive, holds it there for 1 ms and brings",
         "it back in 20 µs. The releases and the standing current are judged only after the dips to",
-        "0 and 0.3 V, because a core that survives a dip needs no release. Each settling time is",
-        "counted from the supply reaching 1.5 V on its way up, and each limit is that of the",
-        "project's own start-up rows in signoff/trenva.toml.",
-        netlist_sentence(config),
+        "0 and 0.3 V, because a core that survives a dip needs no release. Each settling time of the",
+        "ramp and brownout benches is counted from the supply reaching 1.5 V on its way up, and each",
+        "of their limits is that of the project's own start-up rows in signoff/trenva.toml.",
+        netlist_sentence(config, run_folder),
         "These runs are made by ``make startup-supply`` and are not part of CI.",
     )
     for bench, (judged, rows) in tables.items():
         lines += title(f"{bench.capitalize()} bench", "-")
         limits = {row["figure"].split(".")[1]: bound_text(row) for row in rows_by_bench[bench]}
         lines += list_table(["Run"] + [f"{name} ({limits[name]})" for name in judged], rows)
-    lines += verdict_section(verdicts, misses, failures, "over all the runs", "in every run")
+
+    if "dip" not in missing:
+        limits, tables = dip_tables(config, runs, rows_by_bench)
+        lines += title("Dip bench", "-")
+        lines += paragraph(
+            "The dip bench starts from the regulated operating point, lowers vdd from the corner's",
+            "supply in 20 µs to the depth of the row, holds it there for the length of the column and",
+            "brings it back in 20 µs. Each cell gives the peak of vref above its regulated value",
+            f"(overshoot_pct, {limits['overshoot_pct']}) and the time from the supply's return through",
+            "1.5 V to the last exit of vref from the 1 % band around its regulated value",
+            f"(settle_supply_us, {limits['settle_supply_us']}). A settling time of 0 µs means that vref",
+            "stayed inside the band from the return on. The bench fails a run whose vref is still outside the",
+            "band 2.5 ms after the return, so such a run shows no value and is listed below.",
+        )
+        lines += tables
+    lines += verdict_section(verdicts, misses, failures, "over all the runs", "in every run",
+                             absent_rows(config, statuses), logged_ranges(config, runs, label))
     return lines
 
 
