@@ -28,6 +28,14 @@ meas ac psrr_100hz_db find psrr_db at=100
 meas ac psrr_1khz_db find psrr_db at=1k
 meas ac psrr_10khz_db find psrr_db at=10k
 meas ac psrr_100khz_db find psrr_db at=100k
+
+* lowest rejection on the grid of the sweep, printed again by print because meas adds at= to its line
+meas ac lowest min psrr_db from=1 to=1meg
+meas ac lowest_at min_at psrr_db from=1 to=1meg
+let psrr_worst_db = lowest
+let psrr_worst_hz = lowest_at
+print psrr_worst_db psrr_worst_hz
+
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_sweep.txt psrr_db

@@ -221,8 +221,9 @@ def psrr_curve(runs, out, record):
         sweep = columns(folder / "psrr_sweep.txt")
         axis.semilogx(sweep["frequency"], sweep["psrr_db"], color=COLORS[corner], label=LABELS[corner])
         found = printed_figures(folder / "run.log")
-        for name in ("psrr_100hz_db", "psrr_1khz_db", "psrr_10khz_db", "psrr_100khz_db"):
+        for name in ("psrr_100hz_db", "psrr_1khz_db", "psrr_10khz_db", "psrr_100khz_db", "psrr_worst_db"):
             record.add(name[:-3], corner, found[name], "dB", f"psrr_sweep {corner}")
+        record.add("psrr_worst_frequency", corner, found["psrr_worst_hz"], "Hz", f"psrr_sweep {corner}")
     axis.set_title(f"Supply rejection, mid code, 10 pF, at {', '.join(f'{t} °C' for t in CORNER_TEMP.values())}")
     axis.title.set_fontsize(9)
     axis.legend(fontsize=8)
