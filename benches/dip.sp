@@ -2,9 +2,9 @@
 .include cells/trenva.spice
 
 * regulated until 100 us, falls in 20 us to low, stays there for dip, returns in 20 us and is
-* held for 2.5 ms after the return
+* held for a little over 2.5 ms after the return
 .param low=0.7 dip=300u
-.csparam stop={2.64m + dip}
+.csparam stop={2.7m + dip}
 
 Vdd vdd 0 pwl 0 {vdd} 100u {vdd} 120u {low} {120u + dip} {low} {140u + dip} {vdd}
 Xdut vdd 0 vref trim0 trim0 trim0 trim0 trim4 trenva
@@ -62,16 +62,19 @@ end
 
 * last exit from the 1 % band of the regulated value, from the supply's return through 1.5 V
 let excess = abs(v(vref) - vsettled) - 0.01*vsettled
-let tail = excess[length(excess) - 1]
-if tail > 0
-  echo "vref is outside 1 % of its regulated value 2.5 ms after the return"
-  quit 1
-end
+* a run that ends outside the band gives the time from the return to its end, a lower bound
+* above the row's limit, so that the miss keeps a figure
 meas tran tsupply when v(vdd)=1.5 rise=1 from=100u
+let tail = excess[length(excess) - 1]
 let settle_supply_us = 0
-if vecmax(excess) > 0
-  meas tran tsettle when excess=0 cross=last
-  let settle_supply_us = (tsettle - tsupply)*1e6
+if tail > 0
+  echo "vref is outside 1 % of its regulated value at the end of the run"
+  let settle_supply_us = (stop - tsupply)*1e6
+else
+  if vecmax(excess) > 0
+    meas tran tsettle when excess=0 cross=last
+    let settle_supply_us = (tsettle - tsupply)*1e6
+  end
 end
 if settle_supply_us < 0
   let settle_supply_us = 0

@@ -494,7 +494,7 @@ def m1m2_block(d, x0, y0):
     """
     P = 6.98
     tracks = ["vss", "na", "nb", "nr"]
-    slots = dict(vss=0, na=1, nb=2, nr=3, pg=2, ctl=4)
+    slots = dict(vss=0, na=1, nb=2, nr=3, pg=2, ctl=4, bound=0)
     units = {}
     for r in range(5):
         for c in range(5):
@@ -503,14 +503,14 @@ def m1m2_block(d, x0, y0):
         for c in range(1, 4):
             units[r, c] = ("M2", "na", "nb", "nr")
     units[2, 2] = ("M1", "na", "na", "vss")
-    units[2, 5] = ("MS", "ctl", "pg", "vss")
+    units[2, 5] = ("MS", "ctl", "pg", "bound")
     ys = [y0 + 0.72 + ROW * r for r in range(5)]
     lines = collections.defaultdict(list)
     for (r, c), (name, gate, drain, source) in units.items():
         gx, yr = x0 + SD + P * c, ys[r]
         d.box("diff", gx - SD, yr, gx + 6.0 + SD, yr + 1.5)
         d.box("poly", gx, yr - 0.13, gx + 6.0, yr + 2.0)
-        mine = ["vss", "na", "pg", "nr"] if name == "MS" else tracks
+        mine = ["bound", "na", "pg", "nr"] if name == "MS" else tracks
         for xc, net in ((gx - SD / 2, source), (gx + 6.0 + SD / 2, drain)):
             d.sd_column(xc, yr, 1.5, yr - 0.145, yr + 1.425)
             d.mcon(xc, yr + TRACK[mine.index(net)])
@@ -523,7 +523,7 @@ def m1m2_block(d, x0, y0):
         else:
             d.device(NFET, 1.5, 6.0, drain, gate, source, "vss", name)
         if name == "MS":
-            for k, net in ((0, "vss"), (2, "pg")):
+            for k, net in ((0, "bound"), (2, "pg")):
                 d.track(gx - SD, gx + 6.0 + SD, yr + TRACK[k])
                 sx = gx + SLOT0 + SLOT * slots[net]
                 d.via(sx, yr + TRACK[k])
@@ -561,12 +561,12 @@ def m1m2_block(d, x0, y0):
 
 
 def long_row(d, x0, y0):
-    """MR1 (8), M4 (2), T1 (4) and T2 (4), 0.5/15 units standing side by side, drains up.
+    """MR1 (8), M4 (2), T1 (4), T2 (4) and MB (2), 0.5/15 units standing side by side, drains up.
 
     The order is symmetric about the row's centre, so every group has its centroid there, and
     a dummy stands at each end. Returns (top, [(x, net)], x_end).
     """
-    half = ["R", "T1", "R", "T2", "M4", "R", "T1", "T2", "R"]
+    half = ["MB", "R", "T1", "R", "T2", "M4", "R", "T1", "T2", "R"]
     order = half + half[::-1]
     devices, chain = [("dummy", "vss", "vss", "vss")], 0
     for kind in order:
@@ -574,7 +574,7 @@ def long_row(d, x0, y0):
             devices.append((f"R1_{chain}", "nr" if chain == 0 else f"r{chain}", "vrc", "vss" if chain == 7 else f"r{chain + 1}"))
             chain += 1
         else:
-            devices.append((kind, dict(M4="g4", T1="s1", T2="s2")[kind], "g4", "vss"))
+            devices.append((kind, dict(M4="g4", T1="s1", T2="s2", MB="bound")[kind], "g4", "vss"))
     devices.append(("dummy", "vss", "vss", "vss"))
     P, Y = 1.6, y0 + 1.5
     gate_y = dict(vrc=Y + 7.0, g4=Y + 7.6, vss=Y + 8.2)
