@@ -185,16 +185,18 @@ def deck_fields(header, netlist, vdd, temp):
     return {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "vdd": vdd, "temp": temp}
 
 
-def powerup(name, header, netlist, folder, vdd):
-    fields = {
-        **deck_fields(header, netlist, vdd, law.ROOM),
-        "stop": POWERUP_END,
-        "keep": POWERUP_KEEP,
-        **levels(law.CODE_MID, vdd),
-    }
-    work = run_ngspice(name, folder, "trim_powerup.sp", fields)
-    data = read(name, work / "powerup.raw")
-    return node_state(data, -1)
+def save_cards(state):
+    # the die's own nets and its supply current, which is all that the bench reads back
+    names = ["i(vdd)", *(f"v({net})" for net in state)]
+    return "\n".join("save " + " ".join(names[i:i + 6]) for i in range(0, len(names), 6))
+
+
+def operating_point(name, header, netlist, folder, vdd):
+    fields = {**deck_fields(header, netlist, vdd, law.ROOM), **levels(law.CODE_MID, vdd)}
+    work = run_ngspice(name, folder, "trim_start.sp", fields)
+    data = read(name, work / "start.raw")
+    check_regulation(name, data, [0], lambda row: "the operating point")
+    return node_state(data, 0)
 
 
 def walk(name, header, netlist, folder, vdd, temp, codes, holds, start):
@@ -209,6 +211,7 @@ def walk(name, header, netlist, folder, vdd, temp, codes, holds, start):
         "stop": ends[-1],
         "tmax": WALK_HOLD / 2,
         "initial": node_cards(".ic", start),
+        "saves": save_cards(start),
         **pins,
     }
     work = run_ngspice(name, folder, "trim_walk.sp", fields)
@@ -256,6 +259,7 @@ def dc_run(name, header, netlist, folder, vdd, code, temp, start, commands, elem
     fields = {
         **deck_fields(header, netlist, vdd, temp),
         "nodeset": node_cards(".nodeset", start),
+        "saves": save_cards(start),
         "sweeps": "\n".join(commands),
         "elements": elements,
         **levels(code, vdd),
@@ -337,10 +341,10 @@ def source_sweeps(name, header, netlist, folder, vdd, code, temp, start, source,
 
 
 def code_table(prefix, header, netlist, folder, vdd, codes, start=None):
-    # a die from power-up at mid code, or from the state of another die there, walked at 27 degC
-    # and swept to 0 and 70 degC at each code
+    # a die from an operating point at mid code, or from the state of another die there, walked
+    # at 27 degC and swept to 0 and 70 degC at each code
     if start is None:
-        state, first = powerup(f"{prefix}powerup", header, netlist, folder, vdd), SETTLE_HOLD
+        state, first = operating_point(f"{prefix}start", header, netlist, folder, vdd), WALK_HOLD
     else:
         state, first = start, RELAX_HOLD
     order = (law.CODE_MID, *[code for code in codes if code != law.CODE_MID])

@@ -24,6 +24,7 @@ set filetype=ascii
 * reltol 1e-5 let a point stop 0.7 uV short of the solution that tighter runs agree on
 option reltol=1e-6 vntol=1e-9 itl1=500 itl2=1000
 option temp={temp}
+{saves}
 {sweeps}
 .endc
 .end

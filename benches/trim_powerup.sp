@@ -1,5 +1,5 @@
 * trim power-up: the die from a 50 us supply ramp at mid code, start-up branch included
-* a template: benches/trim_bench.py fills the fields in braces and runs it in its own folder
+* a template: benches/curves.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {netlist}
 .include {root}/cells/ota.spice

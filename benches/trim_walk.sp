@@ -19,6 +19,7 @@ Vcode4 code4 0 pwl {pins4}
 set num_threads=1
 set filetype=ascii
 option temp={temp}
+{saves}
 * default tolerances: no value is read from the walk itself, only the state at the end of
 * each hold, from which trim_point.sp starts newton
 tran {hold} {stop} 0 {tmax}
