@@ -38,6 +38,7 @@ Rtrim4 code4 trim4 10k
 * newton alone: with no gmin or source stepping a failed point falls to ngspice's transient
 * operating point, whose 10 us from zero leave the core off, and the checks below fail
 option gminsteps=0 srcsteps=0
+save v(vref) i(vdd) v(na) v(nb) v(ctl) i(vprobe)
 let worst = 360
 foreach code 16 0 31
   let bits = $code

@@ -21,6 +21,7 @@ Rtrim4 trim4 vdd 10k
 * newton alone: with no gmin or source stepping a failed point falls to ngspice's transient
 * operating point, whose 10 us from zero leave the core off, and the checks below fail
 option gminsteps=0 srcsteps=0
+save v(vdd) v(vref) i(vdd) v(xdut.na) v(xdut.nb)
 op
 let idd = -i(vdd)
 let offset = abs(v(xdut.nb) - v(xdut.na))
