@@ -43,7 +43,19 @@ signoff: setup gds model
 	cat build/logs/signoff_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+# pytest runs beside the two sign-off runs instead of before them. Its log is printed after
+# theirs, and a failure of any of the three fails the target.
+test: setup gds model
+	mkdir -p build/logs
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/core.toml > build/logs/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/trenva.toml || status=1; \
+	wait $$core || status=1; \
+	wait $$tests || status=1; \
+	cat build/logs/signoff_core.log; \
+	echo "pytest:"; cat build/logs/pytest.log; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the typical die alone, without the mismatch samples of the trim bench
 typical: setup gds

@@ -155,6 +155,13 @@ off, and their logs in that run hold no stepping and no transient fallback. The 
 took 26 min 0 s on 8 cores (152.2 min of CPU); a second run in a fresh clone of c2bdbac gave the
 same figures in 30 min 41 s (191.0 min of CPU).
 
+The figures above come from runs in which the line bench and the mismatch-free die of the
+trim, model and yield benches began with a power-up from 0 V. They now start from a plain `op`
+with node sets and no gmin or source stepping, as the psrr and loop benches do (the trim die's
+at mid code and 27 °C, with the start-up branch in place). The supply bench now powers up one
+die at code 16 and reads the current at code 0 after the trim pin of bit 4 has fallen, where it
+powered up a second die at code 0.
+
 Trim procedure
 --------------
 
@@ -272,8 +279,9 @@ with the klayout module in $PYTHON_EXE, the SKY130 kit under $PDK_ROOT and `sign
 
 `make typical` runs the supply bench and the trim bench on the typical die without the mismatch
 samples; in a fresh clone of 2d51e48 it took 8 min 12 s, with
-six simulations of a record running beside it on the 8 cores. `make test` runs pytest, then `signoff run`
-on signoff/trenva.toml and signoff/core.toml, and prints the pending list.
+six simulations of a record running beside it on the 8 cores. `make test` runs pytest beside
+`signoff run` on signoff/trenva.toml and signoff/core.toml, then prints their logs and the
+pending list.
 
 Records that take too long for CI are make targets, each written by a committed script from
 its own `signoff sim` runs on the same netlists as CI:
