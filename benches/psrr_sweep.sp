@@ -7,9 +7,17 @@ Cload vref 0 10p
 Rtrim0 trim0 0 10k
 Rtrim4 trim4 vdd 10k
 
+* guesses of the regulated state, as in the psrr bench
+.nodeset v(xdut.pg)={vdd - 0.93} v(xdut.ctl)=0.48 v(xdut.na)=0.48 v(xdut.nb)=0.48 v(xdut.gn)=1.2
+.nodeset v(vref)=0.75 v(xdut.vrc)=0.75 v(xdut.g4)=0.56 v(xdut.xcore.g6)=0.68
+.nodeset v(xdut.xcore.s1)=0.26 v(xdut.xcore.s2)=0.34
+.nodeset v(xdut.xota.cs)=1.2 v(xdut.xota.cx)=0.48 v(xdut.xota.d8)=0.51
+.nodeset v(xdut.xstartup.sense)=0 v(xdut.xstartup.released)={vdd} v(xdut.xstartup.catching)=0
+.nodeset v(xdut.xstartup.caught)={vdd}
+
 .control
-* operating point at the end of a 6 ms transient from zero, as in the psrr bench
-optran 0 0 0 1u 6m 0
+* newton alone from the guesses, as in the psrr bench
+option gminsteps=0 srcsteps=0
 op
 let idd = -i(vdd)
 let offset = abs(v(xdut.nb) - v(xdut.na))

@@ -493,3 +493,46 @@ pull-up lifts sense and the injector restarts the core: the same deck then settl
 after the return with one release and 0.56 % overshoot, and in the extracted run of b73479d
 the startup bench at the three corners settles within 1392 us of the supply reaching 1.5 V. In a normal power-up the
 capacitor only keeps the pull-up on for up to a millisecond longer.
+
+VREF far above its value after a supply dip that the core survives
+------------------------------------------------------------------
+
+A dip of vdd to 0.7 V for 300 µs at tt and 70 °C sent vref to 1.20 V, 66 % above its
+regulated 0.724 V (dip bench, extracted core). During the dip nb falls to about 0.14 V while
+na stays near 0.32 V, so the OTA drives ctl to its top (0.65 V). On the return the tail node
+of the OTA jumps with the supply and lifts ctl by a further 0.3 V through the drain junctions
+of the pair, MS pulls pg far down, and every PMOS source conducts many times I_P until the
+OTA brings ctl back through its Miller capacitor, some 100 µs later. Dips to about 1.1 V do
+the same during the dip itself: the fast falling edge leaves the OTA's tail without headroom,
+nb runs to the supply and the Miller capacitor lifts ctl, while a slow ramp down to 1.1 V keeps
+vref within 1.3 % (schematic, 10 ms ramp).
+
+The fix in the circuit is a bound on the current of MS: two M4 units with their gates on g4
+in series under MS (MB in cells/bmult.spice), in triode in regulation, which hold MS to twice
+the current of one M4 unit at the present g4. On the extracted core the recorded case at tt
+now peaks at 10.6 % at 0 °C and 10.8 % at 70 °C. The bound is not a hard one, because g4 is
+charged by P4 at twice the current of MPD: the bound rises with the current that it bounds,
+by a factor e in about 30 µs near I_P, while ctl needs 60 to 100 µs to come down. Three more
+changes were tried on the schematic and dropped, each over the dips to 0.5 to 1.1 V of 300 µs
+and 1 ms at the three corners and 0 and 70 °C:
+
+- Three, two and one and a half M4 units (the last as three strings of two) gave 13.1, 13.2
+  and 12.8 % at tt, 70 °C, 0.7 V and 300 µs. With two units, over the whole sweep of the
+  supply record, the worst was 34.1 % (ss_cold, 0 °C, 1.1 V, 1 ms). A 0.45 pF MIM capacitor
+  on ctl against the kick of the OTA's tail node, a catch-up of one copy of I_P instead of
+  three, and both together left the worst case at 25 to 29 %.
+- A gate of the bound that holds its value through the dip, fed from g4 by an nfet with its
+  gate on vrc, kept the peak within 6.3 % at 70 °C at every depth and length. Its hold device
+  conducts 0.15 to 0.46 pA at 0 °C (5/0.5 µm, 0.2 V of gate drive), less than the current of
+  ngspice's gmin on the node's junctions, so the operating point fell to a state without
+  current at 0 °C. A stronger device loses the hold at 70 °C, since its conduction rises about
+  80 times from 0 to 70 °C. A copy of I_P/32 into a diode stack with 2.3 pF on the gate of the
+  bound, which lags the core by about 300 µs but has a defined operating point, gave 18.7 %.
+- A copy of MR1 under MS with its gates on vref bounds MS to a multiple of the β-multiplier's
+  own current at the present vref: ten units kept every dip within 6.4 %, but held a second
+  operating point at 0 °C (vref 0.62 V at tt), and eight units settled 3.4 ms after a power-up
+  at ss_cold and 0 °C (at most 2.5 ms). Four and six units lost the bound (23.8 %) or the
+  settling (2.67 ms).
+
+The dip rows of signoff/trenva.toml stay unmet and are listed in signoff/pending with their
+best figures.
