@@ -24,7 +24,9 @@ set filetype=ascii
 option temp={temp}
 * steps of at most 2 us until the injector has let go: with 20 us a power-up at ss_cold
 * once ended in an 11 uA state. The slow charge of vref that follows runs in trim_walk.sp.
-tran 2u {stop} {keep} 2u
+* uic starts from the all-zero state itself: with the bound under ms, newton fell to gmin
+* stepping there at ss_cold and ff_hot, which voids the run.
+tran 2u {stop} {keep} 2u uic
 rusage tranpoints
 write powerup.raw
 .endc
