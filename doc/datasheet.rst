@@ -19,18 +19,18 @@ Features
 --------
 
 - VREF of 725.0 mV at mid code and 732.6 mV after trim (typical, 1.8 V, 27 °C).
-- Trimmed temperature coefficient of 4.79 ppm/°C at typical and at most 19.2 ppm/°C over 30
+- Trimmed temperature coefficient of 4.79 ppm/°C at typical and at most 23.2 ppm/°C over 30
   mismatch samples, box method from 0 to 70 °C.
 - Supply current of 149.9 nA at mid code and 173.6 nA at code 0 (typical, 1.8 V, 27 °C), that
   is 0.27 to 0.31 µW.
-- Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.6 dB
-  at 100 Hz with 10 pF on the output.
-- Start-up from 0 V within 1.44 ms at every corner, or within 1.39 ms of the supply reaching
-  1.5 V, with at most 0.84 % overshoot. Once it has let go, the start-up branch draws at most
+- Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.2 dB
+  at 100 Hz and at least 30.4 dB at any frequency with 10 pF on the output.
+- Start-up from 0 V within 1.93 ms at every corner, or within 1.88 ms of the supply reaching
+  1.5 V, with at most 1.21 % overshoot. Once it has let go, the start-up branch draws at most
   0.39 nA.
 - 5-bit trim of the slope on static pins in steps of about 8 ppm/°C, two tester readings at one
   code, one command to compute the code.
-- Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 20,662 µm².
+- Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 21,157 µm².
 
 These figures are taken from the table of electrical characteristics below, which names the
 run of each.
@@ -122,8 +122,8 @@ copy of I_P then sets a latch that opens a switch at the foot of the stack. Whil
 a comparator switches three copies of I_P into vref. From then on the OTA holds the drains of
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
-b73479d the branch lets go once at every corner, VREF overshoots its final value by at most
-0.84 %, and the branch then draws 0.052 to 0.390 nA.
+479b33c the branch lets go once at every corner, VREF overshoots its final value by at most
+1.21 %, and the branch then draws 0.053 to 0.390 nA.
 
 A 1 pF MIM capacitor from the latch node (released) to vss slows the quarter copy in setting the
 latch. It is needed after a supply dip that leaves the core half alive, as a dip to 0.45 V does
@@ -134,10 +134,24 @@ which the dips to 0, 0.3 and 0.45 V of Start-up with other supply ramps and afte
 show with one release at every corner. In a normal power-up the capacitor only keeps the pull-up
 on a little longer.
 
+Two M4 units with their gates on g4 sit in series under MS (MB). In regulation they carry the
+current of MS in triode, about VT·ln 2 deep, and draw no current of their own. During a supply
+dip that the core survives, the OTA drives ctl to its top, and on the return MS would pull pg far
+down, so that every PMOS source conducts many times I_P. MB holds MS to twice the current of one
+M4 unit at the present g4 until ctl has come back. Because g4 itself rises with the current of
+the core, this bound limits the peak of VREF without holding it within 10 % at every depth and
+length of dip. Of the 144 dips of the supply record (`make startup-supply`, Start-up with other
+supply ramps and after a brown-out), to 0 to 1.4 V for 100 µs to 1 ms at the three corners at
+0 and 70 °C, 17 send VREF more than 10 % above its regulated value, the worst 31.9 % after 1 ms
+at 0.7 V at ff_hot and 70 °C; without the bound a dip of 300 µs to 0.7 V at tt and 70 °C gave
+66 %. A dip of 1 ms to 0.9 V at ss_cold and 0 °C leaves the core at 4.4 nA, below the dead-core
+detector, and VREF is not back within 1 % 2.56 ms after the return. Every other dip settles
+within 2.4 ms of the supply's return through 1.5 V.
+
 The trim pins must be static. Code c adds c segment units to a base of 36 units in M6 and in
 M7, which lowers the slope of VREF over temperature along a logarithmic law, so code 0
 gives the most positive slope and code 31 the most negative. In the trim bench of the extracted
-run of b73479d the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
+run of 479b33c the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
 reaches zero slope near code 12, where the step is 7.99 ppm/°C. Mid code 16 leaves a slope of
 −32.5 ppm/°C.
 
@@ -207,7 +221,7 @@ generates them from runs of the trim bench at tt, ss_cold and ff_hot on the extr
    * - one-temperature line: VREF at 27 °C and code 16, slope there
      - 724.7 mV, −22.9 µV/°C
 
-The trim bench at tt in the extracted run of b73479d fits the same gain, u and offset to the
+The trim bench at tt in the extracted run of 479b33c fits the same gain, u and offset to the
 precision of the table.
 
 Two cheaper modes come with the package and gate nothing:
@@ -220,7 +234,7 @@ Two cheaper modes come with the package and gate nothing:
 
 The box TC from 0 to 70 °C that each mode leaves is given below, with the code in
 parentheses. The corners and the 30 mismatch samples at tt come from the trim bench of the
-extracted run of b73479d. The skewed processes sf and fs at 1.5 V come from the trim bench in
+extracted run of 479b33c. The skewed processes sf and fs at 1.5 V come from the trim bench in
 `make crossings` (Corner crossings, section Other printed figures), on the same netlists.
 
 .. list-table::
@@ -240,9 +254,9 @@ extracted run of b73479d. The skewed processes sf and fs at 1.5 V come from the 
      - 21.3 (12)
      - 3.71 (15)
    * - ff_hot
-     - 7.15 (9)
+     - 7.14 (9)
      - 22.8 (12)
-     - 7.15 (9)
+     - 7.14 (9)
    * - sf, 1.5 V
      - 7.83 (11)
      - 5.02 (12)
@@ -252,17 +266,17 @@ extracted run of b73479d. The skewed processes sf and fs at 1.5 V come from the 
      - 5.04 (12)
      - 45.3 (18)
    * - 30 samples at tt, worst
-     - 19.2 (sample 6)
-     - 37.9 (sample 6)
-     - 87.8 (sample 6)
+     - 23.2 (sample 29)
+     - 40.6 (sample 29)
+     - 96.1 (sample 29)
    * - 30 samples at tt, mean
-     - 8.28
-     - 10.1
-     - 19.1
+     - 9.18
+     - 9.68
+     - 19.0
 
 The tester should run the two-temperature procedure, because the one-temperature procedure
-reaches 48.2 ppm/°C at sf and 87.8 ppm/°C in the worst sample, where the two-temperature
-procedure leaves at most 7.83 and 19.2 ppm/°C.
+reaches 48.2 ppm/°C at sf and 96.1 ppm/°C in the worst sample, where the two-temperature
+procedure leaves at most 7.83 and 23.2 ppm/°C.
 
 Electrical characteristics
 --------------------------
@@ -306,7 +320,7 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - What was run
      - Netlist
    * - sign-off
-     - the extracted sign-off run of b73479d, that is `signoff run` on signoff/trenva.toml and
+     - the extracted sign-off run of 479b33c, that is `signoff run` on signoff/trenva.toml and
        signoff/core.toml as `.ci/run` makes it in a clean clone
      - extracted core (capacitance only), OTA and start-up branch as schematics
    * - characterization
@@ -326,9 +340,9 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
 The Run column names the run and then its bench. The curves bench reads VREF from DC points at
 fixed codes, each started from the end of a transient hold that the trim pins reached, as the
 trim bench does, on the core and the OTA without the start-up branch. At the procedure's code
-these points agree with a settled transient at 0 and 70 °C to 0.199 µV or better. The bench
+these points agree with a settled transient at 0 and 70 °C to 0.152 µV or better. The bench
 takes the supply current from held transients of the whole macro, start-up branch included.
-VREF in those transients lies 15.9 to 17.0 µV from the DC points over the three corners
+VREF in those transients lies 15.9 to 16.9 µV from the DC points over the three corners
 (startup_shift_uv), so VREF of the whole macro can differ by that much from the figures that
 come from DC points.
 
@@ -379,31 +393,31 @@ come from DC points.
      - mV
      - sign-off, trim
    * - VREF at mid code, mismatch spread
-     - code 16, tt, 27 °C, 30 samples (typ is the mean, σ 18.6 mV)
-     - 688.3
-     - 723.4
-     - 772.0
+     - code 16, tt, 27 °C, 30 samples (typ is the mean, σ 18.3 mV)
+     - 689.8
+     - 725.2
+     - 777.8
      - mV
      - sign-off, trim
    * - VREF after trim, mismatch spread
-     - procedure's code, tt, 27 °C, 30 samples (typ is the mean, σ 17.7 mV)
-     - 702.9
-     - 733.2
-     - 784.7
+     - procedure's code, tt, 27 °C, 30 samples (typ is the mean, σ 17.6 mV)
+     - 709.3
+     - 734.9
+     - 790.3
      - mV
      - sign-off, trim
    * - TC before trim
      - code 16, box method over 0 to 70 °C in 1 °C steps, each corner's process and supply
-     - 9.13 (ss_cold)
+     - 9.14 (ss_cold)
      - 32.5
      - 54.4 (ff_hot)
      - ppm/°C
      - characterization, curves
    * - Slope at mid code, mismatch spread
-     - code 16, from 0 to 70 °C, tt, 30 samples (typ is the mean, σ 7.6 ppm/°C)
-     - −67.0
-     - −39.7
-     - −29.1
+     - code 16, from 0 to 70 °C, tt, 30 samples (typ is the mean, σ 9.4 ppm/°C)
+     - −69.1
+     - −37.8
+     - −24.4
      - ppm/°C
      - sign-off, trim
    * - TC after trim
@@ -411,19 +425,19 @@ come from DC points.
        supply
      - 3.71 (ss_cold)
      - 4.79
-     - 7.15 (ff_hot)
+     - 7.14 (ff_hot)
      - ppm/°C
      - sign-off, trim
    * - TC after trim, mismatch spread
-     - as above, tt, 30 samples (typ is the mean, σ 3.65 ppm/°C)
-     - 4.38
-     - 8.28
-     - 19.2
+     - as above, tt, 30 samples (typ is the mean, σ 4.58 ppm/°C)
+     - 4.09
+     - 9.18
+     - 23.2
      - ppm/°C
      - sign-off, trim
    * - Procedure's code
      - shipped coefficients, the three corners, then the 30 samples at tt
-     - 9, 9
+     - 9, 7
      - 12
      - 15, 13
      -
@@ -431,16 +445,16 @@ come from DC points.
    * - Trim step at the zero-slope code
      - slope between the best code and its neighbour across zero, the three corners, then the
        30 samples at tt
-     - 7.59 (ss_cold), 7.65
+     - 7.59 (ss_cold), 7.60
      - 7.99
-     - 8.37 (ff_hot), 8.91
+     - 8.37 (ff_hot), 9.32
      - ppm/°C
      - sign-off, trim
    * - Residual slope at the best code
      - the three corners, then the worst of the 30 samples
      - 0.200 (tt)
      - 0.200
-     - 0.246 (ff_hot), 0.479
+     - 0.246 (ff_hot), 0.495
      - LSB
      - sign-off, trim
    * - Supply current
@@ -474,59 +488,66 @@ come from DC points.
      - sign-off, line
    * - PSRR at 100 Hz
      - code 16, 10 pF, each corner
-     - 64.5 (ss_cold)
-     - 66.6
-     - 66.6 (tt)
+     - 64.1 (ss_cold)
+     - 66.2
+     - 66.2 (tt)
      - dB
      - sign-off, psrr
    * - PSRR at 1 kHz
      - code 16, 10 pF, each corner
-     - 47.6 (ss_cold)
-     - 48.7
-     - 48.7 (tt)
+     - 45.9 (ff_hot)
+     - 48.0
+     - 48.0 (tt)
      - dB
      - characterization, psrr_sweep
    * - PSRR at 10 kHz
      - code 16, 10 pF, each corner
-     - 34.0 (ss_cold)
-     - 35.3
-     - 36.5 (ff_hot)
+     - 31.4 (ss_cold)
+     - 32.1
+     - 33.1 (ff_hot)
+     - dB
+     - characterization, psrr_sweep
+   * - PSRR, worst from 1 Hz to 1 MHz
+     - code 16, 10 pF, each corner (near 20, 25 and 28 kHz at ss_cold, tt and ff_hot)
+     - 30.4 (ss_cold)
+     - 30.5
+     - 30.6 (ff_hot)
      - dB
      - characterization, psrr_sweep
    * - Start-up time to 1 %
      - 0 V to vdd in 50 µs, code 16, 10 pF, each corner's process and supply at 0 and 70 °C
        (typ at 27 °C), timed from the start of the ramp
-     - 953 (tt, 0 °C)
-     - 934
-     - 1442 (ss_cold, 0 °C)
+     - 1084 (tt, 0 °C)
+     - 1047
+     - 1930 (ss_cold, 0 °C)
      - µs
      - sign-off, startup; typ characterization, startup_wave
    * - Start-up time to 1 % from 1.5 V
      - as above, timed from the supply reaching 1.5 V
-     - 911 (tt, 0 °C)
-     - 911 (0 °C), 1010 (70 °C)
-     - 1392 (ss_cold, 0 °C)
+     - 1043 (tt, 0 °C)
+     - 1043 (0 °C), 1171 (70 °C)
+     - 1880 (ss_cold, 0 °C)
      - µs
      - sign-off, startup
    * - Peak VREF at start-up
      - as above, every corner at 0 and 70 °C (typ at 27 °C)
-     - 705.4 (ff_hot, 70 °C)
-     - 726.0
-     - 748.9 (ss_cold, 70 °C)
+     - 705.6 (ff_hot, 70 °C)
+     - 726.3
+     - 751.7 (ss_cold, 70 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up
      - peak less final VREF, as above
-     - 0.274 (ff_hot, 0 °C)
-     - 0.994
-     - 6.24 (ss_cold, 70 °C)
+     - 0.301 (ff_hot, 0 °C)
+     - 1.37
+     - 8.98 (ss_cold, 70 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up, relative
      - peak less final VREF over final VREF, every corner at 0 and 70 °C
-     - 0.039 (ff_hot, 0 °C)
-     - 0.114 (0 °C), 0.188 (70 °C)
-     - 0.840 (ss_cold, 70 °C)
+     - 0.043 (ff_hot, 0 °C)
+     - 0.152 (0 °C), 0.289 (70 °C)
+     - 1.21 (ss_cold, 70 °C)
      - %
      - sign-off, startup
    * - Releases of the start-up branch
@@ -538,16 +559,16 @@ come from DC points.
      - sign-off, startup
    * - Start-up branch current after release
      - from vdd, at the settled end of the power-up, every corner at 0 and 70 °C
-     - 0.052 (ss_cold, 0 °C)
-     - 0.060 (0 °C), 0.072 (70 °C)
+     - 0.053 (ss_cold, 0 °C)
+     - 0.060 (0 °C), 0.073 (70 °C)
      - 0.390 (ff_hot, 70 °C)
      - nA
      - sign-off, startup
    * - Loop phase margin
      - worst of codes 0, 16 and 31, 10 pF, each corner
-     - 97.4 (ss_cold)
-     - 99.0
-     - 100.8 (ff_hot)
+     - 83.3 (ss_cold)
+     - 84.1
+     - 86.2 (ff_hot)
      - °
      - sign-off, loop
    * - Output noise density at 10 Hz
@@ -560,7 +581,7 @@ come from DC points.
    * - Output noise density at 1 kHz
      - as above
      -
-     - 3.58
+     - 3.61
      -
      - µV/√Hz
      - characterization, curves
@@ -579,9 +600,9 @@ come from DC points.
      - MΩ
      - characterization, curves
    * - Core area
-     - bmult, bias and trim, 152.9 × 135.1 µm
+     - bmult, bias and trim, 156.1 × 135.5 µm
      -
-     - 20,662
+     - 21,157
      -
      - µm²
      - layout
@@ -609,14 +630,40 @@ The start-up was also run beyond the corners, on the same netlists and outside C
 mismatch samples at tt, at 0 and 70 °C (`make startup-mismatch`, Start-up under mismatch), VREF
 settles within 1626 µs of the start of the ramp and 1584 µs of the supply reaching 1.5 V, the
 branch lets go once in every sample and draws at most 0.077 nA after release, and the overshoot
-reaches 4.32 % (sample 15 at 0 °C). At the five crossings where `make crossings` (Corner
-crossings) runs the startup bench, at 0 and 70 °C, VREF settles within 1424 µs with at most
-0.80 % overshoot. With supply ramps of 1 µs and 5 ms, and after dips of 1 ms to 0, 0.3 and
-0.45 V (`make startup-supply`, Start-up with other supply ramps and after a brown-out), VREF
-settles within 1395 µs of the supply reaching 1.5 V, with one release and at most 0.90 %
-overshoot. A dip to 0.7 V for 300 µs, which the core survives without the start-up branch,
-makes VREF peak 66 % above its final value on the return at tt and 70 °C (3.4 % at 0 °C),
-because the OTA drives ctl up during the dip.
+reaches 4.32 % (sample 15 at 0 °C); that record was made before the bound under MS and was not
+run again. At the five crossings where `make crossings` (Corner crossings) runs the startup
+bench, at 0 and 70 °C, VREF settles within 1738 µs (1688 µs from the supply reaching
+1.5 V) with one release and at most 1.12 % overshoot. With supply ramps of 1 µs and 5 ms, and after brown-outs of
+1 ms to 0, 0.3 and 0.45 V (`make startup-supply`, Start-up with other supply ramps and after a
+brown-out), VREF settles within 1885 µs of the supply reaching 1.5 V, with one release and at
+most 1.23 % overshoot. Dips that the core survives are described under Operation.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The regulation loop holds pg to vdd up to its crossover, which lies at 3.8 to 5.2 kHz at tt
+(loop bench of the extracted run of 479b33c, codes 0, 16 and 31). Above it pg is set by the
+diode MPD (1/gm about 7 MΩ at tt) against the capacitance on pg that does not follow the
+supply: about 60 fF of wiring to vss, 85 fF from the gate of XREL to the latch node of the
+start-up branch, whose 1 pF MIM capacitor holds that node still above about 10 kHz, and 11 fF
+from MS. Near 32 kHz vdd − pg then carries the supply's ripple 18.4 dB down, so every PMOS
+source on pg (P4, P6, P7, P7C, MP1, MP2, MPD, the OTA's tail and MG) modulates its current by
+about 0.2 % per mV of ripple. Of the ripple current into the 10 pF load, P7 carries 63 %, s2
+through M7 and its segments 16 %, the drain of M5 through 372 fF of extracted wiring to vref
+13 %, and wiring from vdd to vref and to the gate line of trim bit 4 about 6 %. Above about
+100 kHz the 10 pF load shunts the ripple and the rejection rises again. This trace was made on
+the extracted core before the bound under MS, with AC probes of the psrr_sweep deck at tt
+outside the project's benches.
+
+The rejection is worst at 30.5 dB near 25 kHz at tt, 30.4 dB near 20 kHz at ss_cold and
+30.6 dB near 28 kHz at ff_hot (psrr_sweep of the characterization run, 20 points a decade from
+1 Hz to 1 MHz), against an aim of 40 dB that no row holds. A 5 pF MIM capacitor from pg to vdd,
+which makes pg follow the supply above the crossover, with a nulling stack of twelve MR1 units
+in place of six to give back the phase that it takes, raised the worst rejection to 41.3, 41.4
+and 41.3 dB at the three corners on the extracted core without the bound under MS, with the
+psrr, loop, line, supply and startup benches still met there. It is not part of the macro: its
+2,500 µm² has no place in the area budget until the capacitors are placed over the transistor
+rows of the drawn macro.
 
 The noise figures are an estimate. They come from the small-signal .noise analysis of ngspice
 at the settled operating point, and the flicker noise of the kit's models dominates them up to
@@ -631,7 +678,7 @@ and the supply current with the start-up branch after release, over 0 to 70 °C 
 1.95 V. It has no start-up behaviour, no noise and no mismatch. `make model` compiles it with
 OpenVAF for ngspice. The parameters of each corner are fitted by the model bench to its own
 runs of the whole circuit and are listed in the README with the model's equations. In the
-model bench of the extracted run of b73479d the model follows the transistors at the
+model bench of the extracted run of 479b33c the model follows the transistors at the
 procedure's codes 12, 15 and 9 within 156, 125 and 125 µV at tt, ss_cold and ff_hot
 (model_agreement).
 
@@ -684,13 +731,13 @@ Typical characteristics
 
 .. figure:: datasheet/mismatch_tc.png
 
-   Trimmed TC of the 30 mismatch samples at tt (extracted run of b73479d, trim bench,
+   Trimmed TC of the 30 mismatch samples at tt (extracted run of 479b33c, trim bench,
    extracted core).
 
 .. figure:: datasheet/mismatch_vref.png
 
    VREF at 27 °C of the 30 mismatch samples at code 16 and at the procedure's code (extracted
-   run of b73479d, trim bench, extracted core).
+   run of 479b33c, trim bench, extracted core).
 
 records/plots.py draws these figures from the runs and writes every number that it read to
 doc/datasheet/figures.csv.
@@ -700,7 +747,7 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 152.9 × 135.1 µm (layout/core.py).
+   The drawn core, 156.1 × 135.5 µm (layout/core.py).
 
-The core holds 821 MOS, 729 units and 92 dummies. Its DRC is clean in the kit's KLayout deck
+The core holds 823 MOS, 731 units and 92 dummies. Its DRC is clean in the kit's KLayout deck
 and in Magic, and LVS matches cells/core.spice, both in the layout run.

@@ -396,3 +396,76 @@ extracted core with the OTA and the start-up branch as schematics.
        code 0 (sample 6, slope16/(slope16 − slope0)). That leaves 48 % of the range spare
        against the 30 % asked, and at least 61 % at the corners and crossings (ff_hot).
        Core area 20,662 µm² (signoff/core.toml, at most 25,000).
+
+Fourth review: supply dips, noise and the spread of curvature
+-------------------------------------------------------------
+
+The fourth review read the plan for supply dips that the core survives, the low-frequency
+noise and the spread of curvature under mismatch. Its findings are numbered C1 to C5 of their
+own, apart from C1 to C4 of the second review. C4 and C5 are covered by the dip bench of the
+models configuration, the supply record and the time of the whole `.ci/run`, all from the
+circuit with the bound under MS. C1 to C3 belong to the noise work, in which M4, P4, the other
+PMOS sources and the tails are grown, and which is not built yet. Figures of the dip bench and
+of the other benches come from the extracted run of @@CI@@, the whole `.ci/run` in a fresh
+clone of that commit; the record is Start-up with other supply ramps and after a brown-out
+(`make startup-supply`) on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, with its figure
+   * - C1, serious
+     - A grown device of another size falls in another model bin. An eightfold M4 drawn as one
+       1.41/42.4 µm nfet is 26.6 mV higher in vth0 and 26 mV lower in kt1 than the 0.5/15 unit,
+       which moves the slope by about −120 ppm/°C, beyond code 0.
+     - Every grown device is a series-parallel array of its present unit at the present W/L.
+     - Not covered. No device has been grown yet; the noise work is not built.
+   * - C2, serious
+     - Growing MR1 with M4 adds about 2.8 pF on vrc and slows the start-up past its limit.
+     - MR1 stays as it is, and M4 keeps MR1's unit.
+     - Not covered. MR1 and M4 are unchanged so far, because the noise work is not built.
+       The startup bench of the extracted run of @@RUN@@ settles within 1880 µs of the
+       supply reaching 1.5 V (ss_cold, 0 °C), against 1392 µs in the run of b73479d, because
+       the bound under MS holds MS back while g4 is low.
+   * - C3, serious
+     - The area budget did not close once the small devices are grown and the OTA and the
+       start-up branch are drawn.
+     - MR1 is kept, the start-up branch is counted at 2,600 µm² or more, and the MIMs sit over
+       their blocks' transistor rows.
+     - Not covered. The devices are not grown and the OTA and the start-up branch are not
+       drawn. The core with the bound under MS is 21,157 µm² (signoff/core.toml, at most
+       25,000).
+   * - C4, serious
+     - A clamp on pg or ctl that acts within the 10 % follows the same subthreshold slope and
+       draws tens of nanoamperes in regulation.
+     - The current of MS is bounded: two M4 units with their gates on g4 in series under MS
+       (MB in cells/bmult.spice), in triode in regulation, carrying only the current of MS.
+       The bound rises with g4 as the core recovers, so it limits the peak but does not hold
+       it within 10 % (Design failures, section VREF far above its value after a supply dip
+       that the core survives).
+     - dip_overshoot and dip_settle_supply (dip bench, 1 ms to 0.7, 0.9 and 1.1 V, 0 and
+       70 °C), extracted run of @@RUN@@: the worst peak is 26.9 % at tt (0.7 V, 70 °C),
+       31.6 % at ss_cold (1.1 V, 0 °C) and 31.9 % at ff_hot (0.7 V, 70 °C) against 10 %, and
+       the settling is at most 544 µs at tt and 406 µs at ff_hot; at ss_cold a dip to 0.9 V at
+       0 °C leaves the core at 4.4 nA and does not settle. Both rows stand in signoff/pending.
+       The recorded case of 300 µs to 0.7 V at tt gives 10.6 and 10.8 % at 0 and 70 °C,
+       against 66 % before the bound. The other rows stay met: supply current at code 0
+       173.6 nA at tt, phase margin 83.3 to 86.2°, line 0.035 to 0.044 %/V, PSRR at 100 Hz
+       64.1 to 66.2 dB, start-up within 1880 µs of the supply reaching 1.5 V with one release,
+       at most 1.21 % overshoot and at most 0.390 nA after release.
+   * - C5, serious
+     - The dip record missed the recorded failing case of 300 µs to 0.7 V, depths below 0.3 V
+       were taken as met from 1 ms dips only, and six runs of an 8 ms brown-out deck would
+       have added 25 to 30 CPU minutes to a CI already at 33 minutes.
+     - The record dips to 0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 V for 100 µs, 300 µs and
+       1 ms at the three corners at 0 and 70 °C. The dip bench of CI starts from the regulated
+       operating point and stops 2.56 ms after the return. The benches that began with a
+       power-up now start from an operating point by Newton with node sets, the supply bench
+       powers up one die for both of its figures, and pytest runs beside the two sign-off runs.
+     - Supply record (`make startup-supply`) on the circuit with the bound: all 144 dips run,
+       17 peak above 10 % (worst 31.9 %, ff_hot, 1 ms to 0.7 V, 70 °C) and one does not
+       settle (ss_cold, 1 ms to 0.9 V, 0 °C), each listed in the record. @@CITIME@@

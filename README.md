@@ -38,7 +38,7 @@ Block diagram
 
 | Block | File | Job |
 |---|---|---|
-| bmult | cells/bmult.spice | β-multiplier with MR1 on the gate line vrc, PMOS mirror, level shift MS/MPD to pg |
+| bmult | cells/bmult.spice | β-multiplier with MR1 on the gate line vrc, PMOS mirror, level shift MS/MPD to pg, bound MB of two M4 units under MS |
 | bias | cells/bias.spice | translinear stage, vref at gate and drain of M7, unloaded copy vrc of the M7 branch, cascodes M3C and M5C on vc |
 | trim | cells/trim.spice | 31 unit segments each of M6 and M7 in binary groups, gate-switched, with inverters from the pins |
 | ota | cells/ota.spice | PMOS pair with its well at its source, NMOS mirror, tail from pg, Miller MIM with a nulling stack on gn |
@@ -79,88 +79,89 @@ GDS.
 | s1 array | M3 239, M6 base 36, M6 segments 31 | 17 rows, the M6 groups point-symmetric about the array centre, shared sources |
 | s2 array | M5 247, M7 base 36, M7 segments 31, M7C 28 | 19 rows on the same column grid and centre line |
 | cascodes | M3C, M5C | a column at the drain ends of the arrays |
-| 0.5/15 row | MR1 8, M4 2, T1 4, T2 4 | one row, one orientation, interleaved with all centroids at the centre, dummies at the ends |
+| 0.5/15 row | MR1 8, M4 2, T1 4, T2 4, MB 2 | one row, one orientation, interleaved with all centroids at the centre, dummies at the ends |
 | PMOS sources | MP1, MP2, MPD, P4, P6, P7, P7C | one n-well row, MP1 and MP2 adjacent in the middle, dummies at the ends |
 | trim logic | 5 × (2 inverters, 4 switches) | one row above the arrays |
 
 Bit 0 of each segment array is a single unit, 3.49 µm off the array centre; every other
 group has its centroid within 0.01 µm of it (printed by layout/core.py). The layout is
-152.9 × 135.1 µm (20,662 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
+156.1 × 135.5 µm (21,157 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
 and LVS-matched to cells/core.spice, all in the run of `signoff run signoff/core.toml` that
-`.ci/run` makes (Magic and Netgen). The capacitance-only extraction holds 821 MOS (729 units and
-92 dummies) and about 4.8 pF of
-wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
+`.ci/run` made in a fresh clone of 479b33c (Magic and Netgen). The capacitance-only extraction
+holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 
 ![core layout](doc/core_layout.png)
 
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` made in a fresh clone of b73479d (`signoff
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 479b33c (`signoff
 run` on signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven
-through 10 kOhm. Every figure comes from the core extracted from its layout (capacitance only),
-with the OTA and the start-up branch as schematics. The corners are tt (1.8 V, 27 °C), ss_cold
-(1.5 V, 0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are at tt, each unit of the
-drawn core with its own draw.
+through 10 kOhm, except the two dip rows, which come from the dip bench of the supply record,
+the same deck on the same netlists (below). Every figure comes from the core extracted from its layout
+(capacitance only), with the OTA and the start-up branch as schematics. The corners are tt
+(1.8 V, 27 °C), ss_cold (1.5 V, 0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are
+at tt, each unit of the drawn core with its own draw.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | VREF, code 16 | 550 to 900 mV at tt, 450 to 1000 mV | 725.0 mV | 743.2 mV | 705.0 mV | supply |
 | Supply current, code 0 | at most 250 nA at tt | 173.6 nA | 144.9 nA | 209.9 nA | supply |
-| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 4.79 | 3.71 | 7.15 | trim |
+| Trimmed TC, box 0 to 70 °C | at most 100 ppm/°C (50 at tt, stretch) | 4.79 | 3.71 | 7.14 | trim |
 | Procedure's code, best code | | 12, 12 | 15, 15 | 9, 9 | trim |
 | Step at the zero-slope code | | 7.99 ppm/°C | 7.59 ppm/°C | 8.37 ppm/°C | trim |
 | Slope at codes 16, 0 and 31 | | −32.5, +102.8, −136.9 | −9.1, +123.8, −111.7 | −54.4, +83.8, −161.0 | trim |
 | VREF before and after trim | | 724.9, 732.6 mV | 742.8, 744.6 mV | 706.4, 720.2 mV | trim |
-| Residual at the best code | at most 0.5 LSB | 0.200 | 0.229 | 0.246 | trim |
-| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 19.24 (sample 6) | | | trim |
-| Residual, worst of 30 samples | at most 0.5 LSB | 0.479 (sample 7) | | | trim |
+| Residual at the best code | at most 0.5 LSB | 0.200 | 0.230 | 0.246 | trim |
+| Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 23.18 (sample 29) | | | trim |
+| Residual, worst of 30 samples | at most 0.5 LSB | 0.495 (sample 25) | | | trim |
 | Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.038 | 0.035 | 0.044 | line |
-| PSRR at 100 Hz | at least 30 dB | 66.6 dB | 64.5 dB | 66.2 dB | psrr |
-| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 953 / 1052 | 1442 / 1396 | 1008 / 960 | startup |
-| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 911 / 1010 | 1392 / 1346 | 970 / 922 | startup |
-| Overshoot at start-up, 0 / 70 °C | at most 10 % (own row) | 0.11 / 0.19 % | 0.76 / 0.84 % | 0.04 / 0.05 % | startup |
-| Start-up branch after release, 0 / 70 °C | at most 2 nA (own row) | 0.060 / 0.072 nA | 0.052 / 0.062 nA | 0.065 / 0.390 nA | startup |
-| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 99.0° | 97.4° | 100.8° | loop |
+| PSRR at 100 Hz | at least 30 dB | 66.2 dB | 64.1 dB | 64.8 dB | psrr |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 1084 / 1213 | 1930 / 1792 | 1192 / 1206 | startup |
+| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 1043 / 1171 | 1880 / 1742 | 1153 / 1168 | startup |
+| Overshoot at start-up, 0 / 70 °C | at most 10 % (own row) | 0.15 / 0.29 % | 1.09 / 1.21 % | 0.04 / 0.07 % | startup |
+| Start-up branch after release, 0 / 70 °C | at most 2 nA (own row) | 0.060 / 0.073 nA | 0.053 / 0.063 nA | 0.066 / 0.390 nA | startup |
+| Peak VREF after a 1 ms dip to 0.7, 0.9 or 1.1 V, worst of 0 and 70 °C | at most 10 % (own row) | 26.9 % (0.7 V, 70 °C) | 31.6 % (1.1 V, 0 °C) | 31.9 % (0.7 V, 70 °C) | dip |
+| Settling after that dip, from the return through 1.5 V | at most 2500 µs (own row) | 544 µs | not settled at 2560 µs (0.9 V, 0 °C) | 406 µs | dip |
+| Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 84.1° | 83.3° | 86.2° | loop |
 | Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 156 µV | 125 µV | 125 µV | model |
 | Model dies within 100 ppm/°C after trim, of 200 | at least 95 % (stretch) | 100 % | 100 % | 100 % | yield |
 
 The supply current at ss_cold and ff_hot is printed for information; the specification bounds
 it at tt only. VREF before and after trim is the die at 27 °C at code 16 and at the
-procedure's code. Over the 30 samples VREF at code 16 spreads from 688.3 to 772.0 mV and after
-trim from 702.9 to 784.7 mV, the slope at code 16 from −67.0 to −29.1 ppm/°C, and the trimmed
-TC has a mean of 8.28 ppm/°C. The worst sample, 19.24 ppm/°C, is above the project's aim of
-12 ppm/°C; the specification's limit is 150. The start-up rows marked "own row" are the
-project's own, in signoff/trenva.toml beside the locked limits; every start-up point released
-once.
+procedure's code. Over the 30 samples VREF at code 16 spreads from 689.8 to 777.8 mV and after
+trim from 709.3 to 790.3 mV, the slope at code 16 from −69.1 to −24.4 ppm/°C, and the trimmed
+TC has a mean of 9.18 ppm/°C. The two units of the bound under MS take their own mismatch
+draws, so each sample is another die than in the runs before it. The worst sample, 23.18 ppm/°C,
+is above the project's aim of 12 ppm/°C; the specification's limit is 150. The start-up rows
+marked "own row" are the project's own, in signoff/trenva.toml beside the locked limits; every
+start-up point released once. The bound under MS slows the start-up at ss_cold, from 1392 to
+1880 µs at 0 °C from the supply at 1.5 V, because it holds MS to twice the current of one M4
+unit while g4 is still low.
 
 The trim bench changes the code as a tester does, by pin edges in a transient of the die, and
 reads each value from a DC point at a fixed code started at the end of the hold, so no point
 comes from a state that the solver leaves behind. It prints the largest difference between
 those points and a settled transient of the procedure's code and of the best code at 0 and
-70 °C (transient_check_uv, at most 10 µV; 0.07 to 0.28 µV at the corners and at most 0.46 µV
-in the samples). In each sample it
-measures the codes within three of the procedure's code and codes 0 and 31, and widens that
-window only where the zero of the slope falls outside it; no sample needed a widening.
+70 °C (transient_check_uv, at most 10 µV; 0.06 to 0.15 µV at the corners and at most 0.36 µV
+in the samples). In each sample it measures the codes within three of the procedure's code and
+codes 0 and 31, and widens that window only where the zero of the slope falls outside it; no
+sample needed a widening. The mismatch-free die of the trim, model and yield benches, and the
+line, psrr, loop and dip benches, start from an operating point found by Newton from node sets,
+with gmin and source stepping turned off, and check its current and the OTA's inputs; the
+supply and startup benches power the macro up from 0 V.
 
 The model and yield rows come from the same run. The model is fitted at each corner to the
 bench's own runs and compared with the transistors at the procedure's code, a code that the
 fit leaves out (Verilog-A model, below).
 
-The last line of that run is `SIGNOFF PASS trenva`: all 15 rows are met and both planted
-faults are caught, and the drawn core's own configuration ends `SIGNOFF PASS core`. The list
-signoff/pending is empty; CI prints it at the end of every run. The psrr and loop benches find
-their operating points by a plain `op` with node sets and with gmin and source stepping turned
-off, and their logs in that run hold no stepping and no transient fallback. The whole `.ci/run`
-took 26 min 0 s on 8 cores (152.2 min of CPU); a second run in a fresh clone of c2bdbac gave the
-same figures in 30 min 41 s (191.0 min of CPU).
-
-The figures above come from runs in which the line bench and the mismatch-free die of the
-trim, model and yield benches began with a power-up from 0 V. They now start from a plain `op`
-with node sets and no gmin or source stepping, as the psrr and loop benches do (the trim die's
-at mid code and 27 °C, with the start-up branch in place). The supply bench now powers up one
-die at code 16 and reads the current at code 0 after the trim pin of bit 4 has fallen, where it
-powered up a second die at code 0.
+The last line of that run is `SIGNOFF OPEN trenva`: 15 of the 17 gating rows are met and
+both planted faults are caught, while the two dip rows, the project's own, miss and stand in
+signoff/pending with their best figures and reasons; only SIGNOFF PASS is signed off. The drawn
+core's own configuration ends `SIGNOFF PASS core`. CI prints signoff/pending at the end of every
+run. The psrr, loop, line and dip benches find their operating points by a plain `op` with node
+sets and with gmin and source stepping turned off, and their logs in that run hold no stepping
+and no transient fallback. @@CITIME_README@@
 
 Trim procedure
 --------------
@@ -189,18 +190,18 @@ Two cheaper modes come with it and gate nothing:
 The trim bench prints, for its corner and for each mismatch sample, the code and box TC that
 the shipped coefficients give (shipped_code, shipped_tc_ppm), the default code's box TC
 (default_tc_ppm) and the one-temperature code and box TC (onetemp_code, onetemp_tc_ppm), beside
-the code of its own fit. In the extracted run of b73479d and the crossings record:
+the code of its own fit. In the extracted run of 479b33c and the crossings record:
 
 | Mode | tt | ss_cold | ff_hot | sf, 1.5 V | fs, 1.5 V | 30 samples at tt, worst (mean) |
 |---|---|---|---|---|---|---|
-| two-temperature, shipped coefficients | 4.79 | 3.71 | 7.15 | 7.83 | 5.04 | 19.24 (8.28) |
-| default code 12 | 4.79 | 21.31 | 22.77 | 5.02 | 5.04 | 37.93 (10.06) |
-| one-temperature | 4.79 | 3.71 | 7.15 | 48.24 | 45.33 | 87.77 (19.12) |
+| two-temperature, shipped coefficients | 4.79 | 3.71 | 7.14 | 7.83 | 5.04 | 23.18 (9.18) |
+| default code 12 | 4.79 | 21.30 | 22.77 | 5.02 | 5.04 | 40.64 (9.68) |
+| one-temperature | 4.79 | 3.71 | 7.14 | 48.23 | 45.33 | 96.15 (18.96) |
 
 The figures are box TCs in ppm/°C from 0 to 70 °C. The shipped coefficients give the same code
 as each corner's own fit at all five points and in every sample. The level of a die says
 little about its slope once the two transistor types move apart or mismatch enters, so the
-one-temperature mode is far off at sf, fs and in sample 6; the tester should run the
+one-temperature mode is far off at sf, fs and in sample 29; the tester should run the
 two-temperature procedure.
 
 | Exit status | Meaning |
@@ -239,7 +240,7 @@ supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the s
 branch alone for its share of the supply current. It trims the die by the procedure, leaves
 the procedure's code out of the fit, and compares the model with the transistors at that code
 from 0 to 70 °C in 1 °C steps. The figures below come from the model bench of the extracted
-run of b73479d.
+run of 479b33c.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -259,9 +260,9 @@ The yield bench makes ten seeded dies of its own at its corner on transistors (s
 laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
 coefficients from its model readings at code 16. It prints the share of model dies within
 100 ppm/°C by the box method, every die's law and the spread drawn from. In the extracted run
-of b73479d all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 25.3,
-24.2 and 27.6 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
-but not the error of single trim segments, which shows in each die's fit rms (37 to 179 µV).
+of 479b33c all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
+25.5 and 23.0 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
+but not the error of single trim segments, which shows in each die's fit rms (50 to 204 µV).
 
 The model and yield benches write the decks of their Verilog-A instances (one to 200, each with
 its fitted card) at run time from benches/model_vref.sp; these decks are not committed, and no
@@ -295,21 +296,32 @@ its own `signoff sim` runs on the same netlists as CI:
 They take `JOBS=N` for the simulations to run at once (2 by default). The crossings run each
 block's shortest bench (supply, line and psrr, startup) at ff with 1.5 V and 70 °C, at sf and
 fs at 1.5 V and 0 and 70 °C, and with the passives against the transistors (ss with passives
-low, ff with passives high), and the trim bench at sf and fs at 1.5 V. In the committed records, made on the extracted core with the OTA and the
-start-up branch as schematics as in CI, every row is met at every crossing: the start-up
-settles within 1424 µs (1374 µs from the supply at 1.5 V) with at most 0.80 % overshoot, and
-the trim bench gives 7.83 and 5.04 ppm/°C at sf and fs. The start-up record runs the startup
-bench on the 30 mismatch samples at 0 and 70 °C: every sample settles within 1626 µs (1584 µs
-from 1.5 V) with one release and at most 4.32 % overshoot. The supply record repeats the
-start-up with ramps of 1 µs and 5 ms, and after dips of 1 ms to 0, 0.3 and 0.45 V, at the three
-corners: every run settles within 1395 µs of the supply reaching 1.5 V, with one release and at
-most 0.90 % overshoot. The dip to 0.45 V can leave the core half alive; the 1 pF on the
-latch node lets the branch start it again (design failures).
+low, ff with passives high), and the trim bench at sf and fs at 1.5 V. In the committed
+records, made on the extracted core with the OTA and the start-up branch as schematics as in
+CI, every row is met at every crossing: the start-up settles within 1738 µs (1688 µs from the
+supply at 1.5 V) with at most 1.12 % overshoot, and the trim bench gives 7.83 and 5.04 ppm/°C at
+sf and fs. The start-up record runs the startup bench on the 30 mismatch samples at 0 and
+70 °C: every sample settles within 1626 µs (1584 µs from 1.5 V) with one release and at most
+4.32 % overshoot; it was made before the bound under MS and was not run again.
 
-A dip to 0.7 V for 300 µs at tt, which the core survives without the branch, lets the OTA
-drive ctl up during the dip, and VREF then peaks at 1.20 V, 66 % above its final value, on the
-return at 70 °C (3.4 % at 0 °C). No row bounds it (`signoff sim records/startup_supply.toml
-brownout --corner tt --at low=0.7 --at dip=300u --at temp=0,70`).
+The supply record repeats the start-up with ramps of 1 µs and 5 ms and after brown-outs of
+1 ms to 0, 0.3 and 0.45 V from a power-up, and dips the supply from the regulated operating
+point to 0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 V for 100 µs, 300 µs and 1 ms, at the three
+corners at 0 and 70 °C (dip bench, 20 µs edges). Every ramp and brown-out run settles within 1885 µs of the supply
+reaching 1.5 V with one release and at most 1.23 % overshoot, and the branch then draws at most
+0.390 nA. Of the 144 dips, 17 send VREF more than 10 % above its regulated value, the worst
+31.9 % after 1 ms at 0.7 V at ff_hot and 70 °C, and all of them are dips to 0.7 to 1.1 V. One
+dip, 1 ms to 0.9 V at ss_cold and 0 °C, leaves the core at 4.4 nA, below the dead-core
+detector, so that VREF is not back within 1 % 2.56 ms after the return. Every other dip
+settles within 2364 µs of the return through 1.5 V.
+
+A dip that the core survives lets the OTA drive ctl to its top, and on the return MS pulled pg
+far down, so that every PMOS source ran to many times I_P. Two M4 units on g4 in series under
+MS (MB) now bound the current of MS to twice that of one M4 unit at the present g4, and draw
+nothing of their own. The bound rises with g4 as the core recovers, so it lowers the peak of
+the recorded case (0.7 V for 300 µs at tt and 70 °C) from 66 % to 10.8 % but does not hold
+every dip within 10 %, and the dip rows of signoff/trenva.toml stand in signoff/pending with
+the bounds tried (design failures).
 
 The sign-off tool `signoff` is needed by the project and is not part of it. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
@@ -327,9 +339,9 @@ a checked item past its limit.
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.92 to 2.08 %/V on the extracted core |
 | the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at tt, 5,147 µV on the extracted core |
 
-The figures come from the faults check of the clean-clone run of `.ci/run` at b73479d. With
+The figures come from the faults check of the clean-clone run of `.ci/run` at 479b33c. With
 the finer trim, bits 1 and 2 are two and four units against a base of 36, so the exchanged
-bits move the model less than before: under the fault the model is 591 µV off at ss_cold and
+bits move the model less than before: under the fault the model is 590 µV off at ss_cold and
 209 µV off at ff_hot, within the limit, and tt alone catches it.
 
 Documents
