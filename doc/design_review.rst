@@ -406,7 +406,7 @@ own, apart from C1 to C4 of the second review. C4 and C5 are covered by the dip 
 models configuration, the supply record and the time of the whole `.ci/run`, all from the
 circuit with the bound under MS. C1 to C3 belong to the noise work, in which M4, P4, the other
 PMOS sources and the tails are grown, and which is not built yet. Figures of the dip bench and
-of the other benches come from the extracted run of @@CI@@, the whole `.ci/run` in a fresh
+of the other benches come from the extracted run of 619135a, the whole `.ci/run` in a fresh
 clone of that commit; the record is Start-up with other supply ramps and after a brown-out
 (`make startup-supply`) on the same circuit.
 
@@ -428,7 +428,7 @@ clone of that commit; the record is Start-up with other supply ramps and after a
      - Growing MR1 with M4 adds about 2.8 pF on vrc and slows the start-up past its limit.
      - MR1 stays as it is, and M4 keeps MR1's unit.
      - Not covered. MR1 and M4 are unchanged so far, because the noise work is not built.
-       The startup bench of the extracted run of @@RUN@@ settles within 1880 µs of the
+       The startup bench of the extracted run of 619135a settles within 1880 µs of the
        supply reaching 1.5 V (ss_cold, 0 °C), against 1392 µs in the run of b73479d, because
        the bound under MS holds MS back while g4 is low.
    * - C3, serious
@@ -448,7 +448,7 @@ clone of that commit; the record is Start-up with other supply ramps and after a
        it within 10 % (Design failures, section VREF far above its value after a supply dip
        that the core survives).
      - dip_overshoot and dip_settle_supply (dip bench, 1 ms to 0.7, 0.9 and 1.1 V, 0 and
-       70 °C), extracted run of @@RUN@@: the worst peak is 26.9 % at tt (0.7 V, 70 °C),
+       70 °C), extracted run of 619135a: the worst peak is 26.9 % at tt (0.7 V, 70 °C),
        31.6 % at ss_cold (1.1 V, 0 °C) and 31.9 % at ff_hot (0.7 V, 70 °C) against 10 %, and
        the settling is at most 544 µs at tt and 406 µs at ff_hot; at ss_cold a dip to 0.9 V at
        0 °C leaves the core at 4.4 nA and does not settle. Both rows stand in signoff/pending.
@@ -468,4 +468,7 @@ clone of that commit; the record is Start-up with other supply ramps and after a
        powers up one die for both of its figures, and pytest runs beside the two sign-off runs.
      - Supply record (`make startup-supply`) on the circuit with the bound: all 144 dips run,
        17 peak above 10 % (worst 31.9 %, ff_hot, 1 ms to 0.7 V, 70 °C) and one does not
-       settle (ss_cold, 1 ms to 0.9 V, 0 °C), each listed in the record. @@CITIME@@
+       settle (ss_cold, 1 ms to 0.9 V, 0 °C), each listed in the record. The whole `.ci/run` in a fresh clone of 619135a took 2226 s (37 min 6 s)
+       on 8 cores with 202.9 min of user and 19.8 min of system CPU time, over the aim of
+       30 minutes; a record and the datasheet's curves ran beside it for its first 8
+       minutes. The spec group of signoff/trenva.toml took 2035 s.

@@ -87,7 +87,7 @@ Bit 0 of each segment array is a single unit, 3.49 µm off the array centre; eve
 group has its centroid within 0.01 µm of it (printed by layout/core.py). The layout is
 156.1 × 135.5 µm (21,157 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
 and LVS-matched to cells/core.spice, all in the run of `signoff run signoff/core.toml` that
-`.ci/run` made in a fresh clone of 479b33c (Magic and Netgen). The capacitance-only extraction
+`.ci/run` made in a fresh clone of 619135a (Magic and Netgen). The capacitance-only extraction
 holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 
 ![core layout](doc/core_layout.png)
@@ -95,10 +95,9 @@ holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_la
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 479b33c (`signoff
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 619135a (`signoff
 run` on signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven
-through 10 kOhm, except the two dip rows, which come from the dip bench of the supply record,
-the same deck on the same netlists (below). Every figure comes from the core extracted from its layout
+through 10 kOhm. Every figure comes from the core extracted from its layout
 (capacitance only), with the OTA and the start-up branch as schematics. The corners are tt
 (1.8 V, 27 °C), ss_cold (1.5 V, 0 °C) and ff_hot (1.95 V, 70 °C); the 30 mismatch samples are
 at tt, each unit of the drawn core with its own draw.
@@ -161,7 +160,11 @@ signoff/pending with their best figures and reasons; only SIGNOFF PASS is signed
 core's own configuration ends `SIGNOFF PASS core`. CI prints signoff/pending at the end of every
 run. The psrr, loop, line and dip benches find their operating points by a plain `op` with node
 sets and with gmin and source stepping turned off, and their logs in that run hold no stepping
-and no transient fallback. @@CITIME_README@@
+and no transient fallback. The whole `.ci/run` took 37 min 6 s on 8 cores (202.9 min of user and
+19.8 min of system CPU), over the 30-minute aim; for its first 8 minutes a record and the
+datasheet's curves ran beside it on up to seven simulations, and the spec group of
+signoff/trenva.toml alone took 2035 s. A run of 479b33c, which lacked only the dip rows at 1 ms
+and the pending list, gave the same figures for every other row.
 
 Trim procedure
 --------------
@@ -190,7 +193,7 @@ Two cheaper modes come with it and gate nothing:
 The trim bench prints, for its corner and for each mismatch sample, the code and box TC that
 the shipped coefficients give (shipped_code, shipped_tc_ppm), the default code's box TC
 (default_tc_ppm) and the one-temperature code and box TC (onetemp_code, onetemp_tc_ppm), beside
-the code of its own fit. In the extracted run of 479b33c and the crossings record:
+the code of its own fit. In the extracted run of 619135a and the crossings record:
 
 | Mode | tt | ss_cold | ff_hot | sf, 1.5 V | fs, 1.5 V | 30 samples at tt, worst (mean) |
 |---|---|---|---|---|---|---|
@@ -240,7 +243,7 @@ supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the s
 branch alone for its share of the supply current. It trims the die by the procedure, leaves
 the procedure's code out of the fit, and compares the model with the transistors at that code
 from 0 to 70 °C in 1 °C steps. The figures below come from the model bench of the extracted
-run of 479b33c.
+run of 619135a.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -260,7 +263,7 @@ The yield bench makes ten seeded dies of its own at its corner on transistors (s
 laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
 coefficients from its model readings at code 16. It prints the share of model dies within
 100 ppm/°C by the box method, every die's law and the spread drawn from. In the extracted run
-of 479b33c all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
+of 619135a all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
 25.5 and 23.0 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
 but not the error of single trim segments, which shows in each die's fit rms (50 to 204 µV).
 
@@ -339,7 +342,7 @@ a checked item past its limit.
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.92 to 2.08 %/V on the extracted core |
 | the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at tt, 5,147 µV on the extracted core |
 
-The figures come from the faults check of the clean-clone run of `.ci/run` at 479b33c. With
+The figures come from the faults check of the clean-clone run of `.ci/run` at 619135a. With
 the finer trim, bits 1 and 2 are two and four units against a base of 36, so the exchanged
 bits move the model less than before: under the fault the model is 590 µV off at ss_cold and
 209 µV off at ff_hot, within the limit, and tt alone catches it.
