@@ -536,3 +536,14 @@ and 1 ms at the three corners and 0 and 70 °C:
 
 The dip rows of signoff/trenva.toml stay unmet and are listed in signoff/pending with their
 best figures.
+
+Core left nearly dead by a dip to 0.9 V at ss_cold
+--------------------------------------------------
+
+In the supply record a dip of 1 ms to 0.9 V at ss_cold and 0 °C leaves the core at 4.4 nA
+2.56 ms after the supply has come back, with VREF outside 1 % of its value (dip bench,
+extracted core, circuit with the bound under MS). A schematic run of the circuit before the
+bound did the same after 300 µs and 1 ms at that depth (0.5 to 0.8 nA at the end of the run).
+As with the dip to 0.45 V, pg − g4 stays below the threshold of the dead-core detector, so the
+latch is not armed again and the injector does not fire. No fix is built yet; the settling
+row of the dip bench stands in signoff/pending.
