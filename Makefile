@@ -49,13 +49,9 @@ test: setup gds model
 	mkdir -p build/logs
 	status=0; \
 	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
-	signoff run signoff/core.toml > build/logs/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/trenva.toml || status=1; \
-	wait $$core || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || status=1; \
-	cat build/logs/signoff_core.log; \
-	echo "pytest:"; cat build/logs/pytest.log; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "pytest:"; cat build/logs/pytest.log; exit $$status
 
 # the typical die alone, without the mismatch samples of the trim bench
 typical: setup gds
