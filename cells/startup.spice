@@ -105,8 +105,12 @@ XARM released dead vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=8 mult=8 ad=0.435
 XCU feed pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 m=3 mult=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCUS vref caught feed vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* comparator of two pair units with a pmos mirror. caught falls while vrc is above vref.
-XCA mirror vref common vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* comparator with a pmos mirror: caught falls while vrc is above vref by more than n*VT*ln 2,
+* about 21 mV at 0 C, since the vref side has two units against one. In regulation vrc lies up
+* to n*VT*ln(67/56), about 7 mV, above vref at code 31 (m7c copies m7 near code 20), so the
+* catch-up lets go at every code; with one unit a side it held vref 5 % high at codes 30 and 31.
+* Three units ended a 1 ms dip to 0.7 V at ss_cold and 0 C too early to help the core back.
+XCA mirror vref common vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCB caught vrc common vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCM mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCMY caught mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58

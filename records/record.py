@@ -341,17 +341,24 @@ def write_crossings(config, config_path, run_folder):
         same = [index for index, corner in enumerate(corners)
                 if corner_label(corner, corner["temp"]) == corner_label(run.corner, run.temp)]
         index = same[0] if same else corners.index(run.corner) + 0.5
-        return index, run.temp, benches.index(run.bench)
+        return index, run.temp, benches.index(run.bench), run.params.get("code", -1)
 
     ordered = sorted(runs.values(), key=place)
+
+    # a run at a trim code that a row names carries the code in its label
+    def run_label(run):
+        label = corner_label(run.corner, run.temp)
+        return f"{label}, code {param_text(run.params['code'])}" if "code" in run.params else label
 
     results, failures = [], []
     for run in ordered:
         bench = run.bench
-        label = corner_label(run.corner, run.temp)
+        label = run_label(run)
         if run.failure:
             failures.append(f"{label}, {bench} bench: {run.failure}.")
         for row in rows_by_bench[bench]:
+            if row["name"] not in run.rows:
+                continue
             name = row["figure"].split(".")[1]
             shown = "no value" if run.failure else number(run.figures[name])
             results.append([label, bench, name, shown, bound_text(row) + (" (stretch)" if row.get("stretch") else "")])
@@ -365,7 +372,7 @@ def write_crossings(config, config_path, run_folder):
         judged = {row["figure"].split(".")[1] for row in rows_by_bench[bench]}
         shown = ", ".join(f"{name} {number(run.figures[name])}" for name in extra if name not in judged)
         if shown:
-            others.append([corner_label(run.corner, run.temp), bench, shown])
+            others.append([run_label(run), bench, shown])
 
     lines = provenance("crossings", config_path, benches)
     lines += title("Corner crossings", "=")
@@ -377,7 +384,8 @@ def write_crossings(config, config_path, run_folder):
         "psrr and line for the OTA, and startup for the start-up branch.",
         "The skewed processes sf and fs run at 1.5 V because the low supply leaves the least headroom.",
         "The startup bench runs at 0 and 70 °C at every crossing, so the cold and hot crossings of",
-        "a skewed process share its runs. The line bench sweeps the supply itself, so its figure",
+        "a skewed process share its runs; the project's own start-up rows run at codes 0, 16, 30",
+        "and 31, and the specification's row at mid code. The line bench sweeps the supply itself, so its figure",
         "does not depend on the supply of the crossing. The trim bench runs at sf and fs at 1.5 V",
         "on the mismatch-free die and sweeps 0 to 70 °C itself, so it runs once for each skewed",
         "process; its slopes at codes 0, 16 and 31 show the reach of the trim range there.",
@@ -420,39 +428,51 @@ def write_startup_mismatch(config, config_path, run_folder):
     columns = list(limits) + [name for name in printed_figures(config, "startup") if name not in limits]
     corner_name = config["corner"][0]["name"]
 
-    per_sample, failures, by_temp = [], [], {}
-    for (bench, where), run in sorted(runs.items(), key=lambda item: (item[1].sample, item[1].temp)):
-        by_temp.setdefault(run.temp, []).append(run)
+    # runs are grouped by trim code (where the rows name codes) and temperature
+    codes = sorted({run.params["code"] for run in runs.values() if "code" in run.params})
+
+    def group_label(code, temp):
+        return f"code {param_text(code)}, {temp:g} °C" if code is not None else f"{temp:g} °C"
+
+    per_sample, failures, groups = [], [], {}
+    ordered = sorted(runs.items(), key=lambda item: (item[1].sample, item[1].params.get("code", -1), item[1].temp))
+    for (bench, where), run in ordered:
+        code = run.params.get("code")
+        groups.setdefault((-1 if code is None else code, run.temp), []).append(run)
         cells = [number(run.figures[name]) if name in run.figures else "no value" for name in columns]
-        per_sample.append([str(run.sample), f"{run.temp:g} °C"] + cells)
+        lead = [str(run.sample)] + ([param_text(code) if code is not None else "mid"] if codes else [])
+        per_sample.append(lead + [f"{run.temp:g} °C"] + cells)
         if run.failure:
-            failures.append(f"sample {run.sample} at {run.temp:g} °C: {run.failure}.")
+            failures.append(f"sample {run.sample} at {group_label(code, run.temp)}: {run.failure}.")
     verdicts, misses = verdict_lines(statuses)
 
     summary = []
-    for temp, entries in sorted(by_temp.items()):
+    for (code, temp), entries in sorted(groups.items()):
+        label = group_label(None if code == -1 else code, temp)
         for name in columns:
             limit = bound_text(limits[name]) if name in limits else "none"
             present = [(run.figures[name], run.sample) for run in entries if not run.failure and name in run.figures]
             if not present:
-                summary.append([name, f"{temp:g} °C", "no value", "no value", limit])
+                summary.append([name, label, "no value", "no value", limit])
                 continue
             least, greatest = min(present), max(present)
             if least[0] == greatest[0]:
-                summary.append([name, f"{temp:g} °C", f"{number(least[0])} (every sample)",
+                summary.append([name, label, f"{number(least[0])} (every sample)",
                                 f"{number(greatest[0])} (every sample)", limit])
             else:
-                summary.append([name, f"{temp:g} °C", f"{number(least[0])} (sample {least[1]})",
+                summary.append([name, label, f"{number(least[0])} (sample {least[1]})",
                                 f"{number(greatest[0])} (sample {greatest[1]})", limit])
 
     samples = max(row["samples"] for row in limits.values())
-    temps = " and ".join(f"{temp:g}" for temp in sorted(by_temp))
+    temps = " and ".join(f"{temp:g}" for temp in sorted({run.temp for run in runs.values()}))
+    code_text = ("at the trim codes " + ", ".join(param_text(code) for code in codes)) if codes else "at mid code"
     corner = config["corner"][0]
     lines = provenance("startup-mismatch", config_path, ["startup"])
     lines += title("Start-up under mismatch", "=")
     lines += paragraph(
-        "The startup bench ramps vdd from 0 V in 50 µs with the trim pins at mid code and 10 pF on",
-        "vref, and the settling time is the last exit of vref from the 1 % band around its final value.",
+        f"The startup bench ramps vdd from 0 V in 50 µs with the trim pins {code_text} and 10 pF on",
+        "vref, and the settling time is the last exit of vref from the 1 % band around its final value;",
+        "vref_dc_error_pct compares that final value with the regulated operating point at the same code.",
         f"Here it runs at {corner_name} ({corner['vdd']:g} V) at {temps} °C on each of {samples}",
         f"mismatch samples with the fixed seeds 1 to {samples}, the seeds of the trim bench's",
         "mismatch rows. Every unit of the drawn core has its own draw.",
@@ -465,7 +485,8 @@ def write_startup_mismatch(config, config_path, run_folder):
         "judged figures are the start-up rows of the project's own in signoff/trenva.toml. Every",
         "sample must meet each of them. The remaining figures are printed by the bench and have no limit.",
     )
-    lines += list_table(["Figure", "Temperature", "Least", "Greatest", "Limit"], summary)
+    group_header = "Code and temperature" if codes else "Temperature"
+    lines += list_table(["Figure", group_header, "Least", "Greatest", "Limit"], summary)
     lines += ["signoff judged the rows over all the runs as follows.", ""]
     lines += verdicts
     if misses:
@@ -477,7 +498,7 @@ def write_startup_mismatch(config, config_path, run_folder):
     else:
         lines += [f"All {len(runs)} runs finished with every figure printed.", ""]
     lines += title("Samples", "-")
-    lines += list_table(["Sample", "Temperature"] + columns, per_sample)
+    lines += list_table(["Sample"] + (["Code"] if codes else []) + ["Temperature"] + columns, per_sample)
     return lines
 
 
