@@ -26,8 +26,8 @@ Features
 - Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.2 dB
   at 100 Hz and at least 30.4 dB at any frequency with 10 pF on the output.
 - Start-up from 0 V within 1.93 ms at every corner, or within 1.88 ms of the supply reaching
-  1.5 V, with at most 1.21 % overshoot. Once it has let go, the start-up branch draws at most
-  0.39 nA.
+  1.5 V, with at most 1.21 % overshoot with 10 pF on vref. Once it has let go, the start-up
+  branch draws at most 0.39 nA.
 - 5-bit trim of the slope on static pins in steps of about 8 ppm/°C, two tester readings at one
   code, one command to compute the code.
 - Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 21,157 µm².
@@ -123,7 +123,7 @@ a comparator switches three copies of I_P into vref. From then on the OTA holds 
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
 479b33c the branch lets go once at every corner, VREF overshoots its final value by at most
-1.21 %, and the branch then draws 0.053 to 0.390 nA.
+1.21 % with 10 pF on vref, and the branch then draws 0.053 to 0.390 nA.
 
 A 1 pF MIM capacitor from the latch node (released) to vss slows the quarter copy in setting the
 latch. It is needed after a supply dip that leaves the core half alive, as a dip to 0.45 V does
@@ -157,7 +157,9 @@ reaches zero slope near code 12, where the step is 7.99 ppm/°C. Mid code 16 lea
 
 The output is the gate and drain of M7, which carries 2 I_P. Its DC output resistance is
 8.8 MΩ at tt (curves bench of the characterization run), so a DC load of 0.1 nA moves VREF by
-about 0.9 mV. VREF must drive only MOS gates and at most 10 pF.
+about 0.9 mV. VREF must drive only MOS gates and at most 10 pF. With less capacitance on vref
+the power-up overshoots more, and with no capacitor on vref the overshoot is above 10 % at
+ff_hot and 70 °C.
 
 Trim procedure
 --------------
@@ -185,12 +187,16 @@ product's trim:
    * - Exit status
      - Meaning
    * - 0
-     - the code is printed and the die is trimmed to within half a step
+     - the code is printed and the residual slope that the law predicts from the two readings
+       is within half a step
    * - 2
      - bad input: a missing, non-numeric or out-of-range voltage, or coefficients that do not fit
        the law
    * - 3
      - reject: the code is printed, and the reason is written on standard error
+
+The prediction uses the typical law, so under mismatch the procedure's code can differ from
+the best code and the die's own residual can exceed half a step.
 
 A reject means that the die's slope lies beyond the reach of code 0 or code 31, so the chosen
 code leaves a predicted residual slope of more than half a step. The step is the one from that

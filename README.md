@@ -209,7 +209,7 @@ two-temperature procedure.
 
 | Exit status | Meaning |
 |---|---|
-| 0 | the code is printed and the die is trimmed to within half a step |
+| 0 | the code is printed and the residual slope that the law predicts from the two readings is within half a step |
 | 2 | bad input: a missing, non-numeric or out-of-range voltage, or coefficients that do not fit the law |
 | 3 | reject: the code is printed, and the reason is written on standard error |
 
