@@ -335,10 +335,9 @@ The first catch-up comparator had four vref units against one vrc unit, so it le
 vref about nVT ln 4 (50 to 60 mV) below vrc. The core's current depends on vref through the
 shared source s2, so it stayed low while vref waited there, and settling at ss_cold and 70 C
 took 1.51 ms after the supply reached 1.5 V. With one unit on each side the comparator lets
-go as vref meets vrc, and the same case took 1.30 ms (schematic of the first core). A die
-whose final vref sits below vrc, at high codes, sees that difference as overshoot: 4.9 % at
-code 31, ff_hot and 0 C, and none at codes 0 and 16 (transients of the whole macro, schematic
-of the finer-trim core).
+go as vref meets vrc, and the same case took 1.30 ms (schematic of the first core). The 4.9 %
+that the finer-trim core then showed at code 31 was not overshoot but a second state (next
+entry but two, "Power-up held in a second state at the top trim codes").
 
 Slow release counted twice
 --------------------------
@@ -547,3 +546,26 @@ bound did the same after 300 µs and 1 ms at that depth (0.5 to 0.8 nA at the en
 As with the dip to 0.45 V, pg − g4 stays below the threshold of the dead-core detector, so the
 latch is not armed again and the injector does not fire. No fix is built yet; the settling
 row of the dip bench stands in signoff/pending.
+
+Power-up held in a second state at the top trim codes
+-----------------------------------------------------
+
+A power-up at codes 30 and 31 ended with VREF 4.5 to 6.2 % above the regulated point at the
+same code and the start-up branch drawing 18.5 to 27.8 nA, at every corner and at 0 and 70 °C
+(startup bench at codes 0, 16, 30 and 31 against its own operating point, extracted core,
+signoff sim signoff/trenva.toml startup). The comparator of the catch-up, one unit a side, let
+go only once vref passed vrc, and XSETC sets catching again while caught is low. In regulation
+vrc lies above vref at the top codes, because M7C of 28 units at I_P copies M7 at 2 I_P near
+code 20 (nVT ln(67/56), about 7 mV, at code 31). So the comparator stayed enabled and XCUS held
+vref where it balances. The regulated state exists at those codes; only the power-up missed it.
+The startup bench had powered up at mid code alone and timed the settling against its own end,
+so a held state read as settled.
+
+The vref side of the comparator now has two units against one on vrc, so it lets go once vref
+is within nVT ln 2 (about 21 mV at 0 °C) of vrc, below the regulated vref at every code. Every
+code from 0 to 31 then ends within 0.02 % of the regulated point with the branch at most
+0.56 nA (192 schematic runs at the three corners and both temperature ends), and the extracted
+rows at codes 0, 16, 30 and 31 are met. Three units (about 33 mV) gave the same start-up but
+left the 1 ms dip to 0.7 V at ss_cold and 0 °C unsettled 2.56 ms after the return, where it had
+settled in 2364 µs: the catch-up feeds vref, and through s2 lifts vrc and the core, so ending it
+early slowed the recovery of a nearly dead core. With two units that dip settles in 2439 µs.
