@@ -29,12 +29,15 @@ Rtrim4 trim4 tie4 10k
 Vbranch vdd vdd_branch 0
 Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
 
-* guesses of the regulated state for the operating point, as in the psrr bench, with the
-* branch's latches released and the catch-up ended
-.nodeset v(pg)={vdd - 0.93} v(ctl)=0.48 v(na)=0.48 v(nb)=0.48 v(gn)=1.2
-.nodeset v(vref)=0.75 v(vrc)=0.75 v(g4)=0.56 v(xcore.g6)=0.68
-.nodeset v(xcore.s1)=0.26 v(xcore.s2)=0.34
-.nodeset v(xota.cs)=1.2 v(xota.cx)=0.48 v(xota.d8)=0.51
+* guesses for the regulated operating point: first the fixed ones of the psrr bench, then the
+* values of the core's nodes at the end of the power-up, through the parameters below; the
+* branch's latches take their released state with the catch-up ended
+.param ns_pg={vdd - 0.93} ns_ctl=0.48 ns_na=0.48 ns_nb=0.48 ns_gn=1.2 ns_vref=0.75 ns_vrc=0.75
+.param ns_g4=0.56 ns_g6=0.68 ns_s1=0.26 ns_s2=0.34 ns_cs=1.2 ns_cx=0.48 ns_d8=0.51
+.nodeset v(pg)={ns_pg} v(ctl)={ns_ctl} v(na)={ns_na} v(nb)={ns_nb} v(gn)={ns_gn}
+.nodeset v(vref)={ns_vref} v(vrc)={ns_vrc} v(g4)={ns_g4} v(xcore.g6)={ns_g6}
+.nodeset v(xcore.s1)={ns_s1} v(xcore.s2)={ns_s2}
+.nodeset v(xota.cs)={ns_cs} v(xota.cx)={ns_cx} v(xota.d8)={ns_d8}
 .nodeset v(xstartup.sense)=0 v(xstartup.released)={vdd} v(xstartup.catching)=0
 .nodeset v(xstartup.caught)={vdd}
 
@@ -45,24 +48,29 @@ Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
 .ic v(xstartup.sense)=0 v(xstartup.released)=0 v(xstartup.catching)=0 v(xstartup.caught)=0
 
 .control
-* the regulated operating point at this code, by newton alone from the guesses: a failed point
-* would fall to the transient operating point, which leaves the core off, and the check fails
-option gminsteps=0 srcsteps=0
+* the regulated operating point at this code, by newton alone with no gmin or source stepping:
+* a failed point falls to the transient operating point, which leaves the core off. The
+* regulated point holds the drains of the beta multiplier within microvolts and draws a supply
+* of the order of I_P, so any other point is not taken. No one guess reached it everywhere: the
+* fixed guesses failed at 1.5 V and 70 C, the end of the power-up at ss_cold, 70 C and code 31,
+* and both at fs, 1.5 V, 70 C and code 0, where 1e13 ohm from every node to ground helps newton
+* and moves vref by about 0.03 %. Newton also needed more than the default 100 iterations.
+option gminsteps=0 srcsteps=0 itl1=1000
+set found = 0
 op
 let idc = -i(vdd)
+let offset = abs(v(nb) - v(na))
 let vdc = v(vref)
-echo "regulated: vref $&vdc V, supply $&idc A"
-if idc < 60n
-  echo "the core does not conduct at the operating point"
-  quit 1
+echo "newton from the guesses of the psrr bench: vref $&vdc V, supply $&idc A, ota input $&offset V"
+if idc > 60n and idc < 1u and offset < 1m
+  set found = 1
+  set regulated = $&vdc
 end
-set regulated = $&vdc
 
 * the power-up from the all-zero state: uic takes no operating point at zero supply
-save v(vdd) v(vref) i(vdd) i(vbranch) v(ctl) v(xstartup.sense)
+save v(vdd) v(vref) i(vdd) i(vbranch) v(ctl) v(xstartup.sense) v(pg) v(na) v(nb) v(gn) v(vrc)
+save v(g4) v(xcore.g6) v(xcore.s1) v(xcore.s2) v(xota.cs) v(xota.cx) v(xota.d8)
 tran 2u 5m uic
-let vdc = $regulated
-let vref_dc_mv = vdc*1000
 meas tran vfinal avg v(vref) from=4.5m to=5m
 meas tran vswing pp v(vref) from=4.5m to=5m
 meas tran ifinal avg i(vdd) from=4.5m to=5m
@@ -115,9 +123,89 @@ while k < points
   end
   let k = k + 1
 end
+* where the fixed guesses failed, newton from the end of the power-up, then with the shunts
+let last = length(v(vref)) - 1
+let e_pg = v(pg)[last]
+let e_ctl = v(ctl)[last]
+let e_na = v(na)[last]
+let e_nb = v(nb)[last]
+let e_gn = v(gn)[last]
+let e_vref = v(vref)[last]
+let e_vrc = v(vrc)[last]
+let e_g4 = v(g4)[last]
+let e_g6 = v(xcore.g6)[last]
+let e_s1 = v(xcore.s1)[last]
+let e_s2 = v(xcore.s2)[last]
+let e_cs = v(xota.cs)[last]
+let e_cx = v(xota.cx)[last]
+let e_d8 = v(xota.d8)[last]
+set s_pg = $&e_pg
+set s_ctl = $&e_ctl
+set s_na = $&e_na
+set s_nb = $&e_nb
+set s_gn = $&e_gn
+set s_vref = $&e_vref
+set s_vrc = $&e_vrc
+set s_g4 = $&e_g4
+set s_g6 = $&e_g6
+set s_s1 = $&e_s1
+set s_s2 = $&e_s2
+set s_cs = $&e_cs
+set s_cx = $&e_cx
+set s_d8 = $&e_d8
+if $found = 0
+  alterparam ns_pg = $s_pg
+  alterparam ns_ctl = $s_ctl
+  alterparam ns_na = $s_na
+  alterparam ns_nb = $s_nb
+  alterparam ns_gn = $s_gn
+  alterparam ns_vref = $s_vref
+  alterparam ns_vrc = $s_vrc
+  alterparam ns_g4 = $s_g4
+  alterparam ns_g6 = $s_g6
+  alterparam ns_s1 = $s_s1
+  alterparam ns_s2 = $s_s2
+  alterparam ns_cs = $s_cs
+  alterparam ns_cx = $s_cx
+  alterparam ns_d8 = $s_d8
+  reset
+  op
+  let idc = -i(vdd)
+  let offset = abs(v(nb) - v(na))
+  let vdc = v(vref)
+  echo "newton from the end of the power-up: vref $&vdc V, supply $&idc A, ota input $&offset V"
+  if idc > 60n and idc < 1u and offset < 1m
+    set found = 1
+    set regulated = $&vdc
+  end
+end
+if $found = 0
+  option rshunt=1e13
+  reset
+  op
+  let idc = -i(vdd)
+  let offset = abs(v(nb) - v(na))
+  let vdc = v(vref)
+  echo "newton from the end of the power-up with the shunts: vref $&vdc V, supply $&idc A, ota input $&offset V"
+  if idc > 60n and idc < 1u and offset < 1m
+    set found = 1
+    set regulated = $&vdc
+  end
+end
+setplot tran1
+print settle_us settle_supply_us release_mv idd_na standing_na peak_vref_mv overshoot_pct releases
+
 * the end of the power-up against the regulated point at the same code: a second state that
-* the branch holds reads as settled against its own end, and shows here
-let vref_dc_error_pct = (vfinal - vdc)/vdc*100
-print vref_dc_mv vref_dc_error_pct settle_us settle_supply_us release_mv idd_na standing_na peak_vref_mv overshoot_pct releases
+* the branch holds reads as settled against its own end, and shows here. Where no guess leads
+* newton to the regulated point, neither figure is printed, so that the row that reads it fails
+* there as not measured, and the figures of the power-up above still stand.
+if $found = 0
+  echo "newton does not find the regulated operating point from any of the three guesses"
+else
+  let vdc = $regulated
+  let vref_dc_mv = vdc*1000
+  let vref_dc_error_pct = (vfinal - vdc)/vdc*100
+  print vref_dc_mv vref_dc_error_pct
+end
 .endc
 .end

@@ -107,7 +107,7 @@ Block diagram
    * - startup
      - latched pull-up that a copy of I_P switches off once the core holds, 1 pF MIM on
        the latch node, followers from vdd into ctl, vref and g4, sensor on vrc over a
-       guard on g4, dead-core detector that arms the latch again, catch-up of vref to vrc
+       guard on g4, dead-core detector that arms the latch again, catch-up of vref to within nVT·ln 2 of vrc
 
 bmult, bias and trim form the drawn core. The OTA and the start-up branch are schematics and
 are not laid out yet, so the area below is that of the core alone.
@@ -118,8 +118,10 @@ Operation
 When vdd rises, a stack of forty long pfets pulls up the node sense, and followers from vdd
 with their gates on sense lift ctl, vref and the tail gate line g4. Once the core conducts, a
 sensor of eight units on the MR1 gate line vrc, over a guard on g4, pulls sense down. A quarter
-copy of I_P then sets a latch that opens a switch at the foot of the stack. While vref lags vrc,
-a comparator switches three copies of I_P into vref. From then on the OTA holds the drains of
+copy of I_P then sets a latch that opens a switch at the foot of the stack. While vref lies
+more than nVT·ln 2 (about 21 mV at 0 °C) below vrc, a comparator switches three copies of I_P
+into vref. Its vref side has two units against one on vrc, so it lets go below the regulated
+vref at every trim code, and the comparator is then switched off. From then on the OTA holds the drains of
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
 479b33c the branch lets go once at every corner, VREF overshoots its final value by at most

@@ -569,3 +569,19 @@ rows at codes 0, 16, 30 and 31 are met. Three units (about 33 mV) gave the same 
 left the 1 ms dip to 0.7 V at ss_cold and 0 °C unsettled 2.56 ms after the return, where it had
 settled in 2364 µs: the catch-up feeds vref, and through s2 lifts vrc and the core, so ending it
 early slowed the recovery of a nearly dead core. With two units that dip settles in 2439 µs.
+
+Regulated operating point not found by Newton at some crossings
+---------------------------------------------------------------
+
+The startup bench compares the end of the power-up with the regulated operating point at the
+same code, found by Newton alone from node sets. With the fixed guesses of the psrr bench,
+Newton ran out of its default 100 iterations or fell to ngspice's transient operating point
+(vref near 0.4 V and tens of microamperes, which the bench's checks reject) at 1.5 V and 70 °C
+at sf and ff and at fs, 0 °C and codes 30 and 31 (crossings record, extracted core). Guesses
+from the end of the power-up failed elsewhere (ss_cold, 70 °C, code 31), and both failed at fs,
+1.5 V, 70 °C and code 0, where Newton converged only with 1e13 Ω from every node to ground
+(vref 0.03 % below the end of the power-up there). The bench now tries the three in turn, with
+up to 1000 iterations, and takes only a point whose OTA inputs agree within 1 mV and whose
+supply lies between 60 nA and 1 µA. Where none is found it prints no comparison, so that the
+row fails there as not measured: so far at sf and ff, 1.5 V, 70 °C and code 0 (crossings
+record), where a failed first guess seems to leave Newton unable to converge from the others.
