@@ -25,9 +25,10 @@ Features
   is 0.27 to 0.31 µW.
 - Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.2 dB
   at 100 Hz and at least 30.4 dB at any frequency with 10 pF on the output.
-- Start-up from 0 V within 1.93 ms at every corner, or within 1.88 ms of the supply reaching
-  1.5 V, with at most 1.21 % overshoot with 10 pF on vref. Once it has let go, the start-up
-  branch draws at most 0.39 nA.
+- Start-up from 0 V within 1.93 ms at every corner at mid code, or within 2.31 ms of the supply
+  reaching 1.5 V at codes 0, 16, 30 and 31, to within 0.006 % of the regulated point at the same
+  code, with at most 0.38 % overshoot with 10 pF on vref. Once it has let go, the start-up branch
+  draws at most 0.56 nA.
 - 5-bit trim of the slope on static pins in steps of about 8 ppm/°C, two tester readings at one
   code, one command to compute the code.
 - Only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices. The drawn core is 21,157 µm².
@@ -124,8 +125,9 @@ into vref. Its vref side has two units against one on vrc, so it lets go below t
 vref at every trim code, and the comparator is then switched off. From then on the OTA holds the drains of
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
-479b33c the branch lets go once at every corner, VREF overshoots its final value by at most
-1.21 % with 10 pF on vref, and the branch then draws 0.053 to 0.390 nA.
+cbe1331, at codes 0, 16, 30 and 31, the branch lets go once at every corner, VREF ends within
+0.006 % of the regulated operating point at the same code and overshoots its final value by at
+most 0.38 % with 10 pF on vref, and the branch then draws 0.054 to 0.558 nA.
 
 A 1 pF MIM capacitor from the latch node (released) to vss slows the quarter copy in setting the
 latch. It is needed after a supply dip that leaves the core half alive, as a dip to 0.45 V does
@@ -144,16 +146,16 @@ M4 unit at the present g4 until ctl has come back. Because g4 itself rises with 
 the core, this bound limits the peak of VREF without holding it within 10 % at every depth and
 length of dip. Of the 144 dips of the supply record (`make startup-supply`, Start-up with other
 supply ramps and after a brown-out), to 0 to 1.4 V for 100 µs to 1 ms at the three corners at
-0 and 70 °C, 17 send VREF more than 10 % above its regulated value, the worst 31.9 % after 1 ms
-at 0.7 V at ff_hot and 70 °C; without the bound a dip of 300 µs to 0.7 V at tt and 70 °C gave
-66 %. A dip of 1 ms to 0.9 V at ss_cold and 0 °C leaves the core at 4.4 nA, below the dead-core
-detector, and VREF is not back within 1 % 2.56 ms after the return. Every other dip settles
-within 2.4 ms of the supply's return through 1.5 V.
+0 and 70 °C, 11 send VREF more than 10 % above its regulated value, the worst 31.6 % after 1 ms
+at 1.1 V at ss_cold and 0 °C; without the bound a dip of 300 µs to 0.7 V at tt and 70 °C gave
+66 %. A dip of 1 ms to 0.9 V at ss_cold and 0 °C leaves the core at a few nanoamperes, below the
+dead-core detector, and VREF is not back within 1 % 2.56 ms after the return. Every other dip
+settles within 2.44 ms of the supply's return through 1.5 V.
 
 The trim pins must be static. Code c adds c segment units to a base of 36 units in M6 and in
 M7, which lowers the slope of VREF over temperature along a logarithmic law, so code 0
 gives the most positive slope and code 31 the most negative. In the trim bench of the extracted
-run of 479b33c the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
+run of cbe1331 the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
 reaches zero slope near code 12, where the step is 7.99 ppm/°C. Mid code 16 leaves a slope of
 −32.5 ppm/°C.
 
@@ -229,7 +231,7 @@ generates them from runs of the trim bench at tt, ss_cold and ff_hot on the extr
    * - one-temperature line: VREF at 27 °C and code 16, slope there
      - 724.7 mV, −22.9 µV/°C
 
-The trim bench at tt in the extracted run of 479b33c fits the same gain, u and offset to the
+The trim bench at tt in the extracted run of cbe1331 fits the same gain, u and offset to the
 precision of the table.
 
 Two cheaper modes come with the package and gate nothing:
@@ -242,7 +244,7 @@ Two cheaper modes come with the package and gate nothing:
 
 The box TC from 0 to 70 °C that each mode leaves is given below, with the code in
 parentheses. The corners and the 30 mismatch samples at tt come from the trim bench of the
-extracted run of 479b33c. The skewed processes sf and fs at 1.5 V come from the trim bench in
+extracted run of cbe1331. The skewed processes sf and fs at 1.5 V come from the trim bench in
 `make crossings` (Corner crossings, section Other printed figures), on the same netlists.
 
 .. list-table::
@@ -328,7 +330,7 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - What was run
      - Netlist
    * - sign-off
-     - the extracted sign-off run of 479b33c, that is `signoff run` on signoff/trenva.toml and
+     - the extracted sign-off run of cbe1331, that is `signoff run` on signoff/trenva.toml and
        signoff/core.toml as `.ci/run` makes it in a clean clone
      - extracted core (capacitance only), OTA and start-up branch as schematics
    * - characterization
@@ -348,9 +350,9 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
 The Run column names the run and then its bench. The curves bench reads VREF from DC points at
 fixed codes, each started from the end of a transient hold that the trim pins reached, as the
 trim bench does, on the core and the OTA without the start-up branch. At the procedure's code
-these points agree with a settled transient at 0 and 70 °C to 0.152 µV or better. The bench
+these points agree with a settled transient at 0 and 70 °C to 0.172 µV or better. The bench
 takes the supply current from held transients of the whole macro, start-up branch included.
-VREF in those transients lies 15.9 to 16.9 µV from the DC points over the three corners
+VREF in those transients lies 16.1 to 16.9 µV from the DC points over the three corners
 (startup_shift_uv), so VREF of the whole macro can differ by that much from the figures that
 come from DC points.
 
@@ -525,37 +527,53 @@ come from DC points.
    * - Start-up time to 1 %
      - 0 V to vdd in 50 µs, code 16, 10 pF, each corner's process and supply at 0 and 70 °C
        (typ at 27 °C), timed from the start of the ramp
-     - 1084 (tt, 0 °C)
-     - 1047
-     - 1930 (ss_cold, 0 °C)
+     - 1162 (tt, 0 °C)
+     - 1120
+     - 1931 (ss_cold, 0 °C)
      - µs
      - sign-off, startup; typ characterization, startup_wave
    * - Start-up time to 1 % from 1.5 V
      - as above, timed from the supply reaching 1.5 V
-     - 1043 (tt, 0 °C)
-     - 1043 (0 °C), 1171 (70 °C)
-     - 1880 (ss_cold, 0 °C)
+     - 1120 (tt, 0 °C)
+     - 1120 (0 °C), 1240 (70 °C)
+     - 1881 (ss_cold, 0 °C)
      - µs
      - sign-off, startup
+   * - Start-up time to 1 % from 1.5 V, codes 0, 16, 30 and 31
+     - as above at each of those codes
+     - 840 (ff_hot, code 0, 0 °C)
+     - 930 to 1438
+     - 2311 (ff_hot, code 31, 0 °C)
+     - µs
+     - sign-off, startup
+   * - VREF at the end of the power-up against the regulated point
+     - end of the power-up less the operating point at the same code, over that point, codes 0,
+       16, 30 and 31, every corner at 0 and 70 °C
+     - −0.0033 (ff_hot, code 31, 0 °C)
+     - −0.0004 to 0.0051
+     - 0.0051 (tt, code 0, 0 °C)
+     - %
+     - sign-off, startup
    * - Peak VREF at start-up
-     - as above, every corner at 0 and 70 °C (typ at 27 °C)
-     - 705.6 (ff_hot, 70 °C)
-     - 726.3
-     - 751.7 (ss_cold, 70 °C)
+     - code 16, every corner at 0 and 70 °C (typ at 27 °C)
+     - 705.4 (ff_hot, 70 °C)
+     - 725.4
+     - 744.9 (ss_cold, 0 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up
      - peak less final VREF, as above
-     - 0.301 (ff_hot, 0 °C)
-     - 1.37
-     - 8.98 (ss_cold, 70 °C)
+     - 0.354 (ff_hot, 0 °C)
+     - 0.476
+     - 1.73 (ss_cold, 0 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up, relative
-     - peak less final VREF over final VREF, every corner at 0 and 70 °C
-     - 0.043 (ff_hot, 0 °C)
-     - 0.152 (0 °C), 0.289 (70 °C)
-     - 1.21 (ss_cold, 70 °C)
+     - peak less final VREF over final VREF, codes 0, 16, 30 and 31, every corner at 0 and
+       70 °C
+     - 0.046 (ff_hot, code 31, 0 °C)
+     - 0.055 to 0.23
+     - 0.38 (ss_cold, code 0, 0 °C)
      - %
      - sign-off, startup
    * - Releases of the start-up branch
@@ -566,10 +584,10 @@ come from DC points.
      -
      - sign-off, startup
    * - Start-up branch current after release
-     - from vdd, at the settled end of the power-up, every corner at 0 and 70 °C
-     - 0.053 (ss_cold, 0 °C)
-     - 0.060 (0 °C), 0.073 (70 °C)
-     - 0.390 (ff_hot, 70 °C)
+     - from vdd, at the settled end of the power-up, as above
+     - 0.054 (ss_cold, code 0, 0 °C)
+     - 0.061 to 0.077
+     - 0.558 (ff_hot, code 31, 70 °C)
      - nA
      - sign-off, startup
    * - Loop phase margin
@@ -635,22 +653,25 @@ of VREF over mismatch is left for the second trim for absolute level, which is n
 macro.
 
 The start-up was also run beyond the corners, on the same netlists and outside CI. Over the 30
-mismatch samples at tt, at 0 and 70 °C (`make startup-mismatch`, Start-up under mismatch), VREF
-settles within 1626 µs of the start of the ramp and 1584 µs of the supply reaching 1.5 V, the
-branch lets go once in every sample and draws at most 0.077 nA after release, and the overshoot
-reaches 4.32 % (sample 15 at 0 °C); that record was made before the bound under MS and was not
-run again. At the five crossings where `make crossings` (Corner crossings) runs the startup
-bench, at 0 and 70 °C, VREF settles within 1738 µs (1688 µs from the supply reaching
-1.5 V) with one release and at most 1.12 % overshoot. With supply ramps of 1 µs and 5 ms, and after brown-outs of
+mismatch samples at tt, at 0 and 70 °C, at codes 16 and 31 (`make startup-mismatch`, Start-up
+under mismatch), every sample at code 16 settles within 1966 µs of the supply reaching 1.5 V,
+lets go once and then draws at most 0.082 nA. At code 31 and 0 °C power-up fails in two of the
+30 samples: in one the start-up branch keeps drawing 31 nA after VREF has reached its regulated
+value, and settling takes 3.5 ms from the supply reaching 1.5 V; in the other VREF has not
+settled 4.5 ms into the run. At the five crossings where `make crossings` (Corner crossings) runs the startup
+bench, at 0 and 70 °C, VREF settles within 1895 µs at mid code, and at codes 0, 16, 30 and 31
+within 2439 µs of the supply reaching 1.5 V with one release and at most 0.38 % overshoot, and
+ends within 0.0035 % of the regulated point wherever the bench finds that point (not at sf and
+ff, 1.5 V, 70 °C, code 0, where Newton does not converge). With supply ramps of 1 µs and 5 ms, and after brown-outs of
 1 ms to 0, 0.3 and 0.45 V (`make startup-supply`, Start-up with other supply ramps and after a
-brown-out), VREF settles within 1885 µs of the supply reaching 1.5 V, with one release and at
-most 1.23 % overshoot. Dips that the core survives are described under Operation.
+brown-out), VREF settles within 1886 µs of the supply reaching 1.5 V, with one release and at
+most 0.23 % overshoot. Dips that the core survives are described under Operation.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
 The regulation loop holds pg to vdd up to its crossover, which lies at 3.8 to 5.2 kHz at tt
-(loop bench of the extracted run of 479b33c, codes 0, 16 and 31). Above it pg is set by the
+(loop bench of the extracted run of cbe1331, codes 0, 16 and 31). Above it pg is set by the
 diode MPD (1/gm about 7 MΩ at tt) against the capacitance on pg that does not follow the
 supply: about 60 fF of wiring to vss, 85 fF from the gate of XREL to the latch node of the
 start-up branch, whose 1 pF MIM capacitor holds that node still above about 10 kHz, and 11 fF
@@ -686,7 +707,7 @@ and the supply current with the start-up branch after release, over 0 to 70 °C 
 1.95 V. It has no start-up behaviour, no noise and no mismatch. `make model` compiles it with
 OpenVAF for ngspice. The parameters of each corner are fitted by the model bench to its own
 runs of the whole circuit and are listed in the README with the model's equations. In the
-model bench of the extracted run of 479b33c the model follows the transistors at the
+model bench of the extracted run of cbe1331 the model follows the transistors at the
 procedure's codes 12, 15 and 9 within 156, 125 and 125 µV at tt, ss_cold and ff_hot
 (model_agreement).
 
@@ -739,13 +760,13 @@ Typical characteristics
 
 .. figure:: datasheet/mismatch_tc.png
 
-   Trimmed TC of the 30 mismatch samples at tt (extracted run of 479b33c, trim bench,
+   Trimmed TC of the 30 mismatch samples at tt (extracted run of cbe1331, trim bench,
    extracted core).
 
 .. figure:: datasheet/mismatch_vref.png
 
    VREF at 27 °C of the 30 mismatch samples at code 16 and at the procedure's code (extracted
-   run of 479b33c, trim bench, extracted core).
+   run of cbe1331, trim bench, extracted core).
 
 records/plots.py draws these figures from the runs and writes every number that it read to
 doc/datasheet/figures.csv.

@@ -330,16 +330,16 @@ extracted core with the OTA and the start-up branch as schematics.
      - Settling is timed from the supply reaching 1.5 V (startup.settle_supply_us). A latched
        pull-up of the old strength is switched off by a quarter copy of I_P once the sensor
        trips, followers from vdd lift ctl, vref and g4, and a catch-up of three I_P copies
-       charges vref while it lags vrc.
-     - startup_settle_supply (at most 2500 µs), extracted run of b73479d at 0 and 70 °C: tt
-       911 and 1010 µs, ss_cold 1392 and 1346 µs, ff_hot 970 and 922 µs, with one release at
-       every point. The crossings give 930.7 to 1373.6 µs and the mismatch samples 701.5
-       (sample 4) to 1583.9 µs (sample 21), both at 0 °C, with one release in every sample.
-       After the ramps of 1 µs and 5 ms it is 333.7 to 1395.4 µs, after the dips to 0 and
-       0.3 V 679.2 to 1248.4 µs and after the dips to 0.45 V 436.5 to 1233.1 µs. The
-       overshoot is at most 0.84 % at the corners, 0.80 % at the crossings, 0.90 % after the
-       ramps, 0.79 % after the dips and 4.32 % in the worst mismatch sample (sample 15, 0 °C),
-       against 10 %.
+       charges vref while it lies more than nVT·ln 2 below vrc, which ends below the regulated
+       vref at every trim code.
+     - startup_settle_supply (at most 2500 µs), extracted run of cbe1331 at codes 0, 16, 30 and
+       31, 0 and 70 °C: at most 1438 µs at tt, 2084 µs at ss_cold and 2311 µs at ff_hot (code
+       31, 0 °C), with one release everywhere; at code 16 1120 and 1240 µs at tt. VREF ends
+       within 0.006 % of the regulated point at the same code (startup_vref_dc); a one-unit
+       comparator had held codes 30 and 31 about 5 % high. Overshoot at most 0.38 %, against
+       10 %. The supply record gives 1886 µs after the ramps and brown-outs, the crossings
+       2439 µs. Under mismatch at code 31 and 0 °C two of 30 samples miss (a late release of
+       the injector, Start-up under mismatch); those rows stand in signoff/pending.
    * - B2, serious
      - A passive pull-up of 2 nA does not fit. The 40-unit stack of the first branch drew 8 to
        30 nA on the extracted core, 2 nA at ff_hot needs about 600 units, and a leakage

@@ -570,6 +570,16 @@ left the 1 ms dip to 0.7 V at ss_cold and 0 °C unsettled 2.56 ms after the retu
 settled in 2364 µs: the catch-up feeds vref, and through s2 lifts vrc and the core, so ending it
 early slowed the recovery of a nearly dead core. With two units that dip settles in 2439 µs.
 
+The two-unit comparator leaves a slower release at the top codes. While the injector works,
+vref and vrc sit 4 to 5 % below their regulated values, and the sensor on vrc lets go of the
+injector only as they creep up; the catch-up had pushed vref, and through s2 vrc, up to the
+release, and now ends 21 mV earlier. At ff_hot, 0 °C and code 31 the release comes 2.2 ms
+after the ramp (2311 µs of settling from 1.5 V, against 2500). Over the 30 mismatch samples at
+tt and code 31 (`make startup-mismatch`), sample 10 at 0 °C holds the injector on for about
+6.5 ms (vref 0.650 to 0.656 V until 5 ms, released near 7 ms in a run of 8 ms made from the
+record's deck), and sample 1 at 0 °C still draws 31.2 nA in the branch at 5 ms with VREF already
+at its regulated value. No fix is built yet; those rows of the record stand in signoff/pending.
+
 Regulated operating point not found by Newton at some crossings
 ---------------------------------------------------------------
 

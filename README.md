@@ -87,7 +87,7 @@ Bit 0 of each segment array is a single unit, 3.49 µm off the array centre; eve
 group has its centroid within 0.01 µm of it (printed by layout/core.py). The layout is
 156.1 × 135.5 µm (21,157 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
 and LVS-matched to cells/core.spice, all in the run of `signoff run signoff/core.toml` that
-`.ci/run` made in a fresh clone of 619135a (Magic and Netgen). The capacitance-only extraction
+`.ci/run` made in a fresh clone of cbe1331 (Magic and Netgen). The capacitance-only extraction
 holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 
 ![core layout](doc/core_layout.png)
@@ -95,7 +95,7 @@ holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_la
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 619135a (`signoff
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of cbe1331 (`signoff
 run` on signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven
 through 10 kOhm. Every figure comes from the core extracted from its layout
 (capacitance only), with the OTA and the start-up branch as schematics. The corners are tt
@@ -116,12 +116,14 @@ at tt, each unit of the drawn core with its own draw.
 | Residual, worst of 30 samples | at most 0.5 LSB | 0.495 (sample 25) | | | trim |
 | Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.038 | 0.035 | 0.044 | line |
 | PSRR at 100 Hz | at least 30 dB | 66.2 dB | 64.1 dB | 64.8 dB | psrr |
-| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 1084 / 1213 | 1930 / 1792 | 1192 / 1206 | startup |
-| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 1043 / 1171 | 1880 / 1742 | 1153 / 1168 | startup |
-| Overshoot at start-up, 0 / 70 °C | at most 10 % (own row) | 0.15 / 0.29 % | 1.09 / 1.21 % | 0.04 / 0.07 % | startup |
-| Start-up branch after release, 0 / 70 °C | at most 2 nA (own row) | 0.060 / 0.073 nA | 0.053 / 0.063 nA | 0.066 / 0.390 nA | startup |
-| Peak VREF after a 1 ms dip to 0.7, 0.9 or 1.1 V, worst of 0 and 70 °C | at most 10 % (own row) | 26.9 % (0.7 V, 70 °C) | 31.6 % (1.1 V, 0 °C) | 31.9 % (0.7 V, 70 °C) | dip |
-| Settling after that dip, from the return through 1.5 V | at most 2500 µs (own row) | 544 µs | not settled at 2560 µs (0.9 V, 0 °C) | 406 µs | dip |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 1162 / 1281 | 1931 / 1768 | 1231 / 1268 | startup |
+| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 1120 / 1240 | 1881 / 1718 | 1193 / 1230 | startup |
+| Start-up to 1 % from 1.5 V, worst of codes 0, 16, 30, 31 | at most 2500 µs (own row) | 1438 (code 31, 70 °C) | 2084 (code 31, 0 °C) | 2311 (code 31, 0 °C) | startup |
+| VREF at the end of the power-up against the regulated point, codes 0, 16, 30, 31 | within ±1 % (own row) | −0.0004 to +0.0051 % | −0.0020 to +0.0007 % | −0.0033 to +0.0016 % | startup |
+| Overshoot at start-up, worst of codes 0, 16, 30, 31 | at most 10 % (own row) | 0.23 % | 0.38 % | 0.12 % | startup |
+| Start-up branch after release, worst of codes 0, 16, 30, 31 | at most 2 nA (own row) | 0.077 nA | 0.066 nA | 0.558 nA | startup |
+| Peak VREF after a 1 ms dip to 0.7, 0.9 or 1.1 V, worst of 0 and 70 °C | at most 10 % (own row) | 23.5 % (1.1 V, 0 °C) | 31.6 % (1.1 V, 0 °C) | 24.8 % (0.7 V, 70 °C) | dip |
+| Settling after that dip, from the return through 1.5 V | at most 2500 µs (own row) | 585 µs | not settled at 2560 µs (0.9 V, 0 °C) | 522 µs | dip |
 | Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 84.1° | 83.3° | 86.2° | loop |
 | Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 156 µV | 125 µV | 125 µV | model |
 | Model dies within 100 ppm/°C after trim, of 200 | at least 95 % (stretch) | 100 % | 100 % | 100 % | yield |
@@ -133,38 +135,43 @@ trim from 709.3 to 790.3 mV, the slope at code 16 from −69.1 to −24.4 ppm/°
 TC has a mean of 9.18 ppm/°C. The two units of the bound under MS take their own mismatch
 draws, so each sample is another die than in the runs before it. The worst sample, 23.18 ppm/°C,
 is above the project's aim of 12 ppm/°C; the specification's limit is 150. The start-up rows
-marked "own row" are the project's own, in signoff/trenva.toml beside the locked limits; every
-start-up point released once. The bound under MS slows the start-up at ss_cold, from 1392 to
-1880 µs at 0 °C from the supply at 1.5 V, because it holds MS to twice the current of one M4
-unit while g4 is still low.
+marked "own row" are the project's own, in signoff/trenva.toml beside the locked limits; they
+run at codes 0, 16, 30 and 31, and every start-up point released once. The bound under MS slows
+the start-up at ss_cold, from 1392 to 1880 µs at 0 °C from the supply at 1.5 V at code 16,
+because it holds MS to twice the current of one M4 unit while g4 is still low. The top codes
+settle last (2311 µs at ff_hot, code 31, 0 °C), because the sensor lets go of the injector
+later there. Every code from 0 to 31 ends within 0.02 % of the regulated point at every corner
+and both temperature ends on the schematic (`signoff sim signoff/trenva.toml startup
+--schematic --at code=0,1,...,31`, 192 runs).
 
 The trim bench changes the code as a tester does, by pin edges in a transient of the die, and
 reads each value from a DC point at a fixed code started at the end of the hold, so no point
 comes from a state that the solver leaves behind. It prints the largest difference between
 those points and a settled transient of the procedure's code and of the best code at 0 and
-70 °C (transient_check_uv, at most 10 µV; 0.06 to 0.15 µV at the corners and at most 0.36 µV
+70 °C (transient_check_uv, at most 10 µV; 0.04 to 0.12 µV at the corners and at most 0.37 µV
 in the samples). In each sample it measures the codes within three of the procedure's code and
 codes 0 and 31, and widens that window only where the zero of the slope falls outside it; no
 sample needed a widening. The mismatch-free die of the trim, model and yield benches, and the
 line, psrr, loop and dip benches, start from an operating point found by Newton from node sets,
 with gmin and source stepping turned off, and check its current and the OTA's inputs; the
-supply and startup benches power the macro up from 0 V.
+supply and startup benches power the macro up from 0 V. The startup bench compares the end of
+its power-up with the regulated operating point at the same code, found the same way, and where
+the fixed node sets fail it tries the node values at the end of the power-up, then the same
+with 1e13 Ω from every node to ground (design failures).
 
 The model and yield rows come from the same run. The model is fitted at each corner to the
 bench's own runs and compared with the transistors at the procedure's code, a code that the
 fit leaves out (Verilog-A model, below).
 
-The last line of that run is `SIGNOFF OPEN trenva`: 15 of the 17 gating rows are met and
+The last line of that run is `SIGNOFF OPEN trenva`: 16 of the 18 gating rows are met and
 both planted faults are caught, while the two dip rows, the project's own, miss and stand in
 signoff/pending with their best figures and reasons; only SIGNOFF PASS is signed off. The drawn
 core's own configuration ends `SIGNOFF PASS core`. CI prints signoff/pending at the end of every
-run. The psrr, loop, line and dip benches find their operating points by a plain `op` with node
-sets and with gmin and source stepping turned off, and their logs in that run hold no stepping
-and no transient fallback. The whole `.ci/run` took 37 min 6 s on 8 cores (202.9 min of user and
-19.8 min of system CPU), over the 30-minute aim; for its first 8 minutes a record and the
-datasheet's curves ran beside it on up to seven simulations, and the spec group of
-signoff/trenva.toml alone took 2035 s. A run of 479b33c, which lacked only the dip rows at 1 ms
-and the pending list, gave the same figures for every other row.
+run. The psrr, loop, line, dip and startup benches find their operating points by a plain `op`
+with node sets and with gmin and source stepping turned off, and their logs in that run hold no
+stepping and no transient fallback. The whole `.ci/run` took 30 min 0 s on 8 cores (121.2 min of
+user and 14.0 min of system CPU), with the crossings and start-up mismatch records running
+beside it on up to six simulations; the spec group of signoff/trenva.toml took 1709 s.
 
 Trim procedure
 --------------
@@ -193,7 +200,7 @@ Two cheaper modes come with it and gate nothing:
 The trim bench prints, for its corner and for each mismatch sample, the code and box TC that
 the shipped coefficients give (shipped_code, shipped_tc_ppm), the default code's box TC
 (default_tc_ppm) and the one-temperature code and box TC (onetemp_code, onetemp_tc_ppm), beside
-the code of its own fit. In the extracted run of 619135a and the crossings record:
+the code of its own fit. In the extracted run of cbe1331 and the crossings record:
 
 | Mode | tt | ss_cold | ff_hot | sf, 1.5 V | fs, 1.5 V | 30 samples at tt, worst (mean) |
 |---|---|---|---|---|---|---|
@@ -243,7 +250,7 @@ supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the s
 branch alone for its share of the supply current. It trims the die by the procedure, leaves
 the procedure's code out of the fit, and compares the model with the transistors at that code
 from 0 to 70 °C in 1 °C steps. The figures below come from the model bench of the extracted
-run of 619135a.
+run of cbe1331.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -263,7 +270,7 @@ The yield bench makes ten seeded dies of its own at its corner on transistors (s
 laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
 coefficients from its model readings at code 16. It prints the share of model dies within
 100 ppm/°C by the box method, every die's law and the spread drawn from. In the extracted run
-of 619135a all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
+of cbe1331 all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
 25.5 and 23.0 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
 but not the error of single trim segments, which shows in each die's fit rms (50 to 204 µV).
 
@@ -301,22 +308,32 @@ block's shortest bench (supply, line and psrr, startup) at ff with 1.5 V and 70 
 fs at 1.5 V and 0 and 70 °C, and with the passives against the transistors (ss with passives
 low, ff with passives high), and the trim bench at sf and fs at 1.5 V. In the committed
 records, made on the extracted core with the OTA and the start-up branch as schematics as in
-CI, every row is met at every crossing: the start-up settles within 1738 µs (1688 µs from the
-supply at 1.5 V) with at most 1.12 % overshoot, and the trim bench gives 7.83 and 5.04 ppm/°C at
-sf and fs. The start-up record runs the startup bench on the 30 mismatch samples at 0 and
-70 °C: every sample settles within 1626 µs (1584 µs from 1.5 V) with one release and at most
-4.32 % overshoot; it was made before the bound under MS and was not run again.
+CI, every row is met at every crossing but one: the start-up settles within 1895 µs at mid
+code, and at codes 0, 16, 30 and 31 within 2439 µs of the supply at 1.5 V (ff with the passives
+high, code 31, 0 °C) with one release, at most 0.38 % overshoot and at most 0.558 nA in the
+branch, and the trim bench gives 7.83 and 5.04 ppm/°C at sf and fs. VREF ends within 0.0035 %
+of the regulated point wherever the startup bench finds that point; at sf and ff at 1.5 V,
+70 °C and code 0 Newton finds it from none of the bench's three guesses, so startup_vref_dc is
+not measured there and the record lists it as not met (design failures). The start-up record runs the startup bench on the 30 mismatch samples at tt, at 0 and
+70 °C, at codes 16 and 31. At code 16 every sample settles within 1966 µs of the supply at
+1.5 V with one release, at most 0.42 % overshoot and at most 0.082 nA in the branch. At code 31
+and 0 °C two samples miss: sample 1 ends its power-up with VREF at the regulated point but the
+branch drawing 31.2 nA, and settles 3493 µs after the supply reaches 1.5 V; sample 10 has not
+settled 4.5 ms into the run, so that run gives no figure. The regulated point is compared in 62
+of the 120 runs only, because the bench takes it only with the OTA inputs within 1 mV and the
+OTA's own offset is larger in the other samples. These rows stand in signoff/pending.
 
 The supply record repeats the start-up with ramps of 1 µs and 5 ms and after brown-outs of
 1 ms to 0, 0.3 and 0.45 V from a power-up, and dips the supply from the regulated operating
 point to 0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 V for 100 µs, 300 µs and 1 ms, at the three
-corners at 0 and 70 °C (dip bench, 20 µs edges). Every ramp and brown-out run settles within 1885 µs of the supply
-reaching 1.5 V with one release and at most 1.23 % overshoot, and the branch then draws at most
-0.390 nA. Of the 144 dips, 17 send VREF more than 10 % above its regulated value, the worst
-31.9 % after 1 ms at 0.7 V at ff_hot and 70 °C, and all of them are dips to 0.7 to 1.1 V. One
-dip, 1 ms to 0.9 V at ss_cold and 0 °C, leaves the core at 4.4 nA, below the dead-core
-detector, so that VREF is not back within 1 % 2.56 ms after the return. Every other dip
-settles within 2364 µs of the return through 1.5 V.
+corners at 0 and 70 °C (dip bench, 20 µs edges). In the committed record, made on the circuit
+with the two-unit catch-up comparator, every ramp and brown-out run settles within 1886 µs of
+the supply reaching 1.5 V with one release and at most 0.23 % overshoot, and the branch then
+draws at most 0.392 nA. Of the 144 dips, 11 send VREF more than 10 % above its regulated value,
+the worst 31.6 % after 1 ms at 1.1 V at ss_cold and 0 °C, and all of them are dips to 0.7 to
+1.1 V. One dip, 1 ms to 0.9 V at ss_cold and 0 °C, leaves the core at a few nanoamperes, below
+the dead-core detector, so that VREF is not back within 1 % 2.56 ms after the return. Every
+other dip settles within 2439 µs of the return through 1.5 V.
 
 A dip that the core survives lets the OTA drive ctl to its top, and on the return MS pulled pg
 far down, so that every PMOS source ran to many times I_P. Two M4 units on g4 in series under
@@ -342,7 +359,7 @@ a checked item past its limit.
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.92 to 2.08 %/V on the extracted core |
 | the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at tt, 5,147 µV on the extracted core |
 
-The figures come from the faults check of the clean-clone run of `.ci/run` at 619135a. With
+The figures come from the faults check of the clean-clone run of `.ci/run` at cbe1331. With
 the finer trim, bits 1 and 2 are two and four units against a base of 36, so the exchanged
 bits move the model less than before: under the fault the model is 590 µV off at ss_cold and
 209 µV off at ff_hot, within the limit, and tt alone catches it.
