@@ -595,3 +595,14 @@ up to 1000 iterations, and takes only a point whose OTA inputs agree within 1 mV
 supply lies between 60 nA and 1 µA. Where none is found it prints no comparison, so that the
 row fails there as not measured: so far at sf and ff, 1.5 V, 70 °C and code 0 (crossings
 record), where a failed first guess seems to leave Newton unable to converge from the others.
+
+Supply rejection and line sensitivity of two crossings read at a point out of regulation
+---------------------------------------------------------------------------------------
+
+At sf and ff, 1.5 V and 70 °C (sf_hot and ff_low_supply of the crossings record), Newton from
+the psrr bench's guesses lands in a point with the OTA inputs 5.4 and 9.7 mV apart, VREF at
+0.721 and 0.732 V and 215 and 206 nA of supply, while a power-up at the same process, supply
+and temperature ends at 0.685 and 0.705 V (startup bench of the crossings record). The psrr and
+line benches accept a point within 20 mV, so their figures at those two crossings in the
+crossings record come from that point. Not fixed yet: the bound that would reject it lies
+below the OTA's offset under mismatch.
