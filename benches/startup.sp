@@ -49,12 +49,14 @@ Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
 
 .control
 * the regulated operating point at this code, by newton alone with no gmin or source stepping:
-* a failed point falls to the transient operating point, which leaves the core off. The
-* regulated point holds the drains of the beta multiplier within microvolts and draws a supply
-* of the order of I_P, so any other point is not taken. No one guess reached it everywhere: the
-* fixed guesses failed at 1.5 V and 70 C, the end of the power-up at ss_cold, 70 C and code 31,
-* and both at fs, 1.5 V, 70 C and code 0, where 1e13 ohm from every node to ground helps newton
-* and moves vref by about 0.03 %. Newton also needed more than the default 100 iterations.
+* a failed point falls to the transient operating point, which leaves the core off. At the
+* corners the regulated point holds the drains of the beta multiplier within microvolts and
+* draws a supply of the order of I_P, and a point outside 1 mV or that supply is not taken; the
+* OTA's own offset exceeds 1 mV in some mismatch samples, which then go unmeasured. No one guess
+* reaches the point everywhere: in the crossings record the fixed guesses fail at sf and ff,
+* 1.5 V and 70 C, where the end of the power-up finds it, except at code 0. 1e13 ohm from every
+* node to ground, which moves vref by about 0.03 %, found it at fs, 1.5 V, 70 C and code 0 in a
+* trial. Newton also needed more than the default 100 iterations.
 option gminsteps=0 srcsteps=0 itl1=1000
 set found = 0
 op
