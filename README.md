@@ -169,9 +169,11 @@ signoff/pending with their best figures and reasons; only SIGNOFF PASS is signed
 core's own configuration ends `SIGNOFF PASS core`. CI prints signoff/pending at the end of every
 run. The psrr, loop, line, dip and startup benches find their operating points by a plain `op`
 with node sets and with gmin and source stepping turned off, and their logs in that run hold no
-stepping and no transient fallback. The whole `.ci/run` took 30 min 0 s on 8 cores (121.2 min of
-user and 14.0 min of system CPU), with the crossings and start-up mismatch records running
-beside it on up to six simulations; the spec group of signoff/trenva.toml took 1709 s.
+stepping and no transient fallback. That run took 30 min 0 s on 8 cores (121.2 min of user and
+14.0 min of system CPU) with the crossings and start-up mismatch records running beside it. A
+second `.ci/run` alone on the machine, in a fresh clone of 76c055b, which changes only documents
+and signoff/pending, gave the same table in 16 min 14 s (107.5 min of user and 14.0 min of
+system CPU); its spec group of signoff/trenva.toml took 902 s.
 
 Trim procedure
 --------------
