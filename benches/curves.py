@@ -34,7 +34,7 @@ NOISE_BAND = (0.1, 10.0)
 NOISE_SPOTS = (10.0, 1e3)
 NOISE_CORNER = "tt"
 STARTUP = "xstartup."
-STARTUP_BRANCH = f".include {ROOT}/cells/startup.spice\nXstartup vdd 0 ctl vrc g4 pg vref startup"
+STARTUP_BRANCH = f".include {ROOT}/cells/startup.spice\nXstartup vdd 0 ctl vrc g4 pg vref na nb startup"
 
 
 def powerup(header, netlist, folder, vdd):

@@ -6,7 +6,7 @@
 .include {root}/cells/startup.spice
 .include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
-Xstartup vdd 0 ctl vrc g4 pg vref startup
+Xstartup vdd 0 ctl vrc g4 pg vref na nb startup
 
 Vdd vdd 0 dc {{vdd}} ac 1
 Vcode0 code0 0 {level0}

@@ -19,6 +19,8 @@ Rtrim4 trim4 vdd 10k
 .nodeset v(xdut.xota.cs)=1.2 v(xdut.xota.cx)=0.48 v(xdut.xota.d8)=0.51
 .nodeset v(xdut.xstartup.sense)=0 v(xdut.xstartup.released)={vdd} v(xdut.xstartup.catching)=0
 .nodeset v(xdut.xstartup.caught)={vdd}
+* common of the catch-up comparator: see the psrr bench
+.nodeset v(xdut.xstartup.common)=0.5
 
 .control
 * newton alone from the guesses: a failed point would fall to the transient operating point,

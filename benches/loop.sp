@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 Xcore vdd 0 pg ctl na nb vref vrc gn g4 trim0 trim1 trim2 trim3 trim4 core
 Xota vdd 0 pg na nb ctlo gn ota
-Xstartup vdd 0 ctl vrc g4 pg vref startup
+Xstartup vdd 0 ctl vrc g4 pg vref na nb startup
 Cload vref 0 10p
 
 * tian probe between the ota output and the rest of ctl
@@ -33,6 +33,8 @@ Rtrim4 code4 trim4 10k
 .nodeset v(xota.cs)=1.2 v(xota.cx)=0.48 v(xota.d8)=0.51
 .nodeset v(xstartup.sense)=0 v(xstartup.released)={vdd} v(xstartup.catching)=0
 .nodeset v(xstartup.caught)={vdd}
+* common of the catch-up comparator: see the psrr bench
+.nodeset v(xstartup.common)=0.5
 
 .control
 * newton alone: with no gmin or source stepping a failed point falls to ngspice's transient

@@ -9,11 +9,13 @@ Vvrc vrc 0 0
 Vg4 g4 0 0
 Vpg pg 0 0
 Vvref vref 0 0
-Xstartup vdd 0 ctl vrc g4 pg vref startup
+Xstartup vdd 0 ctl vrc g4 pg vref na nb startup
 
 * the branch's latches in their released state
 .nodeset v(xstartup.sense)=0 v(xstartup.released)={{vdd}} v(xstartup.catching)=0
 .nodeset v(xstartup.caught)={{vdd}}
+* common of the catch-up comparator: see the psrr bench
+.nodeset v(xstartup.common)=0.5
 
 .control
 set num_threads=1

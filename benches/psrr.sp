@@ -16,6 +16,10 @@ Rtrim4 trim4 vdd 10k
 .nodeset v(xdut.xota.cs)=1.2 v(xdut.xota.cx)=0.48 v(xdut.xota.d8)=0.51
 .nodeset v(xdut.xstartup.sense)=0 v(xdut.xstartup.released)={vdd} v(xdut.xstartup.catching)=0
 .nodeset v(xdut.xstartup.caught)={vdd}
+* the comparator's common node has only leakage paths while the catch-up is off. Left free,
+* Newton put it at 10 to 17 V and the core at a point 5 % off with the ota inputs 5 to 10 mV
+* apart (sf and ff, 1.5 V, 70 C); from 0.5 V it settles near 0.53 V.
+.nodeset v(xdut.xstartup.common)=0.5
 
 .control
 * newton alone: with no gmin or source stepping a failed point falls to ngspice's transient

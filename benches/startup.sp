@@ -27,7 +27,7 @@ Rtrim4 trim4 tie4 10k
 
 * the start-up branch on a source of its own, for its standing current
 Vbranch vdd vdd_branch 0
-Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
+Xstartup vdd_branch 0 ctl vrc g4 pg vref na nb startup
 
 * guesses for the regulated operating point: first the fixed ones of the psrr bench, then the
 * values of the core's nodes at the end of the power-up, through the parameters below; the
@@ -40,31 +40,36 @@ Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
 .nodeset v(xota.cs)={ns_cs} v(xota.cx)={ns_cx} v(xota.d8)={ns_d8}
 .nodeset v(xstartup.sense)=0 v(xstartup.released)={vdd} v(xstartup.catching)=0
 .nodeset v(xstartup.caught)={vdd}
+* the comparator's common node has only leakage paths while the catch-up is off. Left free,
+* Newton put it at 10 to 17 V and the core at a point 5 % off with the ota inputs 5 to 10 mV
+* apart (sf and ff, 1.5 V, 70 C); from 0.5 V it settles near 0.53 V.
+.nodeset v(xstartup.common)=0.5
 
 * uic starts the power-up from the guesses above where a node has no .ic: these hold every
 * guessed node at 0 V, so that the power-up starts from the all-zero state
 .ic v(pg)=0 v(ctl)=0 v(na)=0 v(nb)=0 v(gn)=0 v(vref)=0 v(vrc)=0 v(g4)=0 v(xcore.g6)=0
 .ic v(xcore.s1)=0 v(xcore.s2)=0 v(xota.cs)=0 v(xota.cx)=0 v(xota.d8)=0
 .ic v(xstartup.sense)=0 v(xstartup.released)=0 v(xstartup.catching)=0 v(xstartup.caught)=0
+.ic v(xstartup.common)=0
 
 .control
 * the regulated operating point at this code, by newton alone with no gmin or source stepping:
-* a failed point falls to the transient operating point, which leaves the core off. At the
-* corners the regulated point holds the drains of the beta multiplier within microvolts and
-* draws a supply of the order of I_P, and a point outside 1 mV or that supply is not taken; the
-* OTA's own offset exceeds 1 mV in some mismatch samples, which then go unmeasured. No one guess
-* reaches the point everywhere: in the crossings record the fixed guesses fail at sf and ff,
-* 1.5 V and 70 C, where the end of the power-up finds it, except at code 0. 1e13 ohm from every
-* node to ground, which moves vref by about 0.03 %, found it at fs, 1.5 V, 70 C and code 0 in a
-* trial. Newton also needed more than the default 100 iterations.
+* a failed point falls to the transient operating point, which leaves the core off. A point is
+* taken only with the ota inputs within 20 mV (the psrr bench's bound, above the ota's offset
+* under mismatch), a supply between 60 nA and 1 uA and the start-up branch below 2 nA, so that
+* a state that the branch holds is never taken as the regulated one. The fixed guesses come
+* first; the end of the power-up and then 1e13 ohm from every node to ground (which moves vref
+* by about 0.03 %) are tried only where they fail. Newton can need more than the default 100
+* iterations.
 option gminsteps=0 srcsteps=0 itl1=1000
 set found = 0
 op
 let idc = -i(vdd)
 let offset = abs(v(nb) - v(na))
+let ibr = i(vbranch)
 let vdc = v(vref)
-echo "newton from the guesses of the psrr bench: vref $&vdc V, supply $&idc A, ota input $&offset V"
-if idc > 60n and idc < 1u and offset < 1m
+echo "newton from the guesses of the psrr bench: vref $&vdc V, supply $&idc A, ota input $&offset V, branch $&ibr A"
+if idc > 60n and idc < 1u and offset < 20m and abs(ibr) < 2n
   set found = 1
   set regulated = $&vdc
 end
@@ -174,9 +179,10 @@ if $found = 0
   op
   let idc = -i(vdd)
   let offset = abs(v(nb) - v(na))
+  let ibr = i(vbranch)
   let vdc = v(vref)
-  echo "newton from the end of the power-up: vref $&vdc V, supply $&idc A, ota input $&offset V"
-  if idc > 60n and idc < 1u and offset < 1m
+  echo "newton from the end of the power-up: vref $&vdc V, supply $&idc A, ota input $&offset V, branch $&ibr A"
+  if idc > 60n and idc < 1u and offset < 20m and abs(ibr) < 2n
     set found = 1
     set regulated = $&vdc
   end
@@ -187,9 +193,10 @@ if $found = 0
   op
   let idc = -i(vdd)
   let offset = abs(v(nb) - v(na))
+  let ibr = i(vbranch)
   let vdc = v(vref)
-  echo "newton from the end of the power-up with the shunts: vref $&vdc V, supply $&idc A, ota input $&offset V"
-  if idc > 60n and idc < 1u and offset < 1m
+  echo "newton from the end of the power-up with the shunts: vref $&vdc V, supply $&idc A, ota input $&offset V, branch $&ibr A"
+  if idc > 60n and idc < 1u and offset < 20m and abs(ibr) < 2n
     set found = 1
     set regulated = $&vdc
   end

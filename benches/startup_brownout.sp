@@ -17,7 +17,7 @@ Rtrim4 trim4 vdd 10k
 
 * the start-up branch on a source of its own, for its standing current
 Vbranch vdd vdd_branch 0
-Xstartup vdd_branch 0 ctl vrc g4 pg vref startup
+Xstartup vdd_branch 0 ctl vrc g4 pg vref na nb startup
 
 .control
 save v(vdd) v(vref) i(vdd) i(vbranch) v(ctl) v(xstartup.sense)

@@ -6,7 +6,7 @@
 .include {root}/cells/startup.spice
 .include {root}/cells/wires.spice
 .include {root}/benches/trim_top.spice
-Xstartup vdd 0 ctl vrc g4 pg vref startup
+Xstartup vdd 0 ctl vrc g4 pg vref na nb startup
 
 * the pins ramp with the supply, as pins tied to vdd do, so that the operating point at zero
 * supply is the all-zero state: with the pins already at their levels Newton needed 30 to 130

@@ -9,7 +9,7 @@
 
 * the start-up branch is in place so that the zero-current state is no solution. The walk that
 * starts from this point leaves it out, as the other trim decks do.
-Xstartup vdd 0 ctl vrc g4 pg vref startup
+Xstartup vdd 0 ctl vrc g4 pg vref na nb startup
 
 Vdd vdd 0 {{vdd}}
 Vcode0 code0 0 {level0}
@@ -24,6 +24,8 @@ Vcode4 code4 0 {level4}
 .nodeset v(xota.cs)=1.2 v(xota.cx)=0.48 v(xota.d8)=0.51
 .nodeset v(xstartup.sense)=0 v(xstartup.released)={{vdd}} v(xstartup.catching)=0
 .nodeset v(xstartup.caught)={{vdd}}
+* common of the catch-up comparator: see the psrr bench
+.nodeset v(xstartup.common)=0.5
 
 .control
 set num_threads=1

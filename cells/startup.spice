@@ -1,6 +1,6 @@
 * start-up: a latched pull-up and a follower into ctl until a copy of mr1 on vrc conducts over
 * a guard on the tail line, then a catch-up of vref to vrc
-.subckt startup vdd vss ctl vrc g4 pg vref
+.subckt startup vdd vss ctl vrc g4 pg vref na nb
 
 * pull-up of forty 0.75/20 units with gates on vss: about 20 nA at tt, 8 nA at ss_cold and
 * 30 nA at ff_hot, with no bias needed. The 0.42 to 0.55 um bin fails at ss.
@@ -76,6 +76,14 @@ XPRE vdd sense vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3
 * injector works. g4 carries the gates of m3 and the tails, about 7 pF; without it the tails lagged
 * the injected current, p7 charged vref on its own and vref overshot by 12 % at tt and 0 C.
 XPG vdd sense g4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* equalizer: one mr1 unit from nb to na with its gate on sense, on while the injector works.
+* During the ramp mr1 is starved, nb runs to vdd and the miller capacitor keeps that charge, so
+* the ota sank its whole tail from ctl against the injector until the branch imbalance of the
+* multiplier (a fraction of a nanoampere) had discharged it: at tt, 0 C and code 31 two of 30
+* mismatch samples released only after 4 and 6.5 ms. Through it nb follows na and the ota sees
+* the sign of that imbalance at once. Off once sense is at vss, about 0.4 V below na and nb.
+XEQ nb sense na vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * a copy of the lower clamp diode loads ctl, so that ctl stays below cl and ms carries at most
 * about three times the pull-up current. With ctl 70 mV above its regulated level at ss_cold

@@ -570,15 +570,37 @@ left the 1 ms dip to 0.7 V at ss_cold and 0 °C unsettled 2.56 ms after the retu
 settled in 2364 µs: the catch-up feeds vref, and through s2 lifts vrc and the core, so ending it
 early slowed the recovery of a nearly dead core. With two units that dip settles in 2439 µs.
 
-The two-unit comparator leaves a slower release at the top codes. While the injector works,
+The two-unit comparator left a slower release at the top codes. While the injector works,
 vref and vrc sit 4 to 5 % below their regulated values, and the sensor on vrc lets go of the
 injector only as they creep up; the catch-up had pushed vref, and through s2 vrc, up to the
-release, and now ends 21 mV earlier. At ff_hot, 0 °C and code 31 the release comes 2.2 ms
-after the ramp (2311 µs of settling from 1.5 V, against 2500). Over the 30 mismatch samples at
-tt and code 31 (`make startup-mismatch`), sample 10 at 0 °C holds the injector on for about
-6.5 ms (vref 0.650 to 0.656 V until 5 ms, released near 7 ms in a run of 8 ms made from the
-record's deck), and sample 1 at 0 °C still draws 31.2 nA in the branch at 5 ms with VREF already
-at its regulated value. No fix is built yet; those rows of the record stand in signoff/pending.
+release, and now ended 21 mV earlier. Over the 30 mismatch samples at tt and code 31
+(`make startup-mismatch`), sample 10 at 0 °C held the injector on for about 6.5 ms, and sample 1
+at 0 °C still drew 31.2 nA in the branch at 5 ms with VREF already at its regulated value. The
+next entry gives the cause and the fix.
+
+Power-up slowed by the charge of the Miller capacitor
+-----------------------------------------------------
+
+During the supply ramp MR1 is starved, so nb runs to the supply, and the Miller capacitor from
+ctl to nb keeps that charge. While nb is above na the OTA sinks its whole tail from ctl against
+the injector, which holds the core below its regulated current and vrc below the level where
+the sensor lets go. nb then falls only as the imbalance of the multiplier's two branches, a
+fraction of a nanoampere, discharges the capacitor. In sample 10 at tt, code 31 and 0 °C the
+injector sourced 18 nA into ctl, the OTA sank 13 nA of it, and nb took until 5.7 ms to come
+down to na (transient of the record's deck with the branch currents probed). A stronger sensor
+(four and two units instead of eight) released sooner, at about 2 and 2.3 ms, but its load on
+sense weakened the injection, so it settled too late. Tying nb to na outright through a switch
+on sense left the OTA with no input at all, and the same sample then stayed in the injected
+state for the whole run.
+
+The fix is one MR1 unit from nb to na with its gate on sense: while the injector works nb
+follows na, and the OTA sees the sign of the multiplier's imbalance at once instead of the
+stored charge. It is off once sense is at vss. Over the 30 samples at code 31 and 0 °C every
+power-up then settles within 1341 µs of the start of the ramp, with the branch at most 0.073 nA
+(`signoff sim records/startup_mismatch.toml startup --at code=31 --at temp=0`, extracted core,
+with two such units in series). Two units in series made the first microseconds of the ramp at
+ss_cold, 70 °C and codes 30 and 31 take about 12 CPU minutes a run in ngspice, against about a
+minute, so one unit is used.
 
 Regulated operating point not found by Newton at some crossings
 ---------------------------------------------------------------
@@ -589,20 +611,23 @@ Newton ran out of its default 100 iterations or fell to ngspice's transient oper
 (vref near 0.4 V and tens of microamperes, which the bench's checks reject) at 1.5 V and 70 °C
 at sf and ff and at fs, 0 °C and codes 30 and 31 (crossings record, extracted core). Guesses
 from the end of the power-up failed elsewhere (ss_cold, 70 °C, code 31), and both failed at fs,
-1.5 V, 70 °C and code 0, where Newton converged only with 1e13 Ω from every node to ground
-(vref 0.03 % below the end of the power-up there). The bench now tries the three in turn, with
-up to 1000 iterations, and takes only a point whose OTA inputs agree within 1 mV and whose
-supply lies between 60 nA and 1 µA. Where none is found it prints no comparison, so that the
-row fails there as not measured: so far at sf and ff, 1.5 V, 70 °C and code 0 (crossings
-record), where a failed first guess seems to leave Newton unable to converge from the others.
+1.5 V, 70 °C and code 0, where Newton converged only with 1e13 Ω from every node to ground.
+The bench tries the three in turn, with up to 1000 iterations. To keep out the point of the
+next entry it first took only a point whose OTA inputs agreed within 1 mV, which is below the
+OTA's offset under mismatch, so that the regulated-point row went unmeasured in 58 of the 120
+runs of the start-up mismatch record.
 
 Supply rejection and line sensitivity of two crossings read at a point out of regulation
 ---------------------------------------------------------------------------------------
 
 At sf and ff, 1.5 V and 70 °C (sf_hot and ff_low_supply of the crossings record), Newton from
-the psrr bench's guesses lands in a point with the OTA inputs 5.4 and 9.7 mV apart, VREF at
+the psrr bench's guesses landed in a point with the OTA inputs 5.4 and 9.7 mV apart, VREF at
 0.721 and 0.732 V and 215 and 206 nA of supply, while a power-up at the same process, supply
-and temperature ends at 0.685 and 0.705 V (startup bench of the crossings record). The psrr and
-line benches accept a point within 20 mV, so their figures at those two crossings in the
-crossings record come from that point. Not fixed yet: the bound that would reject it lies
-below the OTA's offset under mismatch.
+and temperature ended at 0.685 and 0.705 V. The psrr and line benches accept a point within
+20 mV, so their figures at those two crossings came from that point. The cause was the common
+source of the catch-up comparator: with the catch-up off it has only leakage paths, and with no
+node set Newton put it at 17 and 9.9 V. From a node set of 0.5 V it settles near 0.53 V, and
+the same decks then give 0.6847 and 0.7049 V with the OTA inputs within 6 µV. Every bench with
+the branch's node sets now sets that node too, and the startup bench takes a point with the
+OTA inputs within 20 mV, as the psrr bench does, and only with the start-up branch below 2 nA,
+so that a state that the branch holds cannot stand for the regulated one.

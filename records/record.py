@@ -451,17 +451,23 @@ def write_startup_mismatch(config, config_path, run_folder):
         label = group_label(None if code == -1 else code, temp)
         for name in columns:
             limit = bound_text(limits[name]) if name in limits else "none"
-            present = [(run.figures[name], run.sample) for run in entries if not run.failure and name in run.figures]
+            # a run that printed this figure counts here even where it lacks another one
+            present = [(run.figures[name], run.sample) for run in entries if name in run.figures]
+            lacking = [str(run.sample) for run in entries if name not in run.figures]
+            without = ", ".join(lacking) if lacking else "none"
             if not present:
-                summary.append([name, label, "no value", "no value", limit])
+                summary.append([name, label, "no value", "no value", without, limit])
                 continue
             least, greatest = min(present), max(present)
-            if least[0] == greatest[0]:
+            if least[0] == greatest[0] and not lacking:
                 summary.append([name, label, f"{number(least[0])} (every sample)",
-                                f"{number(greatest[0])} (every sample)", limit])
+                                f"{number(greatest[0])} (every sample)", without, limit])
+            elif least[0] == greatest[0]:
+                summary.append([name, label, f"{number(least[0])} (every sample with a value)",
+                                f"{number(greatest[0])} (every sample with a value)", without, limit])
             else:
                 summary.append([name, label, f"{number(least[0])} (sample {least[1]})",
-                                f"{number(greatest[0])} (sample {greatest[1]})", limit])
+                                f"{number(greatest[0])} (sample {greatest[1]})", without, limit])
 
     samples = max(row["samples"] for row in limits.values())
     temps = " and ".join(f"{temp:g}" for temp in sorted({run.temp for run in runs.values()}))
@@ -484,9 +490,11 @@ def write_startup_mismatch(config, config_path, run_folder):
         "The limit of settle_us is the specification's start-up row. The limits of the other",
         "judged figures are the start-up rows of the project's own in signoff/trenva.toml. Every",
         "sample must meet each of them. The remaining figures are printed by the bench and have no limit.",
+        "Least and greatest are taken over every run that printed the figure, and the samples whose",
+        "run printed no value of it are listed beside them.",
     )
     group_header = "Code and temperature" if codes else "Temperature"
-    lines += list_table(["Figure", group_header, "Least", "Greatest", "Limit"], summary)
+    lines += list_table(["Figure", group_header, "Least", "Greatest", "Samples without a value", "Limit"], summary)
     lines += ["signoff judged the rows over all the runs as follows.", ""]
     lines += verdicts
     if misses:

@@ -90,3 +90,44 @@ def test_missing_bench_is_listed(run_folder):
     (run_folder / "spec" / "ramp").rmdir()
     text = written(run_folder)
     assert "ramp bench: signoff did not run it (no folder spec/ramp), so its 12 runs are missing." in text
+
+
+MISMATCH = record.read_toml(ROOT / "records" / "startup_mismatch.toml")
+PARTIAL = 7  # the sample whose run prints every figure but the regulated point's
+
+
+@pytest.fixture
+def mismatch_folder(tmp_path):
+    # the start-up mismatch record's runs, one of which lacks the regulated point's figures
+    runs = record.planned_runs(MISMATCH, tmp_path)
+    values = ["row,where,value,unit,netlist"]
+    for (bench, where), run in runs.items():
+        run.folder.mkdir(parents=True)
+        partial = run.sample == PARTIAL and run.params.get("code") == 31 and run.temp == 0
+        figures = {"settle_us": 1000.0, "standing_na": 31.2 if partial else 0.07, "overshoot_pct": 0.2,
+                   "settle_supply_us": 950.0}
+        if not partial:
+            figures["vref_dc_error_pct"] = 0.001
+        lines = [f"{name} = {value:g}" for name, value in figures.items()]
+        (run.folder / "run.log").write_text("\n".join(lines + ["ngspice-45 done"]) + "\n")
+        for row in MISMATCH["spec"]:
+            name = row["figure"].split(".")[1]
+            if name in figures:
+                values.append(f"{row['name']},{where},{figures[name]},{row.get('unit', '')},schematic")
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    table += [status_line(row, 0, "tt", "met on the schematic") for row in MISMATCH["spec"]]
+    (tmp_path / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    (tmp_path / "netlists").mkdir()
+    for name in ("core", "ota", "startup"):
+        (tmp_path / "netlists" / f"{name}.schematic.spice").write_text("")
+    return tmp_path
+
+
+def test_mismatch_summary_keeps_a_partial_run(mismatch_folder):
+    text = "\n".join(record.write_startup_mismatch(MISMATCH, Path("records/startup_mismatch.toml"), mismatch_folder))
+    summary = text.split("Summary")[1].split("Failed runs")[0]
+    group = summary.split("   * - standing_na\n     - code 31, 0 °C\n")[1].split("   * - ")[0]
+    assert f"31.2 (sample {PARTIAL})" in group
+    regulated = summary.split("   * - vref_dc_error_pct\n     - code 31, 0 °C\n")[1].split("   * - ")[0]
+    assert f"     - {PARTIAL}\n" in regulated
