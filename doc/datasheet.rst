@@ -25,9 +25,9 @@ Features
   is 0.27 to 0.31 µW.
 - Supply from 1.5 to 1.95 V with a line sensitivity of at most 0.044 %/V, and PSRR of 66.2 dB
   at 100 Hz and at least 30.4 dB at any frequency with 10 pF on the output.
-- Start-up from 0 V within 1.93 ms at every corner at mid code, or within 2.31 ms of the supply
+- Start-up from 0 V within 1.68 ms at every corner at mid code, or within 1.74 ms of the supply
   reaching 1.5 V at codes 0, 16, 30 and 31, to within 0.006 % of the regulated point at the same
-  code, with at most 0.38 % overshoot with 10 pF on vref. Once it has let go, the start-up branch
+  code, with at most 0.33 % overshoot with 10 pF on vref. Once it has let go, the start-up branch
   draws at most 0.56 nA.
 - 5-bit trim of the slope on static pins in steps of about 8 ppm/°C, two tester readings at one
   code, one command to compute the code.
@@ -108,7 +108,8 @@ Block diagram
    * - startup
      - latched pull-up that a copy of I_P switches off once the core holds, 1 pF MIM on
        the latch node, followers from vdd into ctl, vref and g4, sensor on vrc over a
-       guard on g4, dead-core detector that arms the latch again, catch-up of vref to within nVT·ln 2 of vrc
+       guard on g4, dead-core detector that arms the latch again, catch-up of vref to within nVT·ln 2 of vrc,
+       an MR1 unit from nb to na while the injector works
 
 bmult, bias and trim form the drawn core. The OTA and the start-up branch are schematics and
 are not laid out yet, so the area below is that of the core alone.
@@ -122,12 +123,14 @@ sensor of eight units on the MR1 gate line vrc, over a guard on g4, pulls sense 
 copy of I_P then sets a latch that opens a switch at the foot of the stack. While vref lies
 more than nVT·ln 2 (about 21 mV at 0 °C) below vrc, a comparator switches three copies of I_P
 into vref. Its vref side has two units against one on vrc, so it lets go below the regulated
-vref at every trim code, and the comparator is then switched off. From then on the OTA holds the drains of
+vref at every trim code, and the comparator is then switched off. While the injector works, an
+MR1 unit with its gate on sense ties nb to na, so that the charge that the Miller capacitor took
+while the supply rose does not hold the OTA against the injector. From then on the OTA holds the drains of
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
-cbe1331, at codes 0, 16, 30 and 31, the branch lets go once at every corner, VREF ends within
-0.006 % of the regulated operating point at the same code and overshoots its final value by at
-most 0.38 % with 10 pF on vref, and the branch then draws 0.054 to 0.558 nA.
+CIREV, at codes 0, 16, 30 and 31, the branch lets go once at every corner, VREF ends within
+0.0051 % of the regulated operating point at the same code and overshoots its final value by at
+most 0.33 % with 10 pF on vref, and the branch then draws 0.053 to 0.558 nA.
 
 A 1 pF MIM capacitor from the latch node (released) to vss slows the quarter copy in setting the
 latch. It is needed after a supply dip that leaves the core half alive, as a dip to 0.45 V does
@@ -527,53 +530,53 @@ come from DC points.
    * - Start-up time to 1 %
      - 0 V to vdd in 50 µs, code 16, 10 pF, each corner's process and supply at 0 and 70 °C
        (typ at 27 °C), timed from the start of the ramp
-     - 1162 (tt, 0 °C)
-     - 1120
-     - 1931 (ss_cold, 0 °C)
+     - 564 (ff_hot, 0 °C)
+     - TYPSTART
+     - 1678 (ss_cold, 0 °C)
      - µs
      - sign-off, startup; typ characterization, startup_wave
    * - Start-up time to 1 % from 1.5 V
      - as above, timed from the supply reaching 1.5 V
-     - 1120 (tt, 0 °C)
-     - 1120 (0 °C), 1240 (70 °C)
-     - 1881 (ss_cold, 0 °C)
+     - 525 (ff_hot, 0 °C)
+     - 760 (0 °C), 870 (70 °C)
+     - 1628 (ss_cold, 0 °C)
      - µs
      - sign-off, startup
    * - Start-up time to 1 % from 1.5 V, codes 0, 16, 30 and 31
      - as above at each of those codes
-     - 840 (ff_hot, code 0, 0 °C)
-     - 930 to 1438
-     - 2311 (ff_hot, code 31, 0 °C)
+     - 495 (ff_hot, code 0, 0 °C)
+     - 690 to 936
+     - 1738 (ss_cold, code 31, 0 °C)
      - µs
      - sign-off, startup
    * - VREF at the end of the power-up against the regulated point
      - end of the power-up less the operating point at the same code, over that point, codes 0,
        16, 30 and 31, every corner at 0 and 70 °C
-     - −0.0033 (ff_hot, code 31, 0 °C)
-     - −0.0004 to 0.0051
+     - −0.0034 (ff_hot, code 31, 0 °C)
+     - −0.0005 to 0.0051
      - 0.0051 (tt, code 0, 0 °C)
      - %
      - sign-off, startup
    * - Peak VREF at start-up
      - code 16, every corner at 0 and 70 °C (typ at 27 °C)
      - 705.4 (ff_hot, 70 °C)
-     - 725.4
-     - 744.9 (ss_cold, 0 °C)
+     - TYPPEAK
+     - 744.6 (ss_cold, 0 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up
      - peak less final VREF, as above
-     - 0.354 (ff_hot, 0 °C)
-     - 0.476
-     - 1.73 (ss_cold, 0 °C)
+     - 0.352 (ff_hot, 0 °C)
+     - TYPOVER
+     - 1.44 (ss_cold, 70 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up, relative
      - peak less final VREF over final VREF, codes 0, 16, 30 and 31, every corner at 0 and
        70 °C
      - 0.046 (ff_hot, code 31, 0 °C)
-     - 0.055 to 0.23
-     - 0.38 (ss_cold, code 0, 0 °C)
+     - 0.055 to 0.16
+     - 0.33 (ss_cold, code 0, 0 °C)
      - %
      - sign-off, startup
    * - Releases of the start-up branch
@@ -585,8 +588,8 @@ come from DC points.
      - sign-off, startup
    * - Start-up branch current after release
      - from vdd, at the settled end of the power-up, as above
-     - 0.054 (ss_cold, code 0, 0 °C)
-     - 0.061 to 0.077
+     - 0.053 (ss_cold, code 0, 0 °C)
+     - 0.060 to 0.075
      - 0.558 (ff_hot, code 31, 70 °C)
      - nA
      - sign-off, startup
@@ -654,18 +657,15 @@ macro.
 
 The start-up was also run beyond the corners, on the same netlists and outside CI. Over the 30
 mismatch samples at tt, at 0 and 70 °C, at codes 16 and 31 (`make startup-mismatch`, Start-up
-under mismatch), every sample at code 16 settles within 1966 µs of the supply reaching 1.5 V,
-lets go once and then draws at most 0.082 nA. At code 31 and 0 °C power-up fails in two of the
-30 samples: in one the start-up branch keeps drawing 31 nA after VREF has reached its regulated
-value, and settling takes 3.5 ms from the supply reaching 1.5 V; in the other VREF has not
-settled 4.5 ms into the run. At the five crossings where `make crossings` (Corner crossings) runs the startup
-bench, at 0 and 70 °C, VREF settles within 1895 µs at mid code, and at codes 0, 16, 30 and 31
-within 2439 µs of the supply reaching 1.5 V with one release and at most 0.38 % overshoot, and
-ends within 0.0035 % of the regulated point wherever the bench finds that point (not at sf and
-ff, 1.5 V, 70 °C, code 0, where Newton does not converge). With supply ramps of 1 µs and 5 ms, and after brown-outs of
+under mismatch), every sample settles within 1164 µs of the supply reaching 1.5 V, lets
+go once, overshoots by at most 0.30 % and then draws at most 0.082 nA, and VREF ends within
+0.083 % of the regulated point at the same code. At the five crossings where `make crossings` (Corner crossings) runs the startup
+bench, at 0 and 70 °C, VREF settles within 1640 µs at mid code, and at codes 0, 16, 30 and 31
+within 1696 µs of the supply reaching 1.5 V with one release and at most 0.33 % overshoot, and
+ends within 0.0035 % of the regulated point at the same code. With supply ramps of 1 µs and 5 ms, and after brown-outs of
 1 ms to 0, 0.3 and 0.45 V (`make startup-supply`, Start-up with other supply ramps and after a
-brown-out), VREF settles within 1886 µs of the supply reaching 1.5 V, with one release and at
-most 0.23 % overshoot. Dips that the core survives are described under Operation.
+brown-out), VREF settles within 1633 µs of the supply reaching 1.5 V, with one release and at
+most 0.20 % overshoot. Dips that the core survives are described under Operation.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

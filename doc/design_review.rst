@@ -331,15 +331,15 @@ extracted core with the OTA and the start-up branch as schematics.
        pull-up of the old strength is switched off by a quarter copy of I_P once the sensor
        trips, followers from vdd lift ctl, vref and g4, and a catch-up of three I_P copies
        charges vref while it lies more than nVT·ln 2 below vrc, which ends below the regulated
-       vref at every trim code.
-     - startup_settle_supply (at most 2500 µs), extracted run of cbe1331 at codes 0, 16, 30 and
-       31, 0 and 70 °C: at most 1438 µs at tt, 2084 µs at ss_cold and 2311 µs at ff_hot (code
-       31, 0 °C), with one release everywhere; at code 16 1120 and 1240 µs at tt. VREF ends
-       within 0.006 % of the regulated point at the same code (startup_vref_dc); a one-unit
-       comparator had held codes 30 and 31 about 5 % high. Overshoot at most 0.38 %, against
-       10 %. The supply record gives 1886 µs after the ramps and brown-outs, the crossings
-       2439 µs. Under mismatch at code 31 and 0 °C two of 30 samples miss (a late release of
-       the injector, Start-up under mismatch); those rows stand in signoff/pending.
+       vref at every trim code. While the injector works an MR1 unit ties nb to na, so that the
+       Miller capacitor's charge from the ramp does not hold the OTA against the injector.
+     - startup_settle_supply (at most 2500 µs), extracted run of CIREV at codes 0, 16, 30 and
+       31, 0 and 70 °C: at most 936 µs at tt, 1738 µs at ss_cold (code 31, 0 °C) and 734 µs at
+       ff_hot, with one release everywhere; at code 16 760 and 870 µs at tt. VREF ends within
+       0.0051 % of the regulated point at the same code (startup_vref_dc); a one-unit
+       comparator had held codes 30 and 31 about 5 % high. Overshoot at most 0.33 %, against
+       10 %. The supply record gives 1633 µs after the ramps and brown-outs, the crossings
+       1696 µs, and the 120 runs of Start-up under mismatch 1164 µs.
    * - B2, serious
      - A passive pull-up of 2 nA does not fit. The 40-unit stack of the first branch drew 8 to
        30 nA on the extracted core, 2 nA at ff_hot needs about 600 units, and a leakage

@@ -539,7 +539,7 @@ best figures.
 Core left nearly dead by a dip to 0.9 V at ss_cold
 --------------------------------------------------
 
-In the supply record a dip of 1 ms to 0.9 V at ss_cold and 0 °C leaves the core at 4.4 nA
+In the supply record a dip of 1 ms to 0.9 V at ss_cold and 0 °C leaves the macro at 4.9 nA
 2.56 ms after the supply has come back, with VREF outside 1 % of its value (dip bench,
 extracted core, circuit with the bound under MS). A schematic run of the circuit before the
 bound did the same after 300 µs and 1 ms at that depth (0.5 to 0.8 nA at the end of the run).
@@ -595,12 +595,13 @@ state for the whole run.
 
 The fix is one MR1 unit from nb to na with its gate on sense: while the injector works nb
 follows na, and the OTA sees the sign of the multiplier's imbalance at once instead of the
-stored charge. It is off once sense is at vss. Over the 30 samples at code 31 and 0 °C every
-power-up then settles within 1341 µs of the start of the ramp, with the branch at most 0.073 nA
-(`signoff sim records/startup_mismatch.toml startup --at code=31 --at temp=0`, extracted core,
-with two such units in series). Two units in series made the first microseconds of the ramp at
-ss_cold, 70 °C and codes 30 and 31 take about 12 CPU minutes a run in ngspice, against about a
-minute, so one unit is used.
+stored charge. It is off once sense is at vss. With two such units in series every power-up of the 30 samples
+at code 31 and 0 °C settled within 1341 µs of the start of the ramp (`signoff sim
+records/startup_mismatch.toml startup --at code=31 --at temp=0`, extracted core), but the first
+microseconds of the ramp at ss_cold, 70 °C and codes 30 and 31 then took ngspice about 12 CPU
+minutes a run, against about a minute, so one unit is used. With it all 120 runs of
+`make startup-mismatch` settle within 1164 µs of the supply reaching 1.5 V (1122 µs at code 31
+and 0 °C, where samples 1 and 10 had failed), with the branch at most 0.082 nA.
 
 Regulated operating point not found by Newton at some crossings
 ---------------------------------------------------------------

@@ -116,14 +116,14 @@ at tt, each unit of the drawn core with its own draw.
 | Residual, worst of 30 samples | at most 0.5 LSB | 0.495 (sample 25) | | | trim |
 | Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.038 | 0.035 | 0.044 | line |
 | PSRR at 100 Hz | at least 30 dB | 66.2 dB | 64.1 dB | 64.8 dB | psrr |
-| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 1162 / 1281 | 1931 / 1768 | 1231 / 1268 | startup |
-| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 1120 / 1240 | 1881 / 1718 | 1193 / 1230 | startup |
-| Start-up to 1 % from 1.5 V, worst of codes 0, 16, 30, 31 | at most 2500 µs (own row) | 1438 (code 31, 70 °C) | 2084 (code 31, 0 °C) | 2311 (code 31, 0 °C) | startup |
-| VREF at the end of the power-up against the regulated point, codes 0, 16, 30, 31 | within ±1 % (own row) | −0.0004 to +0.0051 % | −0.0020 to +0.0007 % | −0.0033 to +0.0016 % | startup |
-| Overshoot at start-up, worst of codes 0, 16, 30, 31 | at most 10 % (own row) | 0.23 % | 0.38 % | 0.12 % | startup |
-| Start-up branch after release, worst of codes 0, 16, 30, 31 | at most 2 nA (own row) | 0.077 nA | 0.066 nA | 0.558 nA | startup |
-| Peak VREF after a 1 ms dip to 0.7, 0.9 or 1.1 V, worst of 0 and 70 °C | at most 10 % (own row) | 23.5 % (1.1 V, 0 °C) | 31.6 % (1.1 V, 0 °C) | 24.8 % (0.7 V, 70 °C) | dip |
-| Settling after that dip, from the return through 1.5 V | at most 2500 µs (own row) | 585 µs | not settled at 2560 µs (0.9 V, 0 °C) | 522 µs | dip |
+| Start-up to 1 %, 0 / 70 °C | at most 5000 µs | 802 / 911 | 1678 / 1482 | 564 / 724 | startup |
+| Start-up to 1 % from 1.5 V, 0 / 70 °C | at most 2500 µs (own row) | 760 / 870 | 1628 / 1432 | 525 / 686 | startup |
+| Start-up to 1 % from 1.5 V, worst of codes 0, 16, 30, 31 | at most 2500 µs (own row) | 936 (code 31, 70 °C) | 1738 (code 31, 0 °C) | 734 (code 31, 70 °C) | startup |
+| VREF at the end of the power-up against the regulated point, codes 0, 16, 30, 31 | within ±1 % (own row) | −0.0005 to +0.0051 % | −0.0021 to +0.0007 % | −0.0034 to +0.0016 % | startup |
+| Overshoot at start-up, worst of codes 0, 16, 30, 31 | at most 10 % (own row) | 0.16 % | 0.33 % | 0.09 % | startup |
+| Start-up branch after release, worst of codes 0, 16, 30, 31 | at most 2 nA (own row) | 0.075 nA | 0.064 nA | 0.558 nA | startup |
+| Peak VREF after a 1 ms dip to 0.7, 0.9 or 1.1 V, worst of 0 and 70 °C | at most 10 % (own row) | 23.5 % (1.1 V, 0 °C) | 31.6 % (1.1 V, 0 °C) | 24.4 % (0.7 V, 70 °C) | dip |
+| Settling after that dip, from the return through 1.5 V | at most 2500 µs (own row) | 648 µs | not settled at 2560 µs (0.9 V, 0 °C) | 472 µs | dip |
 | Loop phase margin, worst of codes 0, 16, 31 | at least 45° | 84.1° | 83.3° | 86.2° | loop |
 | Model against transistors, procedure's code, 0 to 70 °C | at most 1000 µV | 156 µV | 125 µV | 125 µV | model |
 | Model dies within 100 ppm/°C after trim, of 200 | at least 95 % (stretch) | 100 % | 100 % | 100 % | yield |
@@ -137,10 +137,10 @@ draws, so each sample is another die than in the runs before it. The worst sampl
 is above the project's aim of 12 ppm/°C; the specification's limit is 150. The start-up rows
 marked "own row" are the project's own, in signoff/trenva.toml beside the locked limits; they
 run at codes 0, 16, 30 and 31, and every start-up point released once. The bound under MS slows
-the start-up at ss_cold, from 1392 to 1880 µs at 0 °C from the supply at 1.5 V at code 16,
-because it holds MS to twice the current of one M4 unit while g4 is still low. The top codes
-settle last (2311 µs at ff_hot, code 31, 0 °C), because the sensor lets go of the injector
-later there. Every code from 0 to 31 ends within 0.02 % of the regulated point at every corner
+the start-up at ss_cold (1628 µs at 0 °C from the supply at 1.5 V at code 16), because it
+holds MS to twice the current of one M4 unit while g4 is still low. The top codes
+settle last at each corner (1738 µs at ss_cold, code 31, 0 °C), because vrc lies lowest there
+and the sensor on vrc lets go of the injector later. Every code from 0 to 31 ends within 0.02 % of the regulated point at every corner
 and both temperature ends on the schematic (`signoff sim signoff/trenva.toml startup
 --schematic --at code=0,1,...,31`, 192 runs).
 
@@ -310,32 +310,26 @@ block's shortest bench (supply, line and psrr, startup) at ff with 1.5 V and 70 
 fs at 1.5 V and 0 and 70 °C, and with the passives against the transistors (ss with passives
 low, ff with passives high), and the trim bench at sf and fs at 1.5 V. In the committed
 records, made on the extracted core with the OTA and the start-up branch as schematics as in
-CI, every row is met at every crossing but one: the start-up settles within 1895 µs at mid
-code, and at codes 0, 16, 30 and 31 within 2439 µs of the supply at 1.5 V (ff with the passives
-high, code 31, 0 °C) with one release, at most 0.38 % overshoot and at most 0.558 nA in the
-branch, and the trim bench gives 7.83 and 5.04 ppm/°C at sf and fs. VREF ends within 0.0035 %
-of the regulated point wherever the startup bench finds that point; at sf and ff at 1.5 V,
-70 °C and code 0 Newton finds it from none of the bench's three guesses, so startup_vref_dc is
-not measured there and the record lists it as not met (design failures). The start-up record runs the startup bench on the 30 mismatch samples at tt, at 0 and
-70 °C, at codes 16 and 31. At code 16 every sample settles within 1966 µs of the supply at
-1.5 V with one release, at most 0.42 % overshoot and at most 0.082 nA in the branch. At code 31
-and 0 °C two samples miss: sample 1 ends its power-up with VREF at the regulated point but the
-branch drawing 31.2 nA, and settles 3493 µs after the supply reaches 1.5 V; sample 10 has not
-settled 4.5 ms into the run, so that run gives no figure. The regulated point is compared in 62
-of the 120 runs only, because the bench takes it only with the OTA inputs within 1 mV and the
-OTA's own offset is larger in the other samples. These rows stand in signoff/pending.
+CI, every row is met at every crossing: the start-up settles within 1640 µs at mid code, and
+at codes 0, 16, 30 and 31 within 1696 µs of the supply at 1.5 V (ss with the passives low,
+code 31, 0 °C) with one release, at most 0.33 % overshoot and at most 0.558 nA in the branch,
+and ends within −0.0035 to +0.0029 % of the regulated point at the same code; the trim bench
+gives 7.83 and 5.04 ppm/°C at sf and fs. The start-up record runs the startup bench on the 30 mismatch samples at tt, at 0 and
+70 °C, at codes 16 and 31. Every one of the 120 runs settles within 1164 µs of the supply at
+1.5 V (1205 µs from the start of the ramp) with one release, at most 0.30 % overshoot and at
+most 0.082 nA in the branch, and VREF ends within −0.083 to +0.027 % of the regulated point
+at the same code.
 
 The supply record repeats the start-up with ramps of 1 µs and 5 ms and after brown-outs of
 1 ms to 0, 0.3 and 0.45 V from a power-up, and dips the supply from the regulated operating
 point to 0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 V for 100 µs, 300 µs and 1 ms, at the three
-corners at 0 and 70 °C (dip bench, 20 µs edges). In the committed record, made on the circuit
-with the two-unit catch-up comparator, every ramp and brown-out run settles within 1886 µs of
-the supply reaching 1.5 V with one release and at most 0.23 % overshoot, and the branch then
-draws at most 0.392 nA. Of the 144 dips, 11 send VREF more than 10 % above its regulated value,
+corners at 0 and 70 °C (dip bench, 20 µs edges). In the committed record every ramp and
+brown-out run settles within 1633 µs of the supply reaching 1.5 V with one release and at most
+0.20 % overshoot, and the branch then draws at most 0.392 nA. Of the 144 dips, 11 send VREF more than 10 % above its regulated value,
 the worst 31.6 % after 1 ms at 1.1 V at ss_cold and 0 °C, and all of them are dips to 0.7 to
 1.1 V. One dip, 1 ms to 0.9 V at ss_cold and 0 °C, leaves the core at a few nanoamperes, below
 the dead-core detector, so that VREF is not back within 1 % 2.56 ms after the return. Every
-other dip settles within 2439 µs of the return through 1.5 V.
+other dip settles within 2397 µs of the return through 1.5 V.
 
 A dip that the core survives lets the OTA drive ctl to its top, and on the return MS pulled pg
 far down, so that every PMOS source ran to many times I_P. Two M4 units on g4 in series under
