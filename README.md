@@ -42,7 +42,7 @@ Block diagram
 | bias | cells/bias.spice | translinear stage, vref at gate and drain of M7, unloaded copy vrc of the M7 branch, cascodes M3C and M5C on vc |
 | trim | cells/trim.spice | 31 unit segments each of M6 and M7 in binary groups, gate-switched, with inverters from the pins |
 | ota | cells/ota.spice | PMOS pair with its well at its source, NMOS mirror, tail from pg, Miller MIM with a nulling stack on gn |
-| startup | cells/startup.spice | latched pull-up that a copy of I_P switches off once the core holds, followers from vdd into ctl, vref and g4, sensor on vrc over a guard on g4, dead-core detector that arms the latch again, catch-up of vref to within nVT·ln 2 of vrc, 1 pF MIM that holds the latch across a supply dip |
+| startup | cells/startup.spice | latched pull-up that a copy of I_P switches off once the core holds, followers from vdd into ctl, vref and g4, sensor on vrc over a guard on g4, dead-core detector that arms the latch again, catch-up of vref to within nVT·ln 2 of vrc, an MR1 unit that ties nb to na while the injector works, 1 pF MIM that holds the latch across a supply dip |
 | core | cells/core.spice | bmult, bias and trim, the drawn part |
 | wires | cells/wires.spice | estimated wire loads of the nets between the blocks |
 | trenva | cells/trenva.spice | core, ota, startup and the wire loads |
