@@ -25,7 +25,7 @@ def startup_current(header, folder, vdd, table):
     for temp in (law.COLD, law.ROOM, law.HOT):
         state = table.state(law.CODE_MID, temp)
         commands.append(f"option temp={temp:g}")
-        commands += [f"alter V{net} dc={state[net]:.9g}" for net in ("ctl", "vrc", "g4", "pg", "vref")]
+        commands += [f"alter V{net} dc={state[net]:.9g}" for net in ("ctl", "vrc", "g4", "pg", "vref", "na", "nb")]
         commands += ["op", f"echo temp {temp:g}", "print i(vdd)"]
     fields = {"header": Path(header).resolve(), "vdd": vdd, "commands": "\n".join(commands)}
     work = run_ngspice("startup", folder, "model_startup.sp", fields)

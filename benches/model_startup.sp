@@ -1,4 +1,5 @@
-* model: the start-up branch alone, held at the regulated levels of ctl, vrc, g4, pg and vref
+* model: the start-up branch alone, held at the regulated levels of ctl, vrc, g4, pg, vref, na
+* and nb
 * a template: benches/model_bench.py fills the fields in braces and runs it in its own folder
 .include {header}
 .include {root}/cells/startup.spice
@@ -9,6 +10,8 @@ Vvrc vrc 0 0
 Vg4 g4 0 0
 Vpg pg 0 0
 Vvref vref 0 0
+Vna na 0 0
+Vnb nb 0 0
 Xstartup vdd 0 ctl vrc g4 pg vref na nb startup
 
 * the branch's latches in their released state

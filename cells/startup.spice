@@ -78,11 +78,13 @@ XPRE vdd sense vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3
 XPG vdd sense g4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * equalizer: one mr1 unit from nb to na with its gate on sense, on while the injector works.
-* During the ramp mr1 is starved, nb runs to vdd and the miller capacitor keeps that charge, so
-* the ota sank its whole tail from ctl against the injector until the branch imbalance of the
-* multiplier (a fraction of a nanoampere) had discharged it: at tt, 0 C and code 31 two of 30
-* mismatch samples released only after 4 and 6.5 ms. Through it nb follows na and the ota sees
-* the sign of that imbalance at once. Off once sense is at vss, about 0.4 V below na and nb.
+* During the ramp mr1 is starved, nb runs to vdd and the miller capacitor keeps that charge.
+* Through the unit nb follows na, so the ota sees the sign of the multiplier's branch imbalance
+* at once instead of sinking its whole tail from ctl against the injector until that imbalance,
+* a fraction of a nanoampere, has discharged the capacitor; without it two of 30 mismatch
+* samples at tt, 0 C and code 31 released only after 4 and 6.5 ms. Two units in series slowed
+* ngspice at the start of the ramp about tenfold. Off once sense is at vss, about 0.4 V below
+* na and nb.
 XEQ nb sense na vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * a copy of the lower clamp diode loads ctl, so that ctl stays below cl and ms carries at most
