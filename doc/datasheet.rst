@@ -128,7 +128,7 @@ MR1 unit with its gate on sense ties nb to na, so that the charge that the Mille
 while the supply rose does not hold the OTA against the injector. From then on the OTA holds the drains of
 the β-multiplier equal, and the branch draws leakage alone. A detector of a dead core (pg near
 vdd with g4 near vss) arms the latch again. In the startup bench of the extracted run of
-CIREV, at codes 0, 16, 30 and 31, the branch lets go once at every corner, VREF ends within
+177d0fd, at codes 0, 16, 30 and 31, the branch lets go once at every corner, VREF ends within
 0.0051 % of the regulated operating point at the same code and overshoots its final value by at
 most 0.33 % with 10 pF on vref, and the branch then draws 0.053 to 0.558 nA.
 
@@ -158,7 +158,7 @@ settles within 2.44 ms of the supply's return through 1.5 V.
 The trim pins must be static. Code c adds c segment units to a base of 36 units in M6 and in
 M7, which lowers the slope of VREF over temperature along a logarithmic law, so code 0
 gives the most positive slope and code 31 the most negative. In the trim bench of the extracted
-run of cbe1331 the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
+run of 177d0fd the typical die has slopes of 102.8 and −136.9 ppm/°C at codes 0 and 31 and
 reaches zero slope near code 12, where the step is 7.99 ppm/°C. Mid code 16 leaves a slope of
 −32.5 ppm/°C.
 
@@ -234,7 +234,7 @@ generates them from runs of the trim bench at tt, ss_cold and ff_hot on the extr
    * - one-temperature line: VREF at 27 °C and code 16, slope there
      - 724.7 mV, −22.9 µV/°C
 
-The trim bench at tt in the extracted run of cbe1331 fits the same gain, u and offset to the
+The trim bench at tt in the extracted run of 177d0fd fits the same gain, u and offset to the
 precision of the table.
 
 Two cheaper modes come with the package and gate nothing:
@@ -247,7 +247,7 @@ Two cheaper modes come with the package and gate nothing:
 
 The box TC from 0 to 70 °C that each mode leaves is given below, with the code in
 parentheses. The corners and the 30 mismatch samples at tt come from the trim bench of the
-extracted run of cbe1331. The skewed processes sf and fs at 1.5 V come from the trim bench in
+extracted run of 177d0fd. The skewed processes sf and fs at 1.5 V come from the trim bench in
 `make crossings` (Corner crossings, section Other printed figures), on the same netlists.
 
 .. list-table::
@@ -333,7 +333,7 @@ over the 30 mismatch samples at tt where the conditions say so. Each figure name
      - What was run
      - Netlist
    * - sign-off
-     - the extracted sign-off run of cbe1331, that is `signoff run` on signoff/trenva.toml and
+     - the extracted sign-off run of 177d0fd, that is `signoff run` on signoff/trenva.toml and
        signoff/core.toml as `.ci/run` makes it in a clean clone
      - extracted core (capacitance only), OTA and start-up branch as schematics
    * - characterization
@@ -467,7 +467,7 @@ come from DC points.
      - the three corners, then the worst of the 30 samples
      - 0.200 (tt)
      - 0.200
-     - 0.246 (ff_hot), 0.495
+     - 0.245 (ff_hot), 0.495
      - LSB
      - sign-off, trim
    * - Supply current
@@ -531,7 +531,7 @@ come from DC points.
      - 0 V to vdd in 50 µs, code 16, 10 pF, each corner's process and supply at 0 and 70 °C
        (typ at 27 °C), timed from the start of the ramp
      - 564 (ff_hot, 0 °C)
-     - TYPSTART
+     - 794
      - 1678 (ss_cold, 0 °C)
      - µs
      - sign-off, startup; typ characterization, startup_wave
@@ -560,14 +560,14 @@ come from DC points.
    * - Peak VREF at start-up
      - code 16, every corner at 0 and 70 °C (typ at 27 °C)
      - 705.4 (ff_hot, 70 °C)
-     - TYPPEAK
+     - 725.4
      - 744.6 (ss_cold, 0 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
    * - Overshoot at start-up
      - peak less final VREF, as above
      - 0.352 (ff_hot, 0 °C)
-     - TYPOVER
+     - 0.480
      - 1.44 (ss_cold, 70 °C)
      - mV
      - sign-off, startup; typ characterization, startup_wave
@@ -671,7 +671,7 @@ Supply rejection
 ~~~~~~~~~~~~~~~~
 
 The regulation loop holds pg to vdd up to its crossover, which lies at 3.8 to 5.2 kHz at tt
-(loop bench of the extracted run of cbe1331, codes 0, 16 and 31). Above it pg is set by the
+(loop bench of the extracted run of 177d0fd, codes 0, 16 and 31). Above it pg is set by the
 diode MPD (1/gm about 7 MΩ at tt) against the capacitance on pg that does not follow the
 supply: about 60 fF of wiring to vss, 85 fF from the gate of XREL to the latch node of the
 start-up branch, whose 1 pF MIM capacitor holds that node still above about 10 kHz, and 11 fF
@@ -707,7 +707,7 @@ and the supply current with the start-up branch after release, over 0 to 70 °C 
 1.95 V. It has no start-up behaviour, no noise and no mismatch. `make model` compiles it with
 OpenVAF for ngspice. The parameters of each corner are fitted by the model bench to its own
 runs of the whole circuit and are listed in the README with the model's equations. In the
-model bench of the extracted run of cbe1331 the model follows the transistors at the
+model bench of the extracted run of 177d0fd the model follows the transistors at the
 procedure's codes 12, 15 and 9 within 156, 125 and 125 µV at tt, ss_cold and ff_hot
 (model_agreement).
 
@@ -760,13 +760,13 @@ Typical characteristics
 
 .. figure:: datasheet/mismatch_tc.png
 
-   Trimmed TC of the 30 mismatch samples at tt (extracted run of cbe1331, trim bench,
+   Trimmed TC of the 30 mismatch samples at tt (extracted run of 177d0fd, trim bench,
    extracted core).
 
 .. figure:: datasheet/mismatch_vref.png
 
    VREF at 27 °C of the 30 mismatch samples at code 16 and at the procedure's code (extracted
-   run of cbe1331, trim bench, extracted core).
+   run of 177d0fd, trim bench, extracted core).
 
 records/plots.py draws these figures from the runs and writes every number that it read to
 doc/datasheet/figures.csv.

@@ -333,7 +333,7 @@ extracted core with the OTA and the start-up branch as schematics.
        charges vref while it lies more than nVT·ln 2 below vrc, which ends below the regulated
        vref at every trim code. While the injector works an MR1 unit ties nb to na, so that the
        Miller capacitor's charge from the ramp does not hold the OTA against the injector.
-     - startup_settle_supply (at most 2500 µs), extracted run of CIREV at codes 0, 16, 30 and
+     - startup_settle_supply (at most 2500 µs), extracted run of 177d0fd at codes 0, 16, 30 and
        31, 0 and 70 °C: at most 936 µs at tt, 1738 µs at ss_cold (code 31, 0 °C) and 734 µs at
        ff_hot, with one release everywhere; at code 16 760 and 870 µs at tt. VREF ends within
        0.0051 % of the regulated point at the same code (startup_vref_dc); a one-unit

@@ -87,7 +87,7 @@ Bit 0 of each segment array is a single unit, 3.49 µm off the array centre; eve
 group has its centroid within 0.01 µm of it (printed by layout/core.py). The layout is
 156.1 × 135.5 µm (21,157 µm²), DRC-clean in the kit's KLayout deck and in Magic's full rules,
 and LVS-matched to cells/core.spice, all in the run of `signoff run signoff/core.toml` that
-`.ci/run` made in a fresh clone of cbe1331 (Magic and Netgen). The capacitance-only extraction
+`.ci/run` made in a fresh clone of 177d0fd (Magic and Netgen). The capacitance-only extraction
 holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_layout.png is a picture of it, written by layout/plot.py.
 
 ![core layout](doc/core_layout.png)
@@ -95,7 +95,7 @@ holds 823 MOS (731 units and 92 dummies) and about 4.9 pF of wiring. doc/core_la
 Results
 -------
 
-Figures from the whole sign-off run that `.ci/run` made in a fresh clone of cbe1331 (`signoff
+Figures from the whole sign-off run that `.ci/run` made in a fresh clone of 177d0fd (`signoff
 run` on signoff/trenva.toml), with the SKY130 models, 10 pF on vref and the trim pins driven
 through 10 kOhm. Every figure comes from the core extracted from its layout
 (capacitance only), with the OTA and the start-up branch as schematics. The corners are tt
@@ -111,7 +111,7 @@ at tt, each unit of the drawn core with its own draw.
 | Step at the zero-slope code | | 7.99 ppm/°C | 7.59 ppm/°C | 8.37 ppm/°C | trim |
 | Slope at codes 16, 0 and 31 | | −32.5, +102.8, −136.9 | −9.1, +123.8, −111.7 | −54.4, +83.8, −161.0 | trim |
 | VREF before and after trim | | 724.9, 732.6 mV | 742.8, 744.6 mV | 706.4, 720.2 mV | trim |
-| Residual at the best code | at most 0.5 LSB | 0.200 | 0.230 | 0.246 | trim |
+| Residual at the best code | at most 0.5 LSB | 0.200 | 0.230 | 0.245 | trim |
 | Trimmed TC, worst of 30 samples | at most 150 ppm/°C | 23.18 (sample 29) | | | trim |
 | Residual, worst of 30 samples | at most 0.5 LSB | 0.495 (sample 25) | | | trim |
 | Line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.038 | 0.035 | 0.044 | line |
@@ -169,11 +169,8 @@ signoff/pending with their best figures and reasons; only SIGNOFF PASS is signed
 core's own configuration ends `SIGNOFF PASS core`. CI prints signoff/pending at the end of every
 run. The psrr, loop, line, dip and startup benches find their operating points by a plain `op`
 with node sets and with gmin and source stepping turned off, and their logs in that run hold no
-stepping and no transient fallback. That run took 30 min 0 s on 8 cores (121.2 min of user and
-14.0 min of system CPU) with the crossings and start-up mismatch records running beside it. A
-second `.ci/run` alone on the machine, in a fresh clone of 76c055b, which changes only documents
-and signoff/pending, gave the same table in 16 min 14 s (107.5 min of user and 14.0 min of
-system CPU); its spec group of signoff/trenva.toml took 902 s.
+stepping and no transient fallback. That run took 18 min 16 s on 8 cores alone on the machine (122.4 min of user and
+14.8 min of system CPU); its spec group of signoff/trenva.toml took 1007 s.
 
 Trim procedure
 --------------
@@ -202,7 +199,7 @@ Two cheaper modes come with it and gate nothing:
 The trim bench prints, for its corner and for each mismatch sample, the code and box TC that
 the shipped coefficients give (shipped_code, shipped_tc_ppm), the default code's box TC
 (default_tc_ppm) and the one-temperature code and box TC (onetemp_code, onetemp_tc_ppm), beside
-the code of its own fit. In the extracted run of cbe1331 and the crossings record:
+the code of its own fit. In the extracted run of 177d0fd and the crossings record:
 
 | Mode | tt | ss_cold | ff_hot | sf, 1.5 V | fs, 1.5 V | 30 samples at tt, worst (mean) |
 |---|---|---|---|---|---|---|
@@ -252,7 +249,7 @@ supply held at 1.5 and 1.95 V for s_line, a 200 pA load step for rout, and the s
 branch alone for its share of the supply current. It trims the die by the procedure, leaves
 the procedure's code out of the fit, and compares the model with the transistors at that code
 from 0 to 70 °C in 1 °C steps. The figures below come from the model bench of the extracted
-run of cbe1331.
+run of 177d0fd.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -265,14 +262,14 @@ run of cbe1331.
 | s_line | 0.264 mV/V | 0.271 mV/V | 0.258 mV/V |
 | rout | 9.2 MΩ | 10.2 MΩ | 8.3 MΩ |
 | procedure's code | 12 | 15 | 9 |
-| largest error, 0 to 70 °C | 156 µV at 57 °C | 125 µV at 56 °C | 125 µV at 57 °C |
+| largest error, 0 to 70 °C | 156 µV at 56 °C | 125 µV at 56 °C | 125 µV at 57 °C |
 
 The yield bench makes ten seeded dies of its own at its corner on transistors (seeds 501 to
 510), fits each die's own law, draws 200 model dies from the mean and covariance of those
 laws with a fixed seed, and trims each by the procedure with the corner's mismatch-free
 coefficients from its model readings at code 16. It prints the share of model dies within
 100 ppm/°C by the box method, every die's law and the spread drawn from. In the extracted run
-of cbe1331 all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
+of 177d0fd all 200 model dies trim within 100 ppm/°C at the three corners, the worst at 21.6,
 25.5 and 23.0 ppm/°C (tt, ss_cold, ff_hot). The model dies carry the spread of each die's law
 but not the error of single trim segments, which shows in each die's fit rms (50 to 204 µV).
 
@@ -355,7 +352,7 @@ a checked item past its limit.
 | cascode gate line vc of the core on vdd instead of gn | tests/faults/cascode_gate_on_vdd.patch | line_sensitivity at every corner, 1.92 to 2.08 %/V on the extracted core |
 | the input inverters of trim bits 1 and 2 on each other's pins, in the schematic and the drawing | tests/faults/trim_bits_exchanged.patch, GDS remade by `make gds` | model_agreement at tt, 5,147 µV on the extracted core |
 
-The figures come from the faults check of the clean-clone run of `.ci/run` at cbe1331. With
+The figures come from the faults check of the clean-clone run of `.ci/run` at 177d0fd. With
 the finer trim, bits 1 and 2 are two and four units against a base of 36, so the exchanged
 bits move the model less than before: under the fault the model is 590 µV off at ss_cold and
 209 µV off at ff_hot, within the limit, and tt alone catches it.
