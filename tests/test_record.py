@@ -48,13 +48,17 @@ def run_folder(tmp_path):
             table.append(status_line(row, PEAK, MISS[1], "missed on the schematic"))
         else:
             table.append(status_line(row, figures(bench, planned[0])[name], planned[0], "met on the schematic"))
-    (tmp_path / "spec" / "values.csv").write_text("\n".join(values) + "\n")
-    (tmp_path / "spec" / "table.md").write_text("\n".join(table) + "\n")
-
-    (tmp_path / "netlists").mkdir()
-    for name in ("core", "ota", "startup"):
-        (tmp_path / "netlists" / f"{name}.schematic.spice").write_text("")
+    finish_folder(tmp_path, values, table)
     return tmp_path
+
+
+def finish_folder(folder, values, table):
+    # the tables of signoff sim and the netlists that record.py names
+    (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    (folder / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    (folder / "netlists").mkdir()
+    for name in ("core", "ota", "startup"):
+        (folder / "netlists" / f"{name}.schematic.spice").write_text("")
 
 
 def written(folder):
@@ -114,13 +118,9 @@ def mismatch_folder(tmp_path):
             name = row["figure"].split(".")[1]
             if name in figures:
                 values.append(f"{row['name']},{where},{figures[name]},{row.get('unit', '')},schematic")
-    (tmp_path / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
     table += [status_line(row, 0, "tt", "met on the schematic") for row in MISMATCH["spec"]]
-    (tmp_path / "spec" / "table.md").write_text("\n".join(table) + "\n")
-    (tmp_path / "netlists").mkdir()
-    for name in ("core", "ota", "startup"):
-        (tmp_path / "netlists" / f"{name}.schematic.spice").write_text("")
+    finish_folder(tmp_path, values, table)
     return tmp_path
 
 
