@@ -459,15 +459,12 @@ def write_startup_mismatch(config, config_path, run_folder):
                 summary.append([name, label, "no value", "no value", without, limit])
                 continue
             least, greatest = min(present), max(present)
-            if least[0] == greatest[0] and not lacking:
-                summary.append([name, label, f"{number(least[0])} (every sample)",
-                                f"{number(greatest[0])} (every sample)", without, limit])
-            elif least[0] == greatest[0]:
-                summary.append([name, label, f"{number(least[0])} (every sample with a value)",
-                                f"{number(greatest[0])} (every sample with a value)", without, limit])
+            if least[0] == greatest[0]:
+                low = high = "every sample with a value" if lacking else "every sample"
             else:
-                summary.append([name, label, f"{number(least[0])} (sample {least[1]})",
-                                f"{number(greatest[0])} (sample {greatest[1]})", without, limit])
+                low, high = f"sample {least[1]}", f"sample {greatest[1]}"
+            summary.append([name, label, f"{number(least[0])} ({low})", f"{number(greatest[0])} ({high})",
+                            without, limit])
 
     samples = max(row["samples"] for row in limits.values())
     temps = " and ".join(f"{temp:g}" for temp in sorted({run.temp for run in runs.values()}))
